@@ -1,0 +1,66 @@
+# qbpf: build, size, simulate and sign off
+#   make        set-up, tables, sizing, every bench at tt, results table
+#   make check  what CI runs: set-up, rebuild, tests, the whole sign-off
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON     ?= python3
+SIGNOFF    := signoff
+CONFIG     := signoff/qbpf.toml
+KIT_INIT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+BENCHES    := ac noise step ripple power function q80 iip3
+
+.PHONY: all setup tools tables sizing generate test signoff check sim results clean
+
+all: setup tables sizing sim results
+
+# set-up
+setup: tools
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+tools:
+	@for t in ngspice $(SIGNOFF) $(PYTHON); do \
+	    command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@test -f $(KIT_INIT) || { echo "missing kit: $(KIT_INIT)"; exit 1; }
+
+# gm/ID and capacitance tables
+tables: build/tables/.done
+
+build/tables/.done: sizing/gmid.sp
+	rm -rf build/tables && mkdir -p build/tables
+	cp $(KIT_INIT) build/tables/.spiceinit
+	echo "set num_threads=1" >> build/tables/.spiceinit
+	cd build/tables && ngspice -b ../../sizing/gmid.sp > gmid.log 2>&1 || { tail -20 gmid.log; exit 1; }
+	touch $@
+
+# the sizing procedure writes the core
+sizing: build/tables/.done
+	$(PYTHON) sizing/size_qbpf.py --tables build/tables --out build/sizing
+
+generate: sizing
+	cp build/sizing/neg_gm.sp build/sizing/tail_dac.sp build/sizing/cap_bank.sp ip/
+	cp build/sizing/sizing.md docs/sizing.md
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# every bench once at tt, while designing
+sim: tools
+	@for b in $(BENCHES); do \
+	    echo "== $$b"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
+
+results:
+	$(PYTHON) docs/results.py build/signoff > build/results.md
+	@cat build/results.md
+
+signoff: tools
+	$(SIGNOFF) run $(CONFIG)
+
+check: setup sizing test signoff
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

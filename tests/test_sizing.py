@@ -1,0 +1,160 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import size_qbpf  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TABLE_NAMES = {"tt": ("sg13_lv_nmos_tt_27c.csv", 27.0, 0.0),
+               "ss_hot": ("sg13_lv_nmos_ss_85c.csv", 85.0, 0.05),
+               "ss_cold": ("sg13_lv_nmos_ss_m40c.csv", -40.0, 0.05),
+               "ff_cold": ("sg13_lv_nmos_ff_m40c.csv", -40.0, -0.05)}
+
+
+def ekv_current(vgs, vds, vsb, length, celsius, shift):
+    """Drain current per um of a long-channel EKV device: a smooth stand-in for the kit's tables."""
+    ut = 1.380649e-23 * (celsius + 273.15) / 1.602176634e-19
+    n = 1.3
+    vt = 0.45 + shift - 1e-3 * (celsius - 27.0) + 0.3 * (math.sqrt(0.8 + vsb) - math.sqrt(0.8))
+    mobility = 300e-6 * ((celsius + 273.15) / 300.15) ** -1.5
+    specific = 2.0 * n * mobility / length * ut * ut
+
+    def branch(v):
+        return math.log1p(math.exp(v / (2.0 * n * ut))) ** 2
+
+    return specific * (branch(vgs - vt) - branch(vgs - vt - n * vds)) * (1.0 + 0.1 / length * vds)
+
+
+def write_ekv_table(path, celsius, shift):
+    lines = [f"# EKV stand-in for sizing/gmid.sp's table, {celsius:g} C, written by tests/test_sizing.py",
+             ",".join(size_qbpf.TABLE_COLUMNS)]
+    step = 1e-4
+    for length in (0.13, 0.5, 1.0):
+        for vsb in (0.0, 0.4, 0.8):
+            for vds in (0.0, 0.3, 0.6, 0.9, 1.2):
+                for index in range(13):
+                    vgs = 0.1 * index
+                    current = ekv_current(vgs, vds, vsb, length, celsius, shift)
+                    gm = (ekv_current(vgs + step, vds, vsb, length, celsius, shift)
+                          - ekv_current(vgs - step, vds, vsb, length, celsius, shift)) / (2 * step)
+                    gds = (ekv_current(vgs, vds + step, vsb, length, celsius, shift)
+                           - ekv_current(vgs, vds - step, vsb, length, celsius, shift)) / (2 * step)
+                    gm_id = gm / current if current > 1e-15 else 0.0
+                    gm_gds = gm / gds if gds > 1e-15 else 0.0
+                    caps = (0.6e-15 + 8e-15 * length, 0.7e-15, 0.35e-15, 0.45e-15)
+                    values = (length, vsb, vds, round(vgs, 3), current, gm, gds, gm_id, gm_gds) + caps
+                    lines.append(",".join(f"{value:.5g}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture(scope="module")
+def ekv_tables():
+    folder = CASES / "ekv_tables"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, celsius, shift in TABLE_NAMES.values():
+        write_ekv_table(folder / name, celsius, shift)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def garbled_tables(ekv_tables):
+    folders = {}
+    for case, damage in (("garbled_text", "text"), ("garbled_short", "short")):
+        folder = CASES / case
+        folder.mkdir(parents=True, exist_ok=True)
+        # tt is read first and stays whole, so the message must name the damaged ss_hot table
+        (folder / TABLE_NAMES["tt"][0]).write_text((ekv_tables / TABLE_NAMES["tt"][0]).read_text())
+        lines = (ekv_tables / TABLE_NAMES["ss_hot"][0]).read_text().splitlines()
+        if damage == "text":
+            fields = lines[40].split(",")
+            fields[5] = "nan?"
+            lines[40] = ",".join(fields)
+            lines = lines[:60]
+        else:
+            lines = lines[:30]
+        (folder / TABLE_NAMES["ss_hot"][0]).write_text("\n".join(lines) + "\n")
+        folders[case] = folder
+    return folders
+
+
+def test_missing_table_stops_and_names_it(tmp_path, capsys):
+    assert size_qbpf.main(["--tables", str(tmp_path), "--out", str(tmp_path / "out")]) == 2
+    message = capsys.readouterr().err
+    assert "missing table" in message and "sg13_lv_nmos_tt_27c.csv" in message
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("case", ["garbled_text", "garbled_short"])
+def test_garbled_table_stops_and_names_it(garbled_tables, tmp_path, case, capsys):
+    assert size_qbpf.main(["--tables", str(garbled_tables[case]), "--out", str(tmp_path / "out")]) == 2
+    message = capsys.readouterr().err
+    assert "garbled table" in message and "sg13_lv_nmos_ss_85c.csv" in message
+    assert "sg13_lv_nmos_tt_27c.csv" not in message
+
+
+def test_frequency_beyond_the_parasitics_is_unreachable(ekv_tables, tmp_path, capsys):
+    assert size_qbpf.main(["--tables", str(ekv_tables), "--out", str(tmp_path / "out"), "--f0", "6e9"]) == 2
+    message = capsys.readouterr().err
+    assert "target not reachable" in message and "C_par" in message
+
+
+def test_q_below_q0_is_unreachable(ekv_tables, tmp_path, capsys):
+    assert size_qbpf.main(["--tables", str(ekv_tables), "--out", str(tmp_path / "out"), "--q", "10"]) == 2
+    message = capsys.readouterr().err
+    assert "target not reachable" in message and "Q0" in message
+
+
+def test_inductor_and_wire_loads_are_read_from_the_design():
+    inductor = size_qbpf.read_inductor(ROOT / "devices" / "ind5n_ct.sp", "devices/ind5n_ct.sp")
+    assert inductor["ls"] == pytest.approx(5e-9, rel=1e-9)
+    assert inductor["rs"] == pytest.approx(4.383, rel=1e-9)
+    assert inductor["csub"] == pytest.approx(40e-15, rel=1e-9)
+    assert inductor["rsub"] == pytest.approx(354.0, rel=1e-9)
+    assert inductor["tc1"] == pytest.approx(3.8e-3, rel=1e-9)
+    wires = size_qbpf.read_wire_loads(ROOT / "ip" / "qbpf.sp", "ip/qbpf.sp")
+    # 15 + 10 + 5 + 5 + 5 fF to vss and the 0.5 fF crossing counted twice
+    assert wires["tp"] == pytest.approx(41e-15, rel=1e-9)
+    assert wires["tn"] == pytest.approx(41e-15, rel=1e-9)
+
+
+def test_spice_numbers():
+    assert size_qbpf.spice_number("1.5625n") == pytest.approx(1.5625e-9)
+    assert size_qbpf.spice_number("177") == 177.0
+    assert size_qbpf.spice_number("2meg") == 2e6
+    assert size_qbpf.spice_number("3.8e-3") == pytest.approx(3.8e-3)
+    with pytest.raises(size_qbpf.SizingError):
+        size_qbpf.spice_number("ten")
+
+
+def test_sizing_writes_deterministic_generated_netlists(ekv_tables, tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    assert size_qbpf.main(["--tables", str(ekv_tables), "--out", str(first)]) == 0
+    assert size_qbpf.main(["--tables", str(ekv_tables), "--out", str(second)]) == 0
+    for name in ("neg_gm.sp", "tail_dac.sp", "cap_bank.sp", "sizing.md"):
+        text = (first / name).read_bytes()
+        assert text == (second / name).read_bytes()
+        assert b"generated by sizing/size_qbpf.py" in text.lower()
+        assert str(ROOT).encode() not in text and str(tmp_path).encode() not in text
+    netlists = {name: (first / name).read_text() for name in ("neg_gm.sp", "tail_dac.sp", "cap_bank.sp")}
+    assert ".subckt neg_gm tp tn tail vss" in netlists["neg_gm.sp"]
+    assert ".subckt tail_dac tail qc0 qc1 qc2 qc3 qc4 qc5 qc6 nb ncas vdd vss" in netlists["tail_dac.sp"]
+    assert ".subckt cap_bank tp tn fc0 fc1 fc2 fc3 fc4 vdd vss" in netlists["cap_bank.sp"]
+    for text in netlists.values():
+        assert " m=" not in text
+
+
+def test_sizing_lands_on_its_own_targets(ekv_tables, tmp_path):
+    size_qbpf.run(ekv_tables, tmp_path)
+    report = (tmp_path / "sizing.md").read_text()
+    rows = [line for line in report.splitlines() if line.startswith("| tt |")]
+    assert rows, "no tt row in sizing.md"
+    cells = [cell.strip() for cell in rows[0].split("|")]
+    f0 = float(cells[3].split()[0]) * 1e9
+    q = float(cells[8])
+    assert abs(f0 - 2.442e9) < 7.5e6
+    assert abs(q - 30.0) < 1.0
