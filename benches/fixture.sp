@@ -18,21 +18,23 @@ rsrcp srcp inp 50 noisy=0
 rsrcn srcn inn 50 noisy=0
 
 * code drivers: the trim sets vfcode and vqcode to whole numbers, and each bit
-* is driven at vss or at the supply source's level through 1 kOhm
+* is driven at vss or at the supply source's level through 1 kOhm. The bits
+* are read half a count above the code, so that a solver's rounding of an
+* exact whole number never flips a bit between Newton iterations.
 vfcode fcode 0 dc 0
 vqcode qcode 0 dc 0
-bfc0 dfc0 0 v = v(vsup)*(floor(v(fcode)) - 2*floor(v(fcode)/2))
-bfc1 dfc1 0 v = v(vsup)*(floor(v(fcode)/2) - 2*floor(v(fcode)/4))
-bfc2 dfc2 0 v = v(vsup)*(floor(v(fcode)/4) - 2*floor(v(fcode)/8))
-bfc3 dfc3 0 v = v(vsup)*(floor(v(fcode)/8) - 2*floor(v(fcode)/16))
-bfc4 dfc4 0 v = v(vsup)*(floor(v(fcode)/16) - 2*floor(v(fcode)/32))
-bqc0 dqc0 0 v = v(vsup)*(floor(v(qcode)) - 2*floor(v(qcode)/2))
-bqc1 dqc1 0 v = v(vsup)*(floor(v(qcode)/2) - 2*floor(v(qcode)/4))
-bqc2 dqc2 0 v = v(vsup)*(floor(v(qcode)/4) - 2*floor(v(qcode)/8))
-bqc3 dqc3 0 v = v(vsup)*(floor(v(qcode)/8) - 2*floor(v(qcode)/16))
-bqc4 dqc4 0 v = v(vsup)*(floor(v(qcode)/16) - 2*floor(v(qcode)/32))
-bqc5 dqc5 0 v = v(vsup)*(floor(v(qcode)/32) - 2*floor(v(qcode)/64))
-bqc6 dqc6 0 v = v(vsup)*(floor(v(qcode)/64) - 2*floor(v(qcode)/128))
+bfc0 dfc0 0 v = v(vsup)*(floor((v(fcode)+0.5)) - 2*floor((v(fcode)+0.5)/2))
+bfc1 dfc1 0 v = v(vsup)*(floor((v(fcode)+0.5)/2) - 2*floor((v(fcode)+0.5)/4))
+bfc2 dfc2 0 v = v(vsup)*(floor((v(fcode)+0.5)/4) - 2*floor((v(fcode)+0.5)/8))
+bfc3 dfc3 0 v = v(vsup)*(floor((v(fcode)+0.5)/8) - 2*floor((v(fcode)+0.5)/16))
+bfc4 dfc4 0 v = v(vsup)*(floor((v(fcode)+0.5)/16) - 2*floor((v(fcode)+0.5)/32))
+bqc0 dqc0 0 v = v(vsup)*(floor((v(qcode)+0.5)) - 2*floor((v(qcode)+0.5)/2))
+bqc1 dqc1 0 v = v(vsup)*(floor((v(qcode)+0.5)/2) - 2*floor((v(qcode)+0.5)/4))
+bqc2 dqc2 0 v = v(vsup)*(floor((v(qcode)+0.5)/4) - 2*floor((v(qcode)+0.5)/8))
+bqc3 dqc3 0 v = v(vsup)*(floor((v(qcode)+0.5)/8) - 2*floor((v(qcode)+0.5)/16))
+bqc4 dqc4 0 v = v(vsup)*(floor((v(qcode)+0.5)/16) - 2*floor((v(qcode)+0.5)/32))
+bqc5 dqc5 0 v = v(vsup)*(floor((v(qcode)+0.5)/32) - 2*floor((v(qcode)+0.5)/64))
+bqc6 dqc6 0 v = v(vsup)*(floor((v(qcode)+0.5)/64) - 2*floor((v(qcode)+0.5)/128))
 rfc0 dfc0 fc0 1k noisy=0
 rfc1 dfc1 fc1 1k noisy=0
 rfc2 dfc2 fc2 1k noisy=0

@@ -148,10 +148,9 @@ def step_figures(folder):
 
 
 def function_figures(folder):
-    settle, gain_ac = read_facts(folder / "function_facts.txt", ["tone_settle", "gain_sup"])
+    settle, gain_ac, *frequencies = read_facts(folder / "function_facts.txt", ["tone_settle", "gain_sup", "f_center", "f_low", "f_high"])
     output = {}
-    for name in ("center", "low", "high"):
-        (frequency,) = read_facts(folder / "function_facts.txt", [f"f_{name}"])
+    for name, frequency in zip(("center", "low", "high"), frequencies):
         time, (out, into) = read_waves(folder / f"tone_{name}.txt")
         stop = whole_cycles(time, frequency, settle)
         output[name] = amplitude(time, out, frequency, settle, stop)
