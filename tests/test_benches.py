@@ -19,7 +19,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import tones  # noqa: E402
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not KIT.is_dir(), reason="ngspice or the kit is missing")
+
+
+@pytest.fixture
+def ngspice_and_kit():
+    """A deck test that cannot run fails: ngspice and the kit must be here."""
+    assert shutil.which("ngspice"), "ngspice is missing"
+    assert KIT.is_dir(), f"the kit's ngspice folder is missing: {KIT}"
+
+
+needs_ngspice = pytest.mark.usefixtures("ngspice_and_kit")
 
 # stand-in defaults, as in tests/cases/rlc_standin.sp
 STANDIN = {"rlc_gm": 4e-3, "rlc_sign": 1, "rlc_cubic": 0, "rlc_l": 5e-9, "rlc_r0": 920.6, "rlc_c0": 0.742e-12,

@@ -24,3 +24,51 @@ carry about 12% less than their ratio. Fix: the reference current is sized for i
 
 **vcmi ripple.** vcmi followed vdd at -21 dB at 100 MHz, through the mirror PMOS drain
 junction. Fix: 2 pF of cap_cmim decoupling to vss (now -27 dB).
+
+## Sizing procedure
+
+**Pair's VGS 60 mV low.** The first tables were made at VSB = 0, but the pair's sources sit
+near 0.65 V with the bulk on vss. Fix: the tables have a VSB axis, and the pair is read at
+VSB = vdd - VGS.
+
+**Capacitance per um 13% high.** The table device was 4 um with two fingers, and the kit adds
+a fixed gate and drain capacitance to every device. Fix: a 20 um, ten-finger table device.
+
+**DAC unit at 4.7 uA, not 5 uA.** The unit mirror's drain sits near 0.28 V against the
+reference diode's 0.42 V. Fix: the script takes the unit current from the tables at the
+mirror's drain voltage.
+
+**Bank loss 6 uS low.** The loss model missed the 55 mOhm series resistance inside each
+cap_cmim. Fix: it is included.
+
+**Bank bit solve failing for small switches.** The capacitance step rises and then falls as
+the MIM grows over a small switch. Fix: the MIM is capped at four steps, and switch widths
+that cannot reach their step are skipped.
+
+**Corner circuits read from the wrong library.** ngspice's `circbyline` lowercases a `.lib`
+file name. Fix: the table deck writes each corner's circuit with `echo` and sources it.
+
+## Benches
+
+**Operating point lost under mismatch.** At ss_cold, 18 of 20 ripple samples failed with
+"timestep too small" at one Q code, and every later analysis in the run failed from the NaN
+it left. The code drivers decoded exact whole-number voltages with floor(), so a solver's
+rounding of 8 to 7.9999999 flipped bits between Newton iterations. Fix: the bits are decoded
+half a count above the code. All 20 samples now converge at every corner.
+
+**Supply alter read a node.** A bench that runs `op` and then `alter vsup dc = vdd` took the
+node voltage v(vdd) of the last plot instead of the parameter, so both points ran at 1.2 V.
+Fix: such benches name the parameter as const.vdd.
+
+**.noise after a save list.** ngspice saved no noise data. Fix: the noise bench saves
+everything.
+
+**Six digits through `$&`.** Tone frequencies passed as text were up to 5 kHz off, which leaked
+about -72 dBc into the IM3 bins. Fix: tones come from a B-source that reads DC sources set by
+`alter` at full precision.
+
+**Trim state lost between analyses.** A vector made after an analysis belongs to its plot and
+went when the plot did. Fix: all trim state is declared in the const plot first.
+
+**Repeated last time point.** A transient can end on a time point repeated to ten digits,
+which the post script refused. Fix: the later row is kept; only time running backwards fails.
