@@ -51,9 +51,12 @@ sim: tools
 	@for b in $(BENCHES); do \
 	    echo "== $$b"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
 
+# the tables that signoff sim leaves, one a bench
 results:
-	$(PYTHON) docs/results.py build/signoff > build/results.md
-	@cat build/results.md
+	@for b in $(BENCHES); do \
+	    t=build/signoff/qbpf.sim.$$b/spec/table.md; \
+	    test -f $$t || { echo "no results for $$b: run make sim"; exit 1; }; \
+	    echo "== $$b (signoff sim, tt, schematic)"; cat $$t; done
 
 signoff: tools
 	$(SIGNOFF) run $(CONFIG)
