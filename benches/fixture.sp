@@ -23,18 +23,20 @@ rsrcn srcn inn 50 noisy=0
 * exact whole number never flips a bit between Newton iterations.
 vfcode fcode 0 dc 0
 vqcode qcode 0 dc 0
-bfc0 dfc0 0 v = v(vsup)*(floor((v(fcode)+0.5)) - 2*floor((v(fcode)+0.5)/2))
-bfc1 dfc1 0 v = v(vsup)*(floor((v(fcode)+0.5)/2) - 2*floor((v(fcode)+0.5)/4))
-bfc2 dfc2 0 v = v(vsup)*(floor((v(fcode)+0.5)/4) - 2*floor((v(fcode)+0.5)/8))
-bfc3 dfc3 0 v = v(vsup)*(floor((v(fcode)+0.5)/8) - 2*floor((v(fcode)+0.5)/16))
-bfc4 dfc4 0 v = v(vsup)*(floor((v(fcode)+0.5)/16) - 2*floor((v(fcode)+0.5)/32))
-bqc0 dqc0 0 v = v(vsup)*(floor((v(qcode)+0.5)) - 2*floor((v(qcode)+0.5)/2))
-bqc1 dqc1 0 v = v(vsup)*(floor((v(qcode)+0.5)/2) - 2*floor((v(qcode)+0.5)/4))
-bqc2 dqc2 0 v = v(vsup)*(floor((v(qcode)+0.5)/4) - 2*floor((v(qcode)+0.5)/8))
-bqc3 dqc3 0 v = v(vsup)*(floor((v(qcode)+0.5)/8) - 2*floor((v(qcode)+0.5)/16))
-bqc4 dqc4 0 v = v(vsup)*(floor((v(qcode)+0.5)/16) - 2*floor((v(qcode)+0.5)/32))
-bqc5 dqc5 0 v = v(vsup)*(floor((v(qcode)+0.5)/32) - 2*floor((v(qcode)+0.5)/64))
-bqc6 dqc6 0 v = v(vsup)*(floor((v(qcode)+0.5)/64) - 2*floor((v(qcode)+0.5)/128))
+bfhalf fhalf 0 v = v(fcode) + 0.5
+bqhalf qhalf 0 v = v(qcode) + 0.5
+bfc0 dfc0 0 v = v(vsup)*(floor(v(fhalf)) - 2*floor(v(fhalf)/2))
+bfc1 dfc1 0 v = v(vsup)*(floor(v(fhalf)/2) - 2*floor(v(fhalf)/4))
+bfc2 dfc2 0 v = v(vsup)*(floor(v(fhalf)/4) - 2*floor(v(fhalf)/8))
+bfc3 dfc3 0 v = v(vsup)*(floor(v(fhalf)/8) - 2*floor(v(fhalf)/16))
+bfc4 dfc4 0 v = v(vsup)*(floor(v(fhalf)/16) - 2*floor(v(fhalf)/32))
+bqc0 dqc0 0 v = v(vsup)*(floor(v(qhalf)) - 2*floor(v(qhalf)/2))
+bqc1 dqc1 0 v = v(vsup)*(floor(v(qhalf)/2) - 2*floor(v(qhalf)/4))
+bqc2 dqc2 0 v = v(vsup)*(floor(v(qhalf)/4) - 2*floor(v(qhalf)/8))
+bqc3 dqc3 0 v = v(vsup)*(floor(v(qhalf)/8) - 2*floor(v(qhalf)/16))
+bqc4 dqc4 0 v = v(vsup)*(floor(v(qhalf)/16) - 2*floor(v(qhalf)/32))
+bqc5 dqc5 0 v = v(vsup)*(floor(v(qhalf)/32) - 2*floor(v(qhalf)/64))
+bqc6 dqc6 0 v = v(vsup)*(floor(v(qhalf)/64) - 2*floor(v(qhalf)/128))
 rfc0 dfc0 fc0 1k noisy=0
 rfc1 dfc1 fc1 1k noisy=0
 rfc2 dfc2 fc2 1k noisy=0

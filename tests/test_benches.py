@@ -20,7 +20,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import tones  # noqa: E402
 
 
-
 @pytest.fixture
 def ngspice_and_kit():
     """A deck test that cannot run fails: ngspice and the kit must be here."""
