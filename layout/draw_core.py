@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Draw the core blocks (neg_gm, tail_dac, cap_bank) into build/gds/NAME.gds from ip/*.sp."""
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+BLOCKS = ("neg_gm", "tail_dac", "cap_bank")
+
+
+def draw(name, out):
+    module = importlib.import_module(f"layout.{name}")
+    library = gdstk.Library(name=name, unit=1e-6, precision=1e-9)
+    top = module.draw(library)
+    if top.name != name:
+        raise RuntimeError(f"layout.{name} drew a top cell named {top.name}")
+    for cell in [top] + top.dependencies(True):
+        if cell not in library.cells:
+            library.add(cell)
+    out.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out / f"{name}.gds"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("blocks", nargs="*", default=list(BLOCKS), help="blocks to draw (default: all)")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    args = parser.parse_args(argv)
+    for name in args.blocks:
+        if name not in BLOCKS:
+            parser.error(f"no drawing for {name}: one of {', '.join(BLOCKS)}")
+        draw(name, Path(args.out))
+        print(f"drew {name}")
+
+
+if __name__ == "__main__":
+    main()
