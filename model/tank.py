@@ -170,3 +170,22 @@ def noise_power(f_low, f_high, rp, lp, capacitance, gm0_value, mos_density, cels
         weight = 0.5 if index in (0, points - 1) else 1.0
         total += weight * abs(impedance(f, rp, lp, capacitance, gm0_value)) ** 2
     return 2.0 * total * step * density
+
+
+# two tones in band (the linearity of the Q-enhanced tank)
+# The pair's differential current is i(v) = g1 v + g3 v^3 in the tank's differential
+# voltage v. Its IM3 current sees the enhanced tank, Gp (1 - Gm0 Rp) = Gp Q0 / Q, not Gp.
+
+def lorentz(r_enh, q, f0, offset):
+    """|Z| of the enhanced tank at an offset from f0."""
+    return r_enh / math.sqrt(1.0 + (2.0 * q * offset / f0) ** 2)
+
+
+def ip3_swing(g3, z_im3):
+    """Tank amplitude a tone at which IM3 would meet the fundamental: (3/4) |g3| A^3 |Z3| = A."""
+    return math.sqrt(4.0 / (3.0 * abs(g3) * z_im3))
+
+
+def available_dbm(v_peak, r_source):
+    """Available power of a source of open-circuit amplitude v_peak, dBm."""
+    return 10.0 * math.log10(v_peak * v_peak / (8.0 * r_source) / 1e-3)

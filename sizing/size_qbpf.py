@@ -31,8 +31,13 @@ VDD = 1.2
 VDD_MIN = 1.14
 
 # loads of the other blocks on the tank, per side, from their block benches at tt, 1.2 V
-GM_IN_G = 58e-6        # gm_in cascode output conductance at f0
-GM_IN_C = 53.4e-15     # gm_in cascode drain capacitance at f0
+# (benches/gm_in.sp: signoff sim signoff/qbpf.toml gm_in --corner tt)
+GM_IN_G = 34.7e-6      # gm_in cascode output conductance at f0
+GM_IN_C = 32.0e-15     # gm_in cascode drain capacitance at f0
+GM_IN_GM = 3.21e-3     # gm_in differential transconductance from the pins at f0
+GM_IN_GM_FIRST = 4.92e-3  # the first cut's, 40 um pair, for the linearity record
+FIRST_CUT_W = 18.5     # the first cut's pair, one unit a code step, for the same record
+FIRST_CUT_L = 0.13
 BUFFER_G = -28e-6      # follower gate: its source load makes the input conductance negative
 BUFFER_C = 14.4e-15    # follower gate capacitance at f0
 
@@ -53,6 +58,8 @@ X_BOTTOM_MAX = 0.25    # Gm0 Rp at code 0, under 0.3
 Q_STEP_MAX = 2.0
 DAC_SWITCH_L = 0.13
 DAC_SWITCH_DROP = 0.01  # bit switch drop at ss_cold, 1.14 V
+DAC_LSB_UNITS = (1, 2, 3)  # mirror units a code step: the DAC's full scale follows the pair's current
+HEADROOM_MIN = 0.05    # every DAC device over its Vdsat at ss_cold, 1.14 V, Q = 80 code
 
 # pair
 PAIR_LENGTHS = (0.13, 0.18, 0.25)
@@ -76,6 +83,12 @@ RPPD_W = 0.5
 
 # budgets
 C_PAR_MAX = 0.45e-12
+LAYOUT_ALLOWANCE = 40e-15  # the drawn core's extraction over the wire loads it replaces, a side
+
+# two-tone test of the iip3 bench: tones f0 -/+ 10 MHz from a 100 ohm differential source
+TONE_OFFSET = 10e6
+R_SOURCE = 100.0
+SWING_FIT = 0.3        # tank amplitude range of the pair's cubic fit, V differential
 CORE_CURRENT_MAX = 0.8e-3
 
 # kit: cap_cmim 1.5 fF/um2 and 40 aF/um of edge, corners scale the area term by 0.9 and 1.1, 55 mOhm;
@@ -193,6 +206,18 @@ class DeviceTable:
         u = (vsb - b0) / (b1 - b0)
         return at_vds(b0) * (1.0 - u) + at_vds(b1) * u
 
+    def current(self, length, vds, vgs, vsb=0.0):
+        """Drain current per um, cubic in VGS between grid points with gm as its slope, so that a
+        third-order term taken from it is the device's and not the linear interpolation's."""
+        j = _bracket(self.vgs, vgs)
+        g0, g1 = self.vgs[j], self.vgs[j + 1]
+        h = g1 - g0
+        t = (vgs - g0) / h
+        y0, y1 = (self.value("id_w", length, vds, g, vsb) for g in (g0, g1))
+        d0, d1 = (self.value("gm_w", length, vds, g, vsb) * h for g in (g0, g1))
+        return ((2 * t ** 3 - 3 * t ** 2 + 1) * y0 + (t ** 3 - 2 * t ** 2 + t) * d0
+                + (-2 * t ** 3 + 3 * t ** 2) * y1 + (t ** 3 - t ** 2) * d1)
+
 
 def _bracket(points, x):
     """Index of the grid interval holding x, the end intervals beyond the grid."""
@@ -256,6 +281,46 @@ def pair_at_gm0(table, length, width, gm0):
     vgs = solve_increasing(lambda v: pair_point(table, length, width, v).gm0, gm0,
                            table.vgs[0], top, f"pair Gm0 {gm0 * 1e3:.3f} mS at W {width} um, L {length} um")
     return pair_point(table, length, width, vgs)
+
+
+def pair_cubic(table, length, width, tail):
+    """The pair's differential current against the tank's differential voltage v, as g1 v + g3 v^3.
+
+    M1's gate sits at vdd - v/2 and its drain at vdd + v/2, M2's the other way round, and the
+    common source where their currents add to the tail. A fifth-order term is fitted too, over
+    +/- SWING_FIT, so that it does not fold into g3.
+    """
+    def currents(v):
+        def one(vs, sign):
+            return table.current(length, VDD + sign * v / 2.0 - vs, VDD - sign * v / 2.0 - vs, vs) * width
+
+        vs = solve_increasing(lambda x: -(one(x, 1.0) + one(x, -1.0)), -tail, 0.0, VDD,
+                              f"pair source at {tail * 1e6:.0f} uA")
+        return 0.5 * (one(vs, 1.0) - one(vs, -1.0))
+
+    points = [SWING_FIT * (k / 15.0) for k in range(-15, 16)]
+    rows = [(v, v ** 3, v ** 5) for v in points]
+    values = [currents(v) for v in points]
+    # least squares for three odd terms by the normal equations
+    normal = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
+    right = [sum(r[i] * y for r, y in zip(rows, values)) for i in range(3)]
+    g1, g3, _ = _solve3(normal, right)
+    return g1, g3
+
+
+def _solve3(matrix, vector):
+    """Gaussian elimination with partial pivoting, 3 x 3."""
+    a = [row[:] + [value] for row, value in zip(matrix, vector)]
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda r: abs(a[r][column]))
+        a[column], a[pivot] = a[pivot], a[column]
+        for row in range(column + 1, 3):
+            factor = a[row][column] / a[column][column]
+            a[row] = [x - factor * y for x, y in zip(a[row], a[column])]
+    out = [0.0] * 3
+    for row in (2, 1, 0):
+        out[row] = (a[row][3] - sum(a[row][k] * out[k] for k in range(row + 1, 3))) / a[row][row]
+    return out
 
 
 def diode_vgs(table, length, width, current):
@@ -595,12 +660,13 @@ class Candidate:
     base: int
     c_pair: float
     units: dict           # (corner, Iref factor): one unit's current
+    lsb: int = 1          # mirror units a code step
 
     def tail(self, corner_name, code, iref=1.0):
-        return (self.base + code) * self.units[(corner_name, iref)]
+        return (self.base + self.lsb * code) * self.units[(corner_name, iref)]
 
 
-def build(inductor, tables, wires, length, width, fingers, units):
+def build(inductor, tables, wires, length, width, fingers, units, lsb=1):
     table_tt = tables["tt"]
     c_pair = pair_point(table_tt, length, width, 0.5).capacitance
     bank = None
@@ -627,7 +693,7 @@ def build(inductor, tables, wires, length, width, fingers, units):
         if worst > X_BOTTOM_MAX:
             break
         base = count
-    return Candidate(length, width, fingers, bank, tanks, ops, base, c_pair, units)
+    return Candidate(length, width, fingers, bank, tanks, ops, base, c_pair, units, lsb)
 
 
 TOP_CODE = 2 ** DAC_BITS - 1
@@ -642,39 +708,127 @@ def range_ok(candidate, tables):
     return True
 
 
-def choose_pair(inductor, tables, wires, units):
-    """Per L, the narrowest pair whose top Q code still passes Gm0 Rp = 1.1 at every corner; then the least capacitance.
+def headroom_ok(candidate, tables, switch_ron):
+    """The DAC's devices at least HEADROOM_MIN over Vdsat at ss_cold, 1.14 V, at the Q = 80 code, Iref 20% high."""
+    try:
+        code80 = code_for_q(candidate, tables, "ss_cold", Q_STRETCH, IREF_HIGH)[0]
+    except SizingError:
+        return False
+    head = headroom(candidate, tables, candidate.tail("ss_cold", code80, IREF_HIGH), switch_ron, IREF_HIGH)
+    return min(head["mirror_margin"], head["cascode_margin"]) >= HEADROOM_MIN
 
-    Gm0 at a given current grows with W, so the narrowest width is found by bisection on the width grid.
+
+def worst_q_step(candidate, tables):
+    steps = []
+    for corner in CORNERS:
+        for iref in (IREF_LOW, 1.0, IREF_HIGH):
+            code = code_for_q(candidate, tables, corner.name, Q_TARGET, iref)[0]
+            steps.append(q_step(candidate, tables, corner.name, code, iref))
+    return max(steps)
+
+
+def c_par_of(candidate, tables):
+    tank_tt = candidate.tanks["tt"]
+    return tank_tt.c_inductor + tank_tt.c_other + candidate.bank.parasitic(tables["tt"], CORNERS[0], F0)
+
+
+@dataclass
+class Linearity:
+    gm_id: float
+    vov_eff: float        # 2 / (gm/ID)
+    g3: float             # differential, A/V^3
+    r_enh: float          # differential, at f0
+    swing: float          # tank amplitude a tone at the intercept, V differential
+    v_pin: float          # source amplitude a tone at the intercept, V differential
+    iip3_dbm: float
+
+
+def linearity(candidate, tables, corner_name, code, gm_in=GM_IN_GM):
+    """Two-tone intercept of the trimmed filter, the pair's IM3 weighed against the enhanced tank."""
+    table = tables[corner_name]
+    op = candidate.ops[corner_name]
+    tail = candidate.tail(corner_name, code)
+    x, point = x_at(candidate.tanks[corner_name], op, table, candidate.length, candidate.width, tail)
+    q = q_at(op, x)
+    r_enh = tank.differential_resistance(op.rp) * q / op.q0
+    _, g3 = pair_cubic(table, candidate.length, candidate.width, tail)
+    swing = tank.ip3_swing(g3, tank.lorentz(r_enh, q, F0, 3.0 * TONE_OFFSET))
+    v_pin = swing / (gm_in * tank.lorentz(r_enh, q, F0, TONE_OFFSET))
+    gm_id = point.gm / point.current
+    return Linearity(gm_id, 2.0 / gm_id, g3, r_enh, swing, v_pin, tank.available_dbm(v_pin, R_SOURCE))
+
+
+@dataclass
+class Trial:
+    lsb: int
+    length: float
+    candidate: object     # None where no width meets the range and the headroom
+    c_par: float = 0.0
+    q_step: float = 0.0
+    current: float = 0.0
+    iip3: object = None
+    refused: str = ""
+
+
+def narrowest(inductor, tables, wires, units, switch_ron, length, lsb):
+    """The narrowest pair whose top Q code passes Gm0 Rp = 1.1 at every corner and whose tail
+    leaves the DAC its headroom: both grow with W, so a bisection on the width grid finds it."""
+    def at(step):
+        width = step * PAIR_W_STEP
+        fingers = fingers_for(width, PAIR_FINGER_MAX)
+        return build(inductor, tables, wires, length, on_grid_width(width, fingers), fingers, units, lsb)
+
+    def ok(candidate):
+        return range_ok(candidate, tables) and headroom_ok(candidate, tables, switch_ron)
+
+    low, high = 4, PAIR_W_COUNT
+    found = at(high)
+    if not ok(found):
+        return None
+    while high - low > 1:
+        middle = (low + high) // 2
+        candidate = at(middle)
+        if ok(candidate):
+            high, found = middle, candidate
+        else:
+            low = middle
+    return found
+
+
+def choose_core(inductor, tables, wires, units, switch_ron):
+    """Pair and DAC for the best two-tone intercept at tt within the budgets.
+
+    For each pair length and DAC step, the narrowest pair that the range and the headroom allow
+    runs at the lowest gm/ID, so the largest Vov_eff; C_par, the Q step and the core current
+    then accept or refuse it. Of those accepted, the highest predicted IIP3 wins, the least
+    capacitance on a tie.
     """
-    best = None
-    for length in (l for l in PAIR_LENGTHS if l in tables["tt"].lengths):
-        def at(step):
-            width = step * PAIR_W_STEP
-            fingers = fingers_for(width, PAIR_FINGER_MAX)
-            return build(inductor, tables, wires, length, on_grid_width(width, fingers), fingers, units)
-
-        low, high = 4, PAIR_W_COUNT
-        widest = at(high)
-        if not range_ok(widest, tables):
-            continue
-        found = widest
-        while high - low > 1:
-            middle = (low + high) // 2
-            candidate = at(middle)
-            if range_ok(candidate, tables):
-                high, found = middle, candidate
-            else:
-                low = middle
-        if low == 4:
-            candidate = at(low)
-            if range_ok(candidate, tables):
-                found = candidate
-        if best is None or found.c_pair < best.c_pair:
-            best = found
-    if best is None:
-        raise SizingError("target not reachable from the tables: no pair width gives the Q code its range")
-    return best
+    trials = []
+    for lsb in DAC_LSB_UNITS:
+        for length in (l for l in PAIR_LENGTHS if l in tables["tt"].lengths):
+            candidate = narrowest(inductor, tables, wires, units, switch_ron, length, lsb)
+            trial = Trial(lsb, length, candidate)
+            trials.append(trial)
+            if candidate is None:
+                trial.refused = "no width meets the range and the headroom"
+                continue
+            code30, _, tail30, _, _ = code_for_q(candidate, tables, "tt", Q_TARGET)
+            trial.c_par = c_par_of(candidate, tables)
+            trial.q_step = worst_q_step(candidate, tables)
+            trial.current = tail30
+            trial.iip3 = linearity(candidate, tables, "tt", code30)
+            if trial.c_par + LAYOUT_ALLOWANCE > C_PAR_MAX:
+                trial.refused = "C_par with the layout allowance"
+            elif trial.q_step > Q_STEP_MAX:
+                trial.refused = "Q step"
+            elif tail30 > CORE_CURRENT_MAX:
+                trial.refused = "core current"
+    accepted = [t for t in trials if t.candidate is not None and not t.refused]
+    if not accepted:
+        raise SizingError("target not reachable from the tables: no pair and DAC step meets the range, "
+                          "the headroom and the budgets")
+    best = max(accepted, key=lambda t: (round(t.iip3.iip3_dbm, 2), -t.c_par))
+    return best.candidate, trials
 
 
 def code_for_q(candidate, tables, corner_name, q_target, iref=1.0):
@@ -770,7 +924,9 @@ def write_neg_gm(candidate, point, tail, code):
         ".subckt neg_gm tp tn tail vss",
         f"* Gm0 = gm - gds = {point.gm0 * 1e3:.3f} mS a side at {point.current * 1e6:.1f} uA (tail {tail * 1e6:.0f} uA, Q code {code}),",
         f"* gm/ID {gm_id:.1f}, VGS = VDS {point.vgs:.3f} V, {per_side:.1f} fF a side at tt; W is the narrowest that keeps",
-        f"* Gm0 Rp past {X_TOP_MIN:g} at the top Q code at every corner, L {candidate.length:g} um for the least capacitance",
+        f"* Gm0 Rp past {X_TOP_MIN:g} at the top Q code at every corner and the DAC's headroom at ss_cold, 1.14 V:",
+        f"* the lowest gm/ID and so the widest linear range; L {candidate.length:g} um, {candidate.lsb} DAC "
+        f"unit{'s' if candidate.lsb > 1 else ''} a code step, for the best IIP3",
         f"xm1 tp tn tail vss sg13_lv_nmos w={candidate.width:g}u l={candidate.length:g}u ng={candidate.fingers}",
         f"xm2 tn tp tail vss sg13_lv_nmos w={candidate.width:g}u l={candidate.length:g}u ng={candidate.fingers}",
         ".ends neg_gm",
@@ -781,8 +937,10 @@ def write_neg_gm(candidate, point, tail, code):
 
 def write_tail_dac(candidate, switch_width, switch_drop):
     base = candidate.base
+    lsb = candidate.lsb
     lines = [
-        "* tail_dac: cascoded binary tail current sink, 5 uA a unit from nb",
+        f"* tail_dac: cascoded binary tail current sink, {lsb * I_UNIT * 1e6:g} uA a code step "
+        f"({lsb} unit{'s' if lsb > 1 else ''} of 5 uA from nb)",
         HEADER.rstrip(),
         "",
         ".subckt tail_dac tail qc0 qc1 qc2 qc3 qc4 qc5 qc6 nb ncas vdd vss",
@@ -800,7 +958,7 @@ def write_tail_dac(candidate, switch_width, switch_drop):
         f"* then the cascode on ncas; switch drop {switch_drop * 1e3:.1f} mV at ss_cold, 1.14 V, Iref 20% high",
     ]
     for bit in range(DAC_BITS):
-        units = 2 ** bit
+        units = lsb * 2 ** bit
         lines += [
             f"* bit {bit}: {units} unit{'s' if units > 1 else ''}, {units * I_UNIT * 1e6:g} uA",
             f"xm{bit} m{bit} nb vss vss sg13_lv_nmos w={units * UNIT_W:g}u l={MIRROR_L:g}u ng={units}",
@@ -923,7 +1081,10 @@ def write_report(candidate, tables, inductor, wires, results):
     add("| block | device | size | reason |")
     add("|---|---|---|---|")
     add(f"| neg_gm | xm1, xm2 | W {candidate.width:g} um, L {candidate.length:g} um, ng {candidate.fingers} | "
-        f"narrowest W giving Gm0 Rp >= {X_TOP_MIN:g} at the top Q code, Iref 20% low, at every corner |")
+        f"narrowest W giving Gm0 Rp >= {X_TOP_MIN:g} at the top Q code, Iref 20% low, at every corner, "
+        f"with the DAC's headroom; L and DAC step for the best IIP3 (Linearity) |")
+    add(f"| tail_dac | code step | {candidate.lsb} unit{'s' if candidate.lsb > 1 else ''}, "
+        f"{candidate.lsb * I_UNIT * 1e6:g} uA | the DAC's full scale follows the pair's current (Linearity) |")
     add(f"| tail_dac | mirror unit | W {UNIT_W:g} um, L {MIRROR_L:g} um, {I_UNIT * 1e6:g} uA | the bias contract |")
     add(f"| tail_dac | cascode unit | W {UNIT_W:g} um, L {CASCODE_L:g} um | the bias contract |")
     add(f"| tail_dac | bit switch unit | W {results['dac_switch_width']:g} um, L {DAC_SWITCH_L:g} um | "
@@ -965,6 +1126,54 @@ def write_report(candidate, tables, inductor, wires, results):
         op = at_code(tank_tt, candidate.bank, tables["tt"], code)
         add(f"| {code} | {op.frequency / 1e9:.4f} GHz | {op.capacitance * 1e15:.1f} fF | {op.g_bank * 1e6:.1f} uS |")
     add("")
+    lin = results["linearity"]
+    first_pair = results["first_pair"]
+    first_cut = results["first_cut"]
+    add("## Linearity at tt")
+    add("")
+    add("The pair sets IM3: its third-order current sees the enhanced tank, Gp (1 - Gm0 Rp), so the tank "
+        "swing at the intercept is a few Vov_eff whatever Q0 is. The pair's differential current is fitted "
+        f"from the tables as g1 v + g3 v^3 + g5 v^5 over +/-{SWING_FIT:g} V; the intercept is "
+        "(3/4) |g3| A^2 |Z(f0 +/- 3 df)| = 1 with tones at f0 -/+ df, "
+        f"df = {TONE_OFFSET / 1e6:g} MHz, and the pins' amplitude is A over gm_in's transconductance and "
+        "|Z(f0 +/- df)|. gm_in's own third order is left out.")
+    add("")
+    add("| design | pair | gm/ID | Vov_eff | tank swing at the intercept | gm_in | predicted IIP3 |")
+    add("|---|---|---|---|---|---|---|")
+    add(f"| first cut | W {FIRST_CUT_W:g} um, 1 unit a step | {first_cut.gm_id:.1f} | {first_cut.vov_eff * 1e3:.0f} mV | "
+        f"{first_cut.swing:.3f} V | {GM_IN_GM_FIRST * 1e3:.2f} mS | {first_cut.iip3_dbm:.1f} dBm |")
+    add(f"| first-cut pair, gm_in cut | W {FIRST_CUT_W:g} um, 1 unit a step | {first_pair.gm_id:.1f} | "
+        f"{first_pair.vov_eff * 1e3:.0f} mV | {first_pair.swing:.3f} V | {GM_IN_GM * 1e3:.2f} mS | "
+        f"{first_pair.iip3_dbm:.1f} dBm |")
+    add(f"| this design | W {candidate.width:g} um, L {candidate.length:g} um, {candidate.lsb} "
+        f"unit{'s' if candidate.lsb > 1 else ''} a step | {lin.gm_id:.1f} | {lin.vov_eff * 1e3:.0f} mV | "
+        f"{lin.swing:.3f} V | {GM_IN_GM * 1e3:.2f} mS | {lin.iip3_dbm:.1f} dBm |")
+    add("")
+    add("| lever | change | IIP3 |")
+    add("|---|---|---|")
+    add(f"| pair at lower gm/ID, DAC full scale grown | gm/ID {first_pair.gm_id:.1f} to {lin.gm_id:.1f} | "
+        f"{lin.iip3_dbm - first_pair.iip3_dbm:+.1f} dB |")
+    add("| split tails with a source resistor | not used: its width or current for the same Gm0 and the DAC in two "
+        "matched halves, with C_par near its budget | 0 dB |")
+    add(f"| less gm_in (hand-sized, gm_in block bench) | {GM_IN_GM_FIRST * 1e3:.2f} to {GM_IN_GM * 1e3:.2f} mS | "
+        f"{first_pair.iip3_dbm - first_cut.iip3_dbm:+.1f} dB |")
+    add(f"| all | | {lin.iip3_dbm - first_cut.iip3_dbm:+.1f} dB, to {lin.iip3_dbm:.1f} dBm against -20 dBm |")
+    add("")
+    add("Each pair length and DAC step tried, at the narrowest width that the Q code's range and the DAC's "
+        "headroom allow:")
+    add("")
+    add("| DAC step | L | W | gm/ID at Q = 30 | C_par + allowance | worst Q step | tail at Q = 30 | IIP3 | outcome |")
+    add("|---|---|---|---|---|---|---|---|---|")
+    for trial in results["trials"]:
+        if trial.candidate is None:
+            add(f"| {trial.lsb} | {trial.length:g} um | | | | | | | {trial.refused} |")
+            continue
+        outcome = f"refused: {trial.refused}" if trial.refused else (
+            "chosen" if trial.candidate is candidate else "accepted")
+        add(f"| {trial.lsb} | {trial.length:g} um | {trial.candidate.width:g} um | {trial.iip3.gm_id:.1f} | "
+            f"{(trial.c_par + LAYOUT_ALLOWANCE) * 1e15:.0f} fF | {trial.q_step:.2f} | {trial.current * 1e6:.0f} uA | "
+            f"{trial.iip3.iip3_dbm:.1f} dBm | {outcome} |")
+    add("")
     add("## Checks")
     add("")
     add("| check | predicted | limit | result |")
@@ -1001,7 +1210,7 @@ def size(tables_folder, out_folder):
     wire_side = 0.5 * (wires["tp"] + wires["tn"])
     dac_width, dac_ron = dac_switch_width(tables)
     units = unit_currents(tables, dac_width)
-    candidate = choose_pair(inductor, tables, wire_side, units)
+    candidate, trials = choose_core(inductor, tables, wire_side, units, dac_ron)
 
     code30, q30, tail30, x30, _ = code_for_q(candidate, tables, "tt", Q_TARGET)
     point = pair_at_current(tables["tt"], candidate.length, candidate.width, tail30 / 2.0)
@@ -1068,8 +1277,14 @@ def size(tables_folder, out_folder):
         ("tail node, ss_cold, 1.14 V, Q = 30 code", f"{head['tail']:.3f} V", "", None),
     ]
     bank_codes = sorted({0, 2 ** BANK_BITS - 1, *(r["bank"] for r in rows)})
+    first = Candidate(FIRST_CUT_L, FIRST_CUT_W, fingers_for(FIRST_CUT_W, PAIR_FINGER_MAX), candidate.bank,
+                      candidate.tanks, candidate.ops, candidate.base, candidate.c_pair, units, 1)
+    first_code = code_for_q(first, tables, "tt", Q_TARGET)[0]
     results = {"tail30": tail30, "corners": rows, "checks": checks, "bank_codes": bank_codes,
-               "dac_switch_width": dac_width, "dac_switch_ron": dac_ron}
+               "dac_switch_width": dac_width, "dac_switch_ron": dac_ron, "trials": trials,
+               "linearity": linearity(candidate, tables, "tt", code30),
+               "first_pair": linearity(first, tables, "tt", first_code),
+               "first_cut": linearity(first, tables, "tt", first_code, GM_IN_GM_FIRST)}
 
     out = Path(out_folder)
     out.mkdir(parents=True, exist_ok=True)

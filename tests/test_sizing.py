@@ -158,3 +158,42 @@ def test_sizing_lands_on_its_own_targets(ekv_tables, tmp_path):
     q = float(cells[8])
     assert abs(f0 - 2.442e9) < 7.5e6
     assert abs(q - 30.0) < 1.0
+
+
+def write_square_law_table(path, k_per_um, vt):
+    """id = k/2 (VGS - Vt)^2 per um, flat in VDS and VSB: a pair whose cubic term is known."""
+    lines = ["# square-law stand-in, written by tests/test_sizing.py", ",".join(size_qbpf.TABLE_COLUMNS)]
+    for vsb in (0.0, 0.5, 1.0):
+        for vds in (0.0, 0.6, 1.2):
+            for index in range(49):
+                vgs = 0.025 * index
+                over = max(vgs - vt, 0.0)
+                current, gm = 0.5 * k_per_um * over * over, k_per_um * over
+                values = (0.13, vsb, vds, vgs, current, gm, 1e-9, 0.0, 0.0, 1e-15, 1e-15, 1e-15, 1e-15)
+                lines.append(",".join(f"{value:.9g}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("tail", [150e-6, 300e-6])
+def test_pair_cubic_of_a_square_law_pair(tmp_path, tail):
+    # a square-law pair at tail I: i1 - i2 = sqrt(k I) vd - k^1.5 / (8 sqrt(I)) vd^3 + ...; the
+    # cross-coupled pair sees vd = -v, and its differential current is half of that
+    k_per_um, width = 1e-4, 10.0
+    write_square_law_table(tmp_path / "square.csv", k_per_um, 0.3)
+    table = size_qbpf.DeviceTable(tmp_path / "square.csv", "square.csv")
+    k = k_per_um * width
+    g1, g3 = size_qbpf.pair_cubic(table, 0.13, width, tail)
+    assert g1 == pytest.approx(-0.5 * math.sqrt(k * tail), rel=0.01)
+    assert g3 == pytest.approx(k ** 1.5 / (16.0 * math.sqrt(tail)), rel=0.05)
+
+
+def test_ip3_relations_known_answers():
+    from model import tank
+    # (3/4) |g3| A^2 |Z| = 1: g3 = 4/3 mA/V^3 and |Z| = 1 kOhm put A at 1 V, either sign of g3
+    assert tank.ip3_swing(4e-3 / 3.0, 1e3) == pytest.approx(1.0)
+    assert tank.ip3_swing(-4e-3 / 3.0, 1e3) == pytest.approx(1.0)
+    assert tank.ip3_swing(4e-3 / 3.0, 4e3) == pytest.approx(0.5)
+    # 1 V peak from 100 ohm: 1.25 mW available
+    assert tank.available_dbm(1.0, 100.0) == pytest.approx(10 * math.log10(1.25), abs=1e-9)
+    # Q 30 at 2.442 GHz: half power 40.7 MHz off f0
+    assert tank.lorentz(1e3, 30.0, 2.442e9, 2.442e9 / 60.0) == pytest.approx(1e3 / math.sqrt(2.0))
