@@ -1,20 +1,25 @@
-# qbpf: build, size, simulate and sign off
-#   make        set-up, tables, sizing, every bench at tt, results table
-#   make check  what CI runs: set-up, rebuild, tests, the whole sign-off
+# qbpf: build, size, draw, simulate and sign off
+#   make        set-up, tables, sizing, the drawn core, every bench at tt, results table
+#   make check  what CI runs: set-up, rebuild, tests, the whole sign-off of every configuration
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON     ?= python3
+# the Python with KLayout's module, which runs the kit's PCells
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 SIGNOFF    := signoff
 CONFIG     := signoff/qbpf.toml
+CONFIGS    := $(CONFIG) signoff/neg_gm.toml signoff/tail_dac.toml signoff/cap_bank.toml
+CROSSINGS  := ff_hot_bcs,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs
 KIT_INIT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 BENCHES    := ac noise step ripple power function q80 iip3
 
-.PHONY: all setup tools tables sizing generate test signoff check sim results clean
+.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings clean
 
-all: setup tables sizing sim results
+all: setup tables sizing layout sim results
 
 # set-up
 setup: tools
@@ -24,6 +29,7 @@ tools:
 	@for t in ngspice $(SIGNOFF) $(PYTHON); do \
 	    command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -f $(KIT_INIT) || { echo "missing kit: $(KIT_INIT)"; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "missing KLayout module in $(PYTHON_EXE)"; exit 1; }
 
 # gm/ID and capacitance tables
 tables: build/tables/.done
@@ -43,11 +49,15 @@ generate: sizing
 	cp build/sizing/neg_gm.sp build/sizing/tail_dac.sp build/sizing/cap_bank.sp ip/
 	cp build/sizing/sizing.md docs/sizing.md
 
+# the drawn core, from the committed netlists in ip/
+layout: setup
+	$(PYTHON) layout/draw_core.py --out build/gds
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every bench once at tt, while designing
-sim: tools
+sim: tools layout
 	@for b in $(BENCHES); do \
 	    echo "== $$b"; $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
 
@@ -58,8 +68,16 @@ results:
 	    test -f $$t || { echo "no results for $$b: run make sim"; exit 1; }; \
 	    echo "== $$b (signoff sim, tt, schematic)"; cat $$t; done
 
-signoff: tools
-	$(SIGNOFF) run $(CONFIG)
+# every configuration runs to its verdict; the target fails if any failed
+signoff: tools layout
+	@status=0; for c in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || status=1; done; exit $$status
+
+# the crossings of the specification's ranges, once, outside CI (docs/records/crossings.md)
+crossings: tools layout
+	@for b in ac bias tail; do \
+	    $(SIGNOFF) sim docs/records/crossings.toml $$b --corner $(CROSSINGS) --at vdd=1.14,1.2,1.26 \
+	        --out build/crossings/$$b || exit 1; done
 
 check: setup sizing test signoff
 	@echo "== open items (signoff/pending)"

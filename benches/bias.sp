@@ -5,7 +5,7 @@ xdut vref ngm ncg nb ncas nbuf vcmi vdd 0 bias
 
 * one tail DAC unit and its cascode, drain held at the least tail level seen (0.41 V)
 vtail tail 0 0.41
-xmu du nb 0 0 sg13_lv_nmos w=1u l=1u ng=1
+xmu du nb 0 0 sg13_lv_nmos w=3u l=3u ng=1
 xmk tail ncas du 0 sg13_lv_nmos w=1u l=0.5u ng=1
 
 .control

@@ -3,25 +3,25 @@
 .subckt bias vref ngm ncg nb ncas nbuf vcmi vdd vss
 
 * reference: vref, rppd, tap for ncas, rppd, long-L diode
-* 29 kOhm in all for 20 uA at tt; the tap sits 15 kOhm above nb, about 0.3 V
-xr1a vref ncas vss rppd w=1u l=54.3u b=0
-xr1b ncas nb vss rppd w=1u l=57.8u b=0
+* 30.6 kOhm in all for 20 uA at tt; the tap sits 15.9 kOhm above nb, about 0.32 V
+xr1a vref ncas vss rppd w=1u l=57.5u b=0
+xr1b ncas nb vss rppd w=1u l=61.2u b=0
 
-* nb diode: four of the tail DAC's 1 um x 1 um units at 5 uA each
-xmr1 nb nb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xmr2 nb nb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xmr3 nb nb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xmr4 nb nb vss vss sg13_lv_nmos w=1u l=1u ng=1
+* nb diode: four of the tail DAC's 3 um x 3 um units at 5 uA each
+xmr1 nb nb vss vss sg13_lv_nmos w=3u l=3u ng=1
+xmr2 nb nb vss vss sg13_lv_nmos w=3u l=3u ng=1
+xmr3 nb nb vss vss sg13_lv_nmos w=3u l=3u ng=1
+xmr4 nb nb vss vss sg13_lv_nmos w=3u l=3u ng=1
 
 * nb and ncas decoupling
 xcnb nb vss cap_cmim w=25u l=25u
 xcncas ncas vss cap_cmim w=18u l=18u
 
 * 20 uA into the pmos mirror: four units, cascoded like the tail DAC
-xmn1 an1 nb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xmn2 an2 nb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xmn3 an3 nb vss vss sg13_lv_nmos w=1u l=1u ng=1
-xmn4 an4 nb vss vss sg13_lv_nmos w=1u l=1u ng=1
+xmn1 an1 nb vss vss sg13_lv_nmos w=3u l=3u ng=1
+xmn2 an2 nb vss vss sg13_lv_nmos w=3u l=3u ng=1
+xmn3 an3 nb vss vss sg13_lv_nmos w=3u l=3u ng=1
+xmn4 an4 nb vss vss sg13_lv_nmos w=3u l=3u ng=1
 xmc1 pg ncas an1 vss sg13_lv_nmos w=1u l=0.5u ng=1
 xmc2 pg ncas an2 vss sg13_lv_nmos w=1u l=0.5u ng=1
 xmc3 pg ncas an3 vss sg13_lv_nmos w=1u l=0.5u ng=1

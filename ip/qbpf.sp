@@ -13,20 +13,11 @@ xbuf tp tn outp outn nbuf vdd vss buffer
 * inductor, centre tap on vdd, substrate on vss
 xind tp tn vdd vss ind5n_ct
 
-* estimated wire loads: each is removed once its block is drawn and extracted
+* estimated wire loads between blocks; neg_gm, tail_dac and cap_bank are drawn,
+* and their extraction carries their own
 * tank rail, inductor ports to the core: 150 um TopMetal1 a side at 0.1 fF/um
 cw_ind_p tp vss 15f
 cw_ind_n tn vss 15f
-* cap_bank: bank rail across five bits, 80 um Metal5 a side at 0.12 fF/um
-cw_bank_p tp vss 10f
-cw_bank_n tn vss 10f
-* neg_gm: cross-coupled gate and drain straps, 40 um Metal3/4 a side at 0.12 fF/um
-cw_neg_p tp vss 5f
-cw_neg_n tn vss 5f
-* neg_gm: drain to gate overlap of the crossing, 5 um at 0.1 fF/um
-cw_neg_x tp tn 0.5f
-* tail_dac: tail node to the pair's sources, 30 um Metal2 at 0.12 fF/um
-cw_dac_tail tail vss 4f
 * gm_in: cascode drains to the tank rail, 40 um Metal4 a side at 0.12 fF/um
 cw_gm_p tp vss 5f
 cw_gm_n tn vss 5f

@@ -42,9 +42,10 @@ BUFFER_G = -28e-6      # follower gate: its source load makes the input conducta
 BUFFER_C = 14.4e-15    # follower gate capacitance at f0
 
 # bias contract
-I_UNIT = 5e-6          # W = 1 um, L = 1 um mirror under a cascode
-UNIT_W = 1.0
-MIRROR_L = 1.0
+I_UNIT = 5e-6          # one mirror unit under a cascode
+UNIT_W = 3.0           # mirror unit 3 um x 3 um: a ninth of the 1 um x 1 um unit's mismatch
+MIRROR_L = 3.0         # variance, so the DAC's largest step stays within half an LSB
+CASCODE_W = 1.0
 CASCODE_L = 0.5
 CASCODE_VDS = 0.3      # tail node over the cascode source
 NCAS_ABOVE_NB = 0.3
@@ -70,10 +71,11 @@ PAIR_W_COUNT = 120
 # bank
 BANK_BITS = 5
 BANK_SPAN = 0.07       # +/- f0 at tt
-BANK_SPAN_MARGIN = 0.12
+BANK_SPAN_MARGIN = 0.02
 BANK_LOSS_TARGET = 0.05  # share of the tank's loss at the f0 code, half the 10% budget
 BANK_LOSS_BUDGET = 0.10
 BANK_STEP_MAX = 15e6
+SPARE_CODES = 4        # bank codes beyond the corners' f0 codes at each end
 SWITCH_L = 0.13
 SWITCH_W_STEP = 0.1
 SWITCH_W_COUNT = 200
@@ -83,7 +85,14 @@ RPPD_W = 0.5
 
 # budgets
 C_PAR_MAX = 0.45e-12
-LAYOUT_ALLOWANCE = 40e-15  # the drawn core's extraction over the wire loads it replaces, a side
+DRAWN_OVER_MAX = 40e-15  # the drawn core's extraction over the wire loads it replaced, a side
+
+# the drawn core on tp and tn, a side, from its extraction at tt (signoff run signoff/NAME.toml, pex)
+DRAWN_PAIR_C = 14.2e-15    # neg_gm: straps and drawn drain junctions over the schematic (c_side_ff, 60.6 against 46.4 fF)
+DRAWN_BANK_C = 29.0e-15    # cap_bank: tp and tn rails and plate tabs, 22.9 fF, and 3.07 fF tp to tn counted twice
+REPLACED_C = 16.0e-15      # the marked loads these replaced: bank rail 10 fF, pair straps 5 fF, crossing 0.5 fF twice
+SWITCH_LAYOUT_C = 0.45e-15  # cap_bank: each inner node's drawn capacitance a um of switch width (strips, spine,
+                            # plate straps), fitted to the extraction's +67, +36 and 0 fF at codes 0, 15 and 31
 
 # two-tone test of the iip3 bench: tones f0 -/+ 10 MHz from a 100 ohm differential source
 TONE_OFFSET = 10e6
@@ -335,7 +344,7 @@ def saturated_vgs(table, length, width, current, vds, vsb=0.0):
 
 def cascode_source(table, current, ncas, vds):
     """Source of a cascode unit with its gate at ncas, bulk at vss."""
-    return solve_increasing(lambda vs: vs + saturated_vgs(table, CASCODE_L, UNIT_W, current, vds, vs), ncas,
+    return solve_increasing(lambda vs: vs + saturated_vgs(table, CASCODE_L, CASCODE_W, current, vds, vs), ncas,
                             0.0, ncas, "cascode source")
 
 
@@ -459,14 +468,14 @@ def read_wire_loads(path, label):
 class Switch:
     ron: float         # channel, tp side to tn side, gate at vdd
     goff: float
-    coff: float        # drain to ground, gate and source grounded
+    coff: float        # drain to ground, gate and source grounded, with the drawn inner node
 
 
 @functools.lru_cache(maxsize=None)
 def switch_at(table, width):
     return Switch(ron=1.0 / (table.value("gds_w", SWITCH_L, 0.0, VDD) * width),
                   goff=max(table.value("gds_w", SWITCH_L, 0.0, 0.0), 0.0) * width,
-                  coff=table.value("cdd_w", SWITCH_L, 0.0, 0.0) * width)
+                  coff=(table.value("cdd_w", SWITCH_L, 0.0, 0.0) + SWITCH_LAYOUT_C) * width)
 
 
 def bit_admittance(cb, switch, on, r_bias, c_end, frequency):
@@ -727,6 +736,21 @@ def worst_q_step(candidate, tables):
     return max(steps)
 
 
+def bank_margins(candidate, tables):
+    """The bank's f0 at codes 0 and 31 at tt, and its spare codes below and above the corners' f0 codes."""
+    tank_tt = candidate.tanks["tt"]
+    top_f = at_code(tank_tt, candidate.bank, tables["tt"], 0).frequency
+    bottom_f = at_code(tank_tt, candidate.bank, tables["tt"], 2 ** BANK_BITS - 1).frequency
+    codes = [candidate.ops[c.name].code for c in CORNERS]
+    return top_f, bottom_f, min(codes), 2 ** BANK_BITS - 1 - max(codes)
+
+
+def bank_ok(candidate, tables):
+    top_f, bottom_f, spare_low, spare_high = bank_margins(candidate, tables)
+    return (top_f >= F0 * (1 + BANK_SPAN) and bottom_f <= F0 * (1 - BANK_SPAN)
+            and min(spare_low, spare_high) >= SPARE_CODES)
+
+
 def c_par_of(candidate, tables):
     tank_tt = candidate.tanks["tt"]
     return tank_tt.c_inductor + tank_tt.c_other + candidate.bank.parasitic(tables["tt"], CORNERS[0], F0)
@@ -799,9 +823,9 @@ def choose_core(inductor, tables, wires, units, switch_ron):
     """Pair and DAC for the best two-tone intercept at tt within the budgets.
 
     For each pair length and DAC step, the narrowest pair that the range and the headroom allow
-    runs at the lowest gm/ID, so the largest Vov_eff; C_par, the Q step and the core current
-    then accept or refuse it. Of those accepted, the highest predicted IIP3 wins, the least
-    capacitance on a tie.
+    runs at the lowest gm/ID, so the largest Vov_eff; the bank's range and spare codes (what
+    C_par protects), the Q step and the core current then accept or refuse it. Of those
+    accepted, the highest predicted IIP3 wins, the least capacitance on a tie.
     """
     trials = []
     for lsb in DAC_LSB_UNITS:
@@ -817,8 +841,8 @@ def choose_core(inductor, tables, wires, units, switch_ron):
             trial.q_step = worst_q_step(candidate, tables)
             trial.current = tail30
             trial.iip3 = linearity(candidate, tables, "tt", code30)
-            if trial.c_par + LAYOUT_ALLOWANCE > C_PAR_MAX:
-                trial.refused = "C_par with the layout allowance"
+            if not bank_ok(candidate, tables):
+                trial.refused = "bank range or spare codes"
             elif trial.q_step > Q_STEP_MAX:
                 trial.refused = "Q step"
             elif tail30 > CORE_CURRENT_MAX:
@@ -951,7 +975,7 @@ def write_tail_dac(candidate, switch_width, switch_drop):
             f"xmb mb nb vss vss sg13_lv_nmos w={base * UNIT_W:g}u l={MIRROR_L:g}u ng={base}",
             "* switch held on, same stack as the bits",
             f"xsb sb vdd mb vss sg13_lv_nmos w={base * switch_width:g}u l={DAC_SWITCH_L:g}u ng={base}",
-            f"xcb tail ncas sb vss sg13_lv_nmos w={base * UNIT_W:g}u l={CASCODE_L:g}u ng={base}",
+            f"xcb tail ncas sb vss sg13_lv_nmos w={base * CASCODE_W:g}u l={CASCODE_L:g}u ng={base}",
         ]
     lines += [
         "* each bit: mirror units on nb, the switch at the mirror's drain where its gate has the most drive,",
@@ -963,7 +987,7 @@ def write_tail_dac(candidate, switch_width, switch_drop):
             f"* bit {bit}: {units} unit{'s' if units > 1 else ''}, {units * I_UNIT * 1e6:g} uA",
             f"xm{bit} m{bit} nb vss vss sg13_lv_nmos w={units * UNIT_W:g}u l={MIRROR_L:g}u ng={units}",
             f"xs{bit} s{bit} qc{bit} m{bit} vss sg13_lv_nmos w={units * switch_width:g}u l={DAC_SWITCH_L:g}u ng={units}",
-            f"xc{bit} tail ncas s{bit} vss sg13_lv_nmos w={units * UNIT_W:g}u l={CASCODE_L:g}u ng={units}",
+            f"xc{bit} tail ncas s{bit} vss sg13_lv_nmos w={units * CASCODE_W:g}u l={CASCODE_L:g}u ng={units}",
         ]
     lines += [".ends tail_dac", ""]
     return "\n".join(lines)
@@ -1024,7 +1048,7 @@ CHANGES = (
     ("C_PC", "one fixed capacitor", "fixed cap_cmim and a 5-bit switched bank", "process spread of f0 needs a trim"),
     ("Gm0 setting", "W sized for one Gm0", "W sized for the Q code's range, Gm0 set by a 7-bit tail DAC",
      "Gm0 error is magnified by Q/Q0 - 1 (eq. 10); Q = 30 must hold at every corner"),
-    ("Tail", "one 0.13 um tail transistor (M3)", "cascoded L = 1 um mirror units from the bias block's reference",
+    ("Tail", "one 0.13 um tail transistor (M3)", "cascoded 3 um x 3 um mirror units from the bias block's reference",
      "tail current must not follow the supply (Q over supply)"),
     ("Temperature and corners", "typical only", "tt, ss_hot, ss_cold and ff_cold tables; inductor TC1 3800 ppm/K",
      "the DAC range and the bank range must cover every corner"),
@@ -1067,6 +1091,8 @@ def write_report(candidate, tables, inductor, wires, results):
     add(f"| pair | {candidate.c_pair * 1e15:.1f} fF | Cgg + Cdd + Cgd + Cdg at the Q = 30 bias |")
     add(f"| gm_in output, buffer input | {GM_IN_C * 1e15:.1f} fF, {BUFFER_C * 1e15:.1f} fF | gm_in and buffer block benches, tt |")
     add(f"| marked wire loads | {0.5 * (wires['tp'] + wires['tn']) * 1e15:.1f} fF | top level |")
+    add(f"| drawn core on tp and tn | {(DRAWN_PAIR_C + DRAWN_BANK_C) * 1e15:.1f} fF | "
+        f"neg_gm {DRAWN_PAIR_C * 1e15:.1f} fF and cap_bank {DRAWN_BANK_C * 1e15:.1f} fF, extracted at tt |")
     add(f"| bank switches and bias resistors | {c_bank_par * 1e15:.1f} fF | every bit off, no fixed MIM |")
     add(f"| C_par | {c_par * 1e15:.1f} fF | eq. 5 |")
     add(f"| C_PC + C_par | {c_total * 1e15:.1f} fF | resonates Lp at {F0 / 1e9:.3f} GHz |")
@@ -1085,8 +1111,9 @@ def write_report(candidate, tables, inductor, wires, results):
         f"with the DAC's headroom; L and DAC step for the best IIP3 (Linearity) |")
     add(f"| tail_dac | code step | {candidate.lsb} unit{'s' if candidate.lsb > 1 else ''}, "
         f"{candidate.lsb * I_UNIT * 1e6:g} uA | the DAC's full scale follows the pair's current (Linearity) |")
-    add(f"| tail_dac | mirror unit | W {UNIT_W:g} um, L {MIRROR_L:g} um, {I_UNIT * 1e6:g} uA | the bias contract |")
-    add(f"| tail_dac | cascode unit | W {UNIT_W:g} um, L {CASCODE_L:g} um | the bias contract |")
+    add(f"| tail_dac | mirror unit | W {UNIT_W:g} um, L {MIRROR_L:g} um, {I_UNIT * 1e6:g} uA | "
+        f"the bias contract; the area holds the largest step within half an LSB under mismatch |")
+    add(f"| tail_dac | cascode unit | W {CASCODE_W:g} um, L {CASCODE_L:g} um | the bias contract |")
     add(f"| tail_dac | bit switch unit | W {results['dac_switch_width']:g} um, L {DAC_SWITCH_L:g} um | "
         f"{results['dac_switch_ron'] * I_UNIT * IREF_HIGH * 1e3:.1f} mV drop at ss_cold, 1.14 V |")
     add(f"| tail_dac | base | {candidate.base} units, {candidate.base * I_UNIT * 1e6:g} uA | "
@@ -1154,7 +1181,7 @@ def write_report(candidate, tables, inductor, wires, results):
     add(f"| pair at lower gm/ID, DAC full scale grown | gm/ID {first_pair.gm_id:.1f} to {lin.gm_id:.1f} | "
         f"{lin.iip3_dbm - first_pair.iip3_dbm:+.1f} dB |")
     add("| split tails with a source resistor | not used: its width or current for the same Gm0 and the DAC in two "
-        "matched halves, with C_par near its budget | 0 dB |")
+        "matched halves, with C_par already over its budget | 0 dB |")
     add(f"| less gm_in (hand-sized, gm_in block bench) | {GM_IN_GM_FIRST * 1e3:.2f} to {GM_IN_GM * 1e3:.2f} mS | "
         f"{first_pair.iip3_dbm - first_cut.iip3_dbm:+.1f} dB |")
     add(f"| all | | {lin.iip3_dbm - first_cut.iip3_dbm:+.1f} dB, to {lin.iip3_dbm:.1f} dBm against -20 dBm |")
@@ -1162,7 +1189,7 @@ def write_report(candidate, tables, inductor, wires, results):
     add("Each pair length and DAC step tried, at the narrowest width that the Q code's range and the DAC's "
         "headroom allow:")
     add("")
-    add("| DAC step | L | W | gm/ID at Q = 30 | C_par + allowance | worst Q step | tail at Q = 30 | IIP3 | outcome |")
+    add("| DAC step | L | W | gm/ID at Q = 30 | C_par | worst Q step | tail at Q = 30 | IIP3 | outcome |")
     add("|---|---|---|---|---|---|---|---|---|")
     for trial in results["trials"]:
         if trial.candidate is None:
@@ -1171,7 +1198,7 @@ def write_report(candidate, tables, inductor, wires, results):
         outcome = f"refused: {trial.refused}" if trial.refused else (
             "chosen" if trial.candidate is candidate else "accepted")
         add(f"| {trial.lsb} | {trial.length:g} um | {trial.candidate.width:g} um | {trial.iip3.gm_id:.1f} | "
-            f"{(trial.c_par + LAYOUT_ALLOWANCE) * 1e15:.0f} fF | {trial.q_step:.2f} | {trial.current * 1e6:.0f} uA | "
+            f"{trial.c_par * 1e15:.0f} fF | {trial.q_step:.2f} | {trial.current * 1e6:.0f} uA | "
             f"{trial.iip3.iip3_dbm:.1f} dBm | {outcome} |")
     add("")
     add("## Checks")
@@ -1207,7 +1234,7 @@ def size(tables_folder, out_folder):
     inductor = read_inductor(ROOT / "devices" / "ind5n_ct.sp", "devices/ind5n_ct.sp")
     wires = read_wire_loads(ROOT / "ip" / "qbpf.sp", "ip/qbpf.sp")
     tables = load_tables(tables_folder)
-    wire_side = 0.5 * (wires["tp"] + wires["tn"])
+    wire_side = 0.5 * (wires["tp"] + wires["tn"]) + DRAWN_PAIR_C + DRAWN_BANK_C
     dac_width, dac_ron = dac_switch_width(tables)
     units = unit_currents(tables, dac_width)
     candidate, trials = choose_core(inductor, tables, wire_side, units, dac_ron)
@@ -1237,19 +1264,17 @@ def size(tables_folder, out_folder):
     tank_tt = candidate.tanks["tt"]
     bank = candidate.bank
     ops = [at_code(tank_tt, bank, tables["tt"], code) for code in range(2 ** BANK_BITS)]
-    top_f = ops[0].frequency
-    bottom_f = ops[-1].frequency
+    top_f, bottom_f, spare_low, spare_high = bank_margins(candidate, tables)
     step_f0 = max(abs(a.frequency - b.frequency) for a, b in zip(ops, ops[1:])
                   if min(a.frequency, b.frequency) <= F0 * 1.0 + 60e6 and max(a.frequency, b.frequency) >= F0 - 60e6)
     step_max = max(a.frequency - b.frequency for a, b in zip(ops, ops[1:]))
     loss_share_f0 = max(candidate.ops[c.name].g_bank * candidate.ops[c.name].rp for c in CORNERS)
     loss_share_all = max(op.g_bank * op.rp for op in ops)
     c_par = tank_tt.c_inductor + tank_tt.c_other + bank.parasitic(tables["tt"], CORNERS[0], F0)
-    spare_low = min(r["bank"] for r in rows)
-    spare_high = 2 ** BANK_BITS - 1 - max(r["bank"] for r in rows)
     code80_cold = code_for_q(candidate, tables, "ss_cold", Q_STRETCH, IREF_HIGH)[0]
     head = headroom(candidate, tables, rows[2]["tail30"], dac_ron, 1.0)
     head80 = headroom(candidate, tables, candidate.tail("ss_cold", code80_cold, IREF_HIGH), dac_ron, IREF_HIGH)
+    drawn_over = DRAWN_PAIR_C + DRAWN_BANK_C - REPLACED_C
     x_top_min = min(r["x_top"] for r in rows)
     x_zero_max = max(r["x_zero"] for r in rows)
     checks = [
@@ -1257,13 +1282,16 @@ def size(tables_folder, out_folder):
          top_f >= F0 * (1 + BANK_SPAN) and bottom_f <= F0 * (1 - BANK_SPAN)),
         ("bank step near f0 at tt", f"{step_f0 / 1e6:.1f} MHz", f"<= {BANK_STEP_MAX / 1e6:g} MHz", step_f0 <= BANK_STEP_MAX),
         ("bank step, largest (code 0)", f"{step_max / 1e6:.1f} MHz", "", None),
-        ("spare bank codes at the corners", f"{spare_low} below, {spare_high} above", ">= 4 each end",
-         spare_low >= 4 and spare_high >= 4),
+        ("spare bank codes at the corners", f"{spare_low} below, {spare_high} above", f">= {SPARE_CODES} each end",
+         min(spare_low, spare_high) >= SPARE_CODES),
         ("bank loss at the f0 code, worst corner", f"{loss_share_f0:.1%} of the tank's", f"<= {BANK_LOSS_BUDGET:.0%}",
          loss_share_f0 <= BANK_LOSS_BUDGET),
         ("bank loss, worst code at tt", f"{loss_share_all:.1%} of the tank's", f"<= {BANK_LOSS_BUDGET:.0%}",
          loss_share_all <= BANK_LOSS_BUDGET),
-        ("C_par a side", f"{c_par * 1e15:.0f} fF", f"<= {C_PAR_MAX * 1e15:.0f} fF", c_par <= C_PAR_MAX),
+        ("C_par a side, with the drawn core", f"{c_par * 1e15:.0f} fF", f"<= {C_PAR_MAX * 1e15:.0f} fF",
+         c_par <= C_PAR_MAX),
+        ("drawn core over the marked loads it replaced, a side", f"{drawn_over * 1e15:.1f} fF",
+         f"<= {DRAWN_OVER_MAX * 1e15:.0f} fF", drawn_over <= DRAWN_OVER_MAX),
         ("Q0 with every load at tt", f"{candidate.ops['tt'].q0:.2f}", ">= 12", candidate.ops["tt"].q0 >= 12.0),
         ("Gm0 Rp at the top code, Iref -20%, worst corner", f"{x_top_min:.2f}", "> 1.0", x_top_min > 1.0),
         ("Gm0 Rp at code 0, Iref +20%, worst corner", f"{x_zero_max:.2f}", "< 0.3", x_zero_max < 0.3),

@@ -16,11 +16,11 @@ TABLE_NAMES = {"tt": ("sg13_lv_nmos_tt_27c.csv", 27.0, 0.0),
                "ff_cold": ("sg13_lv_nmos_ff_m40c.csv", -40.0, -0.05)}
 
 
-def ekv_current(vgs, vds, vsb, length, celsius, shift):
+def ekv_current(vgs, vds, vsb, length, celsius, shift, vt0=0.45):
     """Drain current per um of a long-channel EKV device: a smooth stand-in for the kit's tables."""
     ut = 1.380649e-23 * (celsius + 273.15) / 1.602176634e-19
     n = 1.3
-    vt = 0.45 + shift - 1e-3 * (celsius - 27.0) + 0.3 * (math.sqrt(0.8 + vsb) - math.sqrt(0.8))
+    vt = vt0 + shift - 1e-3 * (celsius - 27.0) + 0.3 * (math.sqrt(0.8 + vsb) - math.sqrt(0.8))
     mobility = 300e-6 * ((celsius + 273.15) / 300.15) ** -1.5
     specific = 2.0 * n * mobility / length * ut * ut
 
@@ -30,20 +30,20 @@ def ekv_current(vgs, vds, vsb, length, celsius, shift):
     return specific * (branch(vgs - vt) - branch(vgs - vt - n * vds)) * (1.0 + 0.1 / length * vds)
 
 
-def write_ekv_table(path, celsius, shift):
+def write_ekv_table(path, celsius, shift, vt0=0.45):
     lines = [f"# EKV stand-in for sizing/gmid.sp's table, {celsius:g} C, written by tests/test_sizing.py",
              ",".join(size_qbpf.TABLE_COLUMNS)]
     step = 1e-4
-    for length in (0.13, 0.5, 1.0):
+    for length in (0.13, 0.5, 1.0, 3.0):
         for vsb in (0.0, 0.4, 0.8):
             for vds in (0.0, 0.3, 0.6, 0.9, 1.2):
                 for index in range(13):
                     vgs = 0.1 * index
-                    current = ekv_current(vgs, vds, vsb, length, celsius, shift)
-                    gm = (ekv_current(vgs + step, vds, vsb, length, celsius, shift)
-                          - ekv_current(vgs - step, vds, vsb, length, celsius, shift)) / (2 * step)
-                    gds = (ekv_current(vgs, vds + step, vsb, length, celsius, shift)
-                           - ekv_current(vgs, vds - step, vsb, length, celsius, shift)) / (2 * step)
+                    current = ekv_current(vgs, vds, vsb, length, celsius, shift, vt0)
+                    gm = (ekv_current(vgs + step, vds, vsb, length, celsius, shift, vt0)
+                          - ekv_current(vgs - step, vds, vsb, length, celsius, shift, vt0)) / (2 * step)
+                    gds = (ekv_current(vgs, vds + step, vsb, length, celsius, shift, vt0)
+                           - ekv_current(vgs, vds - step, vsb, length, celsius, shift, vt0)) / (2 * step)
                     gm_id = gm / current if current > 1e-15 else 0.0
                     gm_gds = gm / gds if gds > 1e-15 else 0.0
                     caps = (0.6e-15 + 8e-15 * length, 0.7e-15, 0.35e-15, 0.45e-15)
@@ -58,6 +58,16 @@ def ekv_tables():
     folder.mkdir(parents=True, exist_ok=True)
     for name, celsius, shift in TABLE_NAMES.values():
         write_ekv_table(folder / name, celsius, shift)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def ekv_low_vt_tables():
+    """The same stand-in 0.15 V lower in threshold: its DAC keeps its headroom, so a design is reachable."""
+    folder = CASES / "ekv_low_vt_tables"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, celsius, shift in TABLE_NAMES.values():
+        write_ekv_table(folder / name, celsius, shift, vt0=0.30)
     return folder
 
 
@@ -109,6 +119,14 @@ def test_q_below_q0_is_unreachable(ekv_tables, tmp_path, capsys):
     assert "target not reachable" in message and "Q0" in message
 
 
+def test_high_threshold_stand_in_misses_the_dac_headroom(ekv_tables, tmp_path, capsys):
+    # at 0.45 V the stand-in's 3 um x 3 um mirror needs 0.75 V of nb, and the cascode above it
+    # runs out of room under the pair's source at ss_cold, 1.14 V
+    assert size_qbpf.main(["--tables", str(ekv_tables), "--out", str(tmp_path / "out")]) == 2
+    message = capsys.readouterr().err
+    assert "target not reachable" in message and "headroom" in message
+
+
 def test_inductor_and_wire_loads_are_read_from_the_design():
     inductor = size_qbpf.read_inductor(ROOT / "devices" / "ind5n_ct.sp", "devices/ind5n_ct.sp")
     assert inductor["ls"] == pytest.approx(5e-9, rel=1e-9)
@@ -117,9 +135,9 @@ def test_inductor_and_wire_loads_are_read_from_the_design():
     assert inductor["rsub"] == pytest.approx(354.0, rel=1e-9)
     assert inductor["tc1"] == pytest.approx(3.8e-3, rel=1e-9)
     wires = size_qbpf.read_wire_loads(ROOT / "ip" / "qbpf.sp", "ip/qbpf.sp")
-    # 15 + 10 + 5 + 5 + 5 fF to vss and the 0.5 fF crossing counted twice
-    assert wires["tp"] == pytest.approx(41e-15, rel=1e-9)
-    assert wires["tn"] == pytest.approx(41e-15, rel=1e-9)
+    # inductor ports 15, gm_in 5 and buffer 5 fF to vss; the drawn blocks' loads are gone
+    assert wires["tp"] == pytest.approx(25e-15, rel=1e-9)
+    assert wires["tn"] == pytest.approx(25e-15, rel=1e-9)
 
 
 def test_spice_numbers():
@@ -131,10 +149,10 @@ def test_spice_numbers():
         size_qbpf.spice_number("ten")
 
 
-def test_sizing_writes_deterministic_generated_netlists(ekv_tables, tmp_path):
+def test_sizing_writes_deterministic_generated_netlists(ekv_low_vt_tables, tmp_path):
     first, second = tmp_path / "first", tmp_path / "second"
-    assert size_qbpf.main(["--tables", str(ekv_tables), "--out", str(first)]) == 0
-    assert size_qbpf.main(["--tables", str(ekv_tables), "--out", str(second)]) == 0
+    assert size_qbpf.main(["--tables", str(ekv_low_vt_tables), "--out", str(first)]) == 0
+    assert size_qbpf.main(["--tables", str(ekv_low_vt_tables), "--out", str(second)]) == 0
     for name in ("neg_gm.sp", "tail_dac.sp", "cap_bank.sp", "sizing.md"):
         text = (first / name).read_bytes()
         assert text == (second / name).read_bytes()
@@ -148,8 +166,8 @@ def test_sizing_writes_deterministic_generated_netlists(ekv_tables, tmp_path):
         assert " m=" not in text
 
 
-def test_sizing_lands_on_its_own_targets(ekv_tables, tmp_path):
-    size_qbpf.run(ekv_tables, tmp_path)
+def test_sizing_lands_on_its_own_targets(ekv_low_vt_tables, tmp_path):
+    size_qbpf.run(ekv_low_vt_tables, tmp_path)
     report = (tmp_path / "sizing.md").read_text()
     rows = [line for line in report.splitlines() if line.startswith("| tt |")]
     assert rows, "no tt row in sizing.md"

@@ -72,3 +72,24 @@ went when the plot did. Fix: all trim state is declared in the const plot first.
 
 **Repeated last time point.** A transient can end on a time point repeated to ten digits,
 which the post script refused. Fix: the later row is kept; only time running backwards fails.
+
+## Linearity
+
+**Which block sets IM3.** The pair's third-order current lands in the band and sees the enhanced
+tank, whose net conductance is Gp (1 - Gm0 Rp) = Gp Q0/Q, not Gp. The tank swing at the intercept
+is then a few Vov_eff of the pair (0.36 V differential at gm/ID 17), while gm_in, degenerated and
+at a larger Vov, sees only the pins' swing. Two scratch runs on copies of the schematic, each
+moving one block, confirm it (`signoff sim signoff/qbpf.toml iip3 --corner tt`, first cut at
+-27.7 dBm): the pair alone cut from 18.5 to 12 um, so that the trim runs it at a lower gm/ID, gave
+-25.4 dBm; gm_in alone cut to 0.6 of its width and sinks (4.92 to 3.21 mS from the pins) gave
+-23.5 dBm, dB for dB with its transconductance. Were gm_in the source, the second run would not
+have moved.
+
+**Lever 1 closed by the Q step.** A narrower pair needs more tail current for the same Gm0 Rp at
+the top code, so the DAC's step must grow with it. At two units a step the narrowest pair that
+keeps the range and the DAC headroom runs at gm/ID 11 to 13.5 and would gain 2 to 4 dB, but the
+Q step at Q = 30 reaches 2.1 to 2.5 at the worst corner and Iref against the budget of 2, since
+the cold corners trim to codes 6 to 9. The procedure refuses those points and keeps one unit a
+step (sizing record, Linearity). The first recorded attempt on the iip3 stretch row therefore
+rests on gm_in: -24.1 dBm at tt on the schematic against -20 dBm (predicted -25.2 dBm; the
+prediction leaves out gm_in's own third order and reads 1.1 dB low on the first cut too).
