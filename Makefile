@@ -49,8 +49,8 @@ generate: sizing
 	cp build/sizing/neg_gm.sp build/sizing/tail_dac.sp build/sizing/cap_bank.sp ip/
 	cp build/sizing/sizing.md docs/sizing.md
 
-# the drawn core, from the committed netlists in ip/
-layout: setup
+# the drawn core, from the committed netlists in ip/; a fault's build remakes it too
+layout: tools
 	$(PYTHON) layout/draw_core.py --out build/gds
 
 test: setup
