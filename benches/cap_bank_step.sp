@@ -1,16 +1,15 @@
 * cap_bank f0 step near the f0 code: the bank alone in a bench tank, every code at the corner
 * Tank: Lp = 5.016 nH differential (docs/sizing.md, eq. 1), two ideal halves about a centre
-* tap on vdd as in the filter. The rest of the tank's capacitance is C_par less what the bank
-* brings itself: its switches and resistors (160.6 fF) and its estimated wire load (10 fF,
-* cw_bank in ip/qbpf.sp, which its extraction replaces): 370.6 - 160.6 - 10 = 200.0 fF a side
-* (docs/sizing.md). f0 of a code is where the imaginary part of the tank's differential
-* admittance crosses zero.
+* tap on vdd as in the filter. The rest of the tank's capacitance is C_par less what the drawn
+* bank brings itself, its switches and resistors (192.4 fF) and its rails (27.2 fF):
+* 426.5 - 192.4 - 27.2 = 206.9 fF a side (docs/sizing.md, tank at tt). f0 of a code is where
+* the imaginary part of the tank's differential admittance crosses zero.
 
 vsup vdd 0 {vdd}
 lp tp vdd 2.508n
 ln vdd tn 2.508n
-cbp tp 0 200f
-cbn tn 0 200f
+cbp tp 0 207f
+cbn tn 0 207f
 * 1 A differential test current: v(tp) - v(tn) is the tank's differential impedance
 itest tn tp dc 0 ac 1
 

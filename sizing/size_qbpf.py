@@ -72,7 +72,8 @@ PAIR_W_COUNT = 120
 BANK_BITS = 5
 BANK_SPAN = 0.07       # +/- f0 at tt
 BANK_SPAN_MARGIN = 0.02
-BANK_LOSS_TARGET = 0.05  # share of the tank's loss at the f0 code, half the 10% budget
+BANK_LOSS_TARGET = 0.055  # share of the tank's loss at the f0 code: the worst code stays in the 10%
+                         # budget, and the switches small enough for C_par
 BANK_LOSS_BUDGET = 0.10
 BANK_STEP_MAX = 15e6
 SPARE_CODES = 4        # bank codes beyond the corners' f0 codes at each end
@@ -88,8 +89,8 @@ C_PAR_MAX = 0.45e-12
 DRAWN_OVER_MAX = 40e-15  # the drawn core's extraction over the wire loads it replaced, a side
 
 # the drawn core on tp and tn, a side, from its extraction at tt (signoff run signoff/NAME.toml, pex)
-DRAWN_PAIR_C = 14.2e-15    # neg_gm: straps and drawn drain junctions over the schematic (c_side_ff, 60.6 against 46.4 fF)
-DRAWN_BANK_C = 29.0e-15    # cap_bank: tp and tn rails and plate tabs, 22.9 fF, and 3.07 fF tp to tn counted twice
+DRAWN_PAIR_C = 14.0e-15    # neg_gm: straps and drawn drain junctions over the schematic (c_side_ff, 59.2 against 45.2 fF)
+DRAWN_BANK_C = 27.2e-15    # cap_bank: tp and tn rails and plate tabs, 20.8 fF, and 3.19 fF tp to tn counted twice
 REPLACED_C = 16.0e-15      # the marked loads these replaced: bank rail 10 fF, pair straps 5 fF, crossing 0.5 fF twice
 SWITCH_LAYOUT_C = 0.45e-15  # cap_bank: each inner node's drawn capacitance a um of switch width (strips, spine,
                             # plate straps), fitted to the extraction's +67, +36 and 0 fF at codes 0, 15 and 31

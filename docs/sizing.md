@@ -14,40 +14,40 @@ The procedure of "A Q-Enhanced LC Bandpass Filter using CAIRO+" (sections II and
 | Lp (differential) | 5.016 nH | eq. 1 |
 | Cp | 76.4 fF | eq. 1 |
 | inductor Rp (differential), its Q0 | 1150 ohm, 14.94 | eq. 1 |
-| bank loss at code 14 | 91.9 uS | switches and bias resistors |
+| bank loss at code 14 | 101.0 uS | switches and bias resistors |
 | gm_in, buffer loss | 34.7 uS, -28.0 uS | gm_in and buffer block benches, tt |
-| Rp (all losses) | 544.1 ohm (1088 ohm differential) | parallel of every loss |
-| pair | 43.9 fF | Cgg + Cdd + Cgd + Cdg at the Q = 30 bias |
+| Rp (all losses) | 541.4 ohm (1083 ohm differential) | parallel of every loss |
+| pair | 45.1 fF | Cgg + Cdd + Cgd + Cdg at the Q = 30 bias |
 | gm_in output, buffer input | 32.0 fF, 14.4 fF | gm_in and buffer block benches, tt |
 | marked wire loads | 25.0 fF | top level |
-| drawn core on tp and tn | 43.2 fF | neg_gm 14.2 fF and cap_bank 29.0 fF, extracted at tt |
-| bank switches and bias resistors | 220.4 fF | every bit off, no fixed MIM |
-| C_par | 455.3 fF | eq. 5 |
+| drawn core on tp and tn | 41.2 fF | neg_gm 14.0 fF and cap_bank 27.2 fF, extracted at tt |
+| bank switches and bias resistors | 192.4 fF | every bit off, no fixed MIM |
+| C_par | 426.5 fF | eq. 5 |
 | C_PC + C_par | 1693.5 fF | resonates Lp at 2.442 GHz |
-| C_PC | 1238.2 fF | eq. 6 |
-| Q0 | 14.14 | Rp / (w0 Lp) |
-| Gm0 Rp for Q = 30 | 0.5284 | eq. 3 |
-| Gm0 | 0.9712 mS | eq. 4 |
-| sensitivity of Q to Gm0 at Q = 30 | 1.12 | eq. 10 |
+| C_PC | 1267.1 fF | eq. 6 |
+| Q0 | 14.07 | Rp / (w0 Lp) |
+| Gm0 Rp for Q = 30 | 0.5309 | eq. 3 |
+| Gm0 | 0.9806 mS | eq. 4 |
+| sensitivity of Q to Gm0 at Q = 30 | 1.13 | eq. 10 |
 
 ## Sizes
 
 | block | device | size | reason |
 |---|---|---|---|
-| neg_gm | xm1, xm2 | W 17 um, L 0.13 um, ng 10 | narrowest W giving Gm0 Rp >= 1.1 at the top Q code, Iref 20% low, at every corner, with the DAC's headroom; L and DAC step for the best IIP3 (Linearity) |
+| neg_gm | xm1, xm2 | W 17.5 um, L 0.13 um, ng 10 | narrowest W giving Gm0 Rp >= 1.1 at the top Q code, Iref 20% low, at every corner, with the DAC's headroom; L and DAC step for the best IIP3 (Linearity) |
 | tail_dac | code step | 1 unit, 5 uA | the DAC's full scale follows the pair's current (Linearity) |
 | tail_dac | mirror unit | W 3 um, L 3 um, 5 uA | the bias contract; the area holds the largest step within half an LSB under mismatch |
 | tail_dac | cascode unit | W 1 um, L 0.5 um | the bias contract |
 | tail_dac | bit switch unit | W 1 um, L 0.13 um | 8.7 mV drop at ss_cold, 1.14 V |
 | tail_dac | base | 4 units, 20 uA | Gm0 Rp <= 0.25 at code 0 with Iref 20% high |
 | cap_bank | LSB step | 15.76 fF | +/-7% of f0 and 2% over 31 steps |
-| cap_bank | switch unit | W 8.8 um, L 0.13 um | narrowest with bank loss <= 5% of the tank's at the f0 code |
-| cap_bank | fixed MIM | 2 x 12.98 x 12.98 um | code 0 half way inside its window |
-| cap_bank | bit 0 | MIM 3.99 x 3.99 um, switch W 8.82 um ng 6 | step 1 LSB |
-| cap_bank | bit 1 | MIM 5.55 x 5.55 um, switch W 17.6 um ng 10 | step 2 LSB |
-| cap_bank | bit 2 | MIM 7.79 x 7.79 um, switch W 35.28 um ng 18 | step 4 LSB |
-| cap_bank | bit 3 | MIM 10.98 x 10.98 um, switch W 70.56 um ng 36 | step 8 LSB |
-| cap_bank | bit 4 | MIM 15.5 x 15.5 um, switch W 141.12 um ng 72 | step 16 LSB |
+| cap_bank | switch unit | W 7.3 um, L 0.13 um | narrowest with bank loss <= 5.5% of the tank's at the f0 code |
+| cap_bank | fixed MIM | 2 x 13.16 x 13.16 um | code 0 half way inside its window |
+| cap_bank | bit 0 | MIM 3.92 x 3.92 um, switch W 7.28 um ng 4 | step 1 LSB |
+| cap_bank | bit 1 | MIM 5.44 x 5.44 um, switch W 14.56 um ng 8 | step 2 LSB |
+| cap_bank | bit 2 | MIM 7.63 x 7.63 um, switch W 29.12 um ng 16 | step 4 LSB |
+| cap_bank | bit 3 | MIM 10.75 x 10.75 um, switch W 58.5 um ng 30 | step 8 LSB |
+| cap_bank | bit 4 | MIM 15.18 x 15.18 um, switch W 117 um ng 60 | step 16 LSB |
 | cap_bank | bias, gate rppd | W 0.5 um, L 77.85 um and 38.92 um | 40 kOhm, 20 kOhm |
 
 ## Codes and corners
@@ -56,10 +56,10 @@ Codes are those nearest the target at the nominal supply. The DAC's current is (
 
 | corner | bank code | f0 at code | Rp | Q0 | Q = 30 code | tail | Q at code | Q step | Q = 80 code | unit | Gm0 Rp at top, Iref -20% | Gm0 Rp at 0, Iref +20% |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14 | 2.4407 GHz | 544.1 ohm | 14.15 | 23 | 129 uA | 30.1 | 1.06 | 47 | 4.77 uA | 1.37 | 0.14 |
-| ss_hot | 6 | 2.4426 GHz | 465.5 ohm | 12.07 | 40 | 207 uA | 30.3 | 0.84 | 69 | 4.71 uA | 1.10 | 0.11 |
-| ss_cold | 6 | 2.4470 GHz | 694.4 ohm | 18.03 | 7 | 51 uA | 30.6 | 1.54 | 24 | 4.63 uA | 1.93 | 0.22 |
-| ff_cold | 24 | 2.4422 GHz | 672.2 ohm | 17.49 | 9 | 62 uA | 30.2 | 1.55 | 28 | 4.79 uA | 1.84 | 0.20 |
+| tt | 14 | 2.4414 GHz | 541.4 ohm | 14.07 | 23 | 129 uA | 30.1 | 1.06 | 47 | 4.77 uA | 1.38 | 0.14 |
+| ss_hot | 6 | 2.4423 GHz | 463.9 ohm | 12.03 | 39 | 202 uA | 29.8 | 0.81 | 68 | 4.71 uA | 1.11 | 0.11 |
+| ss_cold | 6 | 2.4466 GHz | 691.3 ohm | 17.96 | 7 | 51 uA | 30.6 | 1.54 | 24 | 4.63 uA | 1.94 | 0.22 |
+| ff_cold | 24 | 2.4431 GHz | 667.1 ohm | 17.35 | 9 | 62 uA | 30.0 | 1.53 | 28 | 4.79 uA | 1.85 | 0.20 |
 
 | tail current at tt | code 0 | Q = 30 code | code 64 | code 127 |
 |---|---|---|---|---|
@@ -69,11 +69,11 @@ Codes are those nearest the target at the nominal supply. The DAC's current is (
 
 | code | f0 | capacitance | loss |
 |---|---|---|---|
-| 0 | 2.6171 GHz | 1474.5 fF | 61.0 uS |
-| 6 | 2.5369 GHz | 1569.2 fF | 66.7 uS |
-| 14 | 2.4407 GHz | 1695.4 fF | 91.9 uS |
-| 24 | 2.3347 GHz | 1852.8 fF | 148.1 uS |
-| 31 | 2.2681 GHz | 1963.2 fF | 148.8 uS |
+| 0 | 2.6175 GHz | 1474.0 fF | 65.7 uS |
+| 6 | 2.5375 GHz | 1568.5 fF | 72.9 uS |
+| 14 | 2.4414 GHz | 1694.4 fF | 101.0 uS |
+| 24 | 2.3353 GHz | 1851.8 fF | 162.7 uS |
+| 31 | 2.2687 GHz | 1962.1 fF | 164.7 uS |
 
 ## Linearity at tt
 
@@ -81,30 +81,30 @@ The pair sets IM3: its third-order current sees the enhanced tank, Gp (1 - Gm0 R
 
 | design | pair | gm/ID | Vov_eff | tank swing at the intercept | gm_in | predicted IIP3 |
 |---|---|---|---|---|---|---|
-| first cut | W 18.5 um, 1 unit a step | 17.2 | 117 mV | 0.359 V | 4.92 mS | -28.8 dBm |
-| first-cut pair, gm_in cut | W 18.5 um, 1 unit a step | 17.2 | 117 mV | 0.359 V | 3.21 mS | -25.1 dBm |
-| this design | W 17 um, L 0.13 um, 1 unit a step | 16.5 | 122 mV | 0.366 V | 3.21 mS | -24.9 dBm |
+| first cut | W 18.5 um, 1 unit a step | 17.2 | 117 mV | 0.360 V | 4.92 mS | -28.7 dBm |
+| first-cut pair, gm_in cut | W 18.5 um, 1 unit a step | 17.2 | 117 mV | 0.360 V | 3.21 mS | -25.0 dBm |
+| this design | W 17.5 um, L 0.13 um, 1 unit a step | 16.6 | 120 mV | 0.363 V | 3.21 mS | -25.0 dBm |
 
 | lever | change | IIP3 |
 |---|---|---|
-| pair at lower gm/ID, DAC full scale grown | gm/ID 17.2 to 16.5 | +0.2 dB |
+| pair at lower gm/ID, DAC full scale grown | gm/ID 17.2 to 16.6 | +0.0 dB |
 | split tails with a source resistor | not used: its width or current for the same Gm0 and the DAC in two matched halves, with C_par already over its budget | 0 dB |
 | less gm_in (hand-sized, gm_in block bench) | 4.92 to 3.21 mS | +3.7 dB |
-| all | | +3.9 dB, to -24.9 dBm against -20 dBm |
+| all | | +3.7 dB, to -25.0 dBm against -20 dBm |
 
 Each pair length and DAC step tried, at the narrowest width that the Q code's range and the DAC's headroom allow:
 
 | DAC step | L | W | gm/ID at Q = 30 | C_par | worst Q step | tail at Q = 30 | IIP3 | outcome |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.13 um | 17 um | 16.5 | 455 fF | 1.55 | 129 uA | -24.9 dBm | chosen |
-| 1 | 0.18 um | 21 um | 17.9 | 470 fF | 1.92 | 119 uA | -25.5 dBm | accepted |
-| 1 | 0.25 um | 25.06 um | 18.8 | 491 fF | 2.22 | 110 uA | -25.2 dBm | refused: Q step |
-| 2 | 0.13 um | 7 um | 11.1 | 433 fF | 2.26 | 191 uA | -21.6 dBm | refused: Q step |
-| 2 | 0.18 um | 7.52 um | 11.3 | 437 fF | 2.20 | 181 uA | -21.3 dBm | refused: Q step |
-| 2 | 0.25 um | 9.48 um | 11.8 | 449 fF | 2.57 | 176 uA | -22.3 dBm | refused: Q step |
-| 3 | 0.13 um | 7.52 um | 11.4 | 434 fF | 3.21 | 186 uA | -21.9 dBm | refused: Q step |
-| 3 | 0.18 um | 5.52 um | 9.5 | 431 fF | 3.02 | 219 uA | -20.7 dBm | refused: Q step |
-| 3 | 0.25 um | 6.48 um | 9.6 | 439 fF | 3.16 | 214 uA | -20.5 dBm | refused: Q step |
+| 1 | 0.13 um | 17.5 um | 16.6 | 426 fF | 1.54 | 129 uA | -25.0 dBm | chosen |
+| 1 | 0.18 um | 21 um | 17.9 | 440 fF | 1.87 | 119 uA | -25.4 dBm | accepted |
+| 1 | 0.25 um | 25.48 um | 18.7 | 462 fF | 2.28 | 114 uA | -25.7 dBm | refused: Q step |
+| 2 | 0.13 um | 7 um | 11.1 | 401 fF | 2.23 | 191 uA | -21.5 dBm | refused: Q step |
+| 2 | 0.18 um | 7.52 um | 11.1 | 406 fF | 2.17 | 191 uA | -21.6 dBm | refused: Q step |
+| 2 | 0.25 um | 9.48 um | 11.8 | 417 fF | 2.49 | 176 uA | -22.2 dBm | refused: Q step |
+| 3 | 0.13 um | 7.52 um | 11.4 | 402 fF | 3.14 | 186 uA | -21.8 dBm | refused: Q step |
+| 3 | 0.18 um | 5.52 um | 9.5 | 400 fF | 2.97 | 219 uA | -20.5 dBm | refused: Q step |
+| 3 | 0.25 um | 6.48 um | 9.6 | 407 fF | 3.09 | 214 uA | -20.3 dBm | refused: Q step |
 
 ## Checks
 
@@ -114,18 +114,18 @@ Each pair length and DAC step tried, at the narrowest width that the Q code's ra
 | bank step near f0 at tt | 12.3 MHz | <= 15 MHz | met |
 | bank step, largest (code 0) | 13.9 MHz |  | reported |
 | spare bank codes at the corners | 6 below, 7 above | >= 4 each end | met |
-| bank loss at the f0 code, worst corner | 7.9% of the tank's | <= 10% | met |
-| bank loss, worst code at tt | 8.2% of the tank's | <= 10% | met |
-| C_par a side, with the drawn core | 455 fF | <= 450 fF | missed |
-| drawn core over the marked loads it replaced, a side | 27.2 fF | <= 40 fF | met |
-| Q0 with every load at tt | 14.15 | >= 12 | met |
-| Gm0 Rp at the top code, Iref -20%, worst corner | 1.10 | > 1.0 | met |
+| bank loss at the f0 code, worst corner | 8.6% of the tank's | <= 10% | met |
+| bank loss, worst code at tt | 8.9% of the tank's | <= 10% | met |
+| C_par a side, with the drawn core | 426 fF | <= 450 fF | met |
+| drawn core over the marked loads it replaced, a side | 25.2 fF | <= 40 fF | met |
+| Q0 with every load at tt | 14.07 | >= 12 | met |
+| Gm0 Rp at the top code, Iref -20%, worst corner | 1.11 | > 1.0 | met |
 | Gm0 Rp at code 0, Iref +20%, worst corner | 0.22 | < 0.3 | met |
-| Q step at Q = 30, worst corner and Iref | 1.55 | <= 2 | met |
+| Q step at Q = 30, worst corner and Iref | 1.54 | <= 2 | met |
 | neg_gm + tail_dac current at Q = 30, tt | 0.129 mA | <= 0.8 mA | met |
 | mirror drain over Vdsat, ss_cold, 1.14 V, Q = 80 code | 60 mV | >= 50 mV | met |
-| cascode drain over Vdsat, ss_cold, 1.14 V, Q = 80 code | 123 mV | >= 50 mV | met |
-| tail node, ss_cold, 1.14 V, Q = 30 code | 0.561 V |  | reported |
+| cascode drain over Vdsat, ss_cold, 1.14 V, Q = 80 code | 126 mV | >= 50 mV | met |
+| tail node, ss_cold, 1.14 V, Q = 30 code | 0.562 V |  | reported |
 
 ## Changes from the paper's form
 
