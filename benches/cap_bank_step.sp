@@ -1,15 +1,15 @@
 * cap_bank f0 step near the f0 code: the bank alone in a bench tank, every code at the corner
 * Tank: Lp = 5.016 nH differential (docs/sizing.md, eq. 1), two ideal halves about a centre
 * tap on vdd as in the filter. The rest of the tank's capacitance is C_par less what the drawn
-* bank brings itself, its switches and resistors (192.4 fF) and its rails (27.2 fF):
-* 426.5 - 192.4 - 27.2 = 206.9 fF a side (docs/sizing.md, tank at tt). f0 of a code is where
+* bank brings itself, its switches and resistors (192.4 fF) and its rails (27.1 fF):
+* 423.7 - 192.4 - 27.1 = 204.2 fF a side (docs/sizing.md, tank at tt). f0 of a code is where
 * the imaginary part of the tank's differential admittance crosses zero.
 
 vsup vdd 0 {vdd}
 lp tp vdd 2.508n
 ln vdd tn 2.508n
-cbp tp 0 207f
-cbn tn 0 207f
+cbp tp 0 204f
+cbn tn 0 204f
 * 1 A differential test current: v(tp) - v(tn) is the tank's differential impedance
 itest tn tp dc 0 ac 1
 

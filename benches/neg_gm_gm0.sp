@@ -1,11 +1,11 @@
 neg_gm Gm0 and capacitance a side at f0, tt Q = 30 tail current
 * The tank holds tp and tn at vdd through the inductor's centre tap; the tail DAC sinks
-* 127 uA at the tt Q = 30 code (benches/tail.sp), here an ideal sink. tp and tn are driven
+* 133 uA at the tt Q = 30 code (benches/tail.sp at tt), here an ideal sink. tp and tn are driven
 * differentially, +/-0.5, so that i(tp) / (v_d / 2) is the admittance that one side of the
 * tank sees: Gm0 = -Re, and C = Im / w.
 vtp tp 0 dc {vdd} ac 0.5
 vtn tn 0 dc {vdd} ac 0.5 180
-itail tail 0 dc 127u
+itail tail 0 dc 133u
 xdut tp tn tail 0 neg_gm
 
 .control

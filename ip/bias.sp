@@ -3,9 +3,10 @@
 .subckt bias vref ngm ncg nb ncas nbuf vcmi vdd vss
 
 * reference: vref, rppd, tap for ncas, rppd, long-L diode
-* 30.6 kOhm in all for 20 uA at tt; the tap sits 15.9 kOhm above nb, about 0.32 V
-xr1a vref ncas vss rppd w=1u l=57.5u b=0
-xr1b ncas nb vss rppd w=1u l=61.2u b=0
+* 30.6 kOhm in all for 20 uA at tt; the tap sits 17.5 kOhm above nb, about 0.35 V,
+* where the DAC's 3 um mirror units keep their margin at the hot corners
+xr1a vref ncas vss rppd w=1u l=50.4u b=0
+xr1b ncas nb vss rppd w=1u l=67.3u b=0
 
 * nb diode: four of the tail DAC's 3 um x 3 um units at 5 uA each
 xmr1 nb nb vss vss sg13_lv_nmos w=3u l=3u ng=1

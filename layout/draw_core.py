@@ -2,6 +2,7 @@
 """Draw the core blocks (neg_gm, tail_dac, cap_bank) into build/gds/NAME.gds from ip/*.sp."""
 
 import argparse
+import datetime
 import importlib
 import sys
 from pathlib import Path
@@ -24,7 +25,8 @@ def draw(name, out):
         if cell not in library.cells:
             library.add(cell)
     out.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out / f"{name}.gds"))
+    # a fixed stamp, so that the same drawing writes the same file
+    library.write_gds(str(out / f"{name}.gds"), timestamp=datetime.datetime(2026, 1, 1))
 
 
 def main(argv=None):

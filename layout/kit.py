@@ -25,6 +25,9 @@ GRID = 0.005
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
+# least area of a lone metal shape, um2 (M1.d, Mn.d): a single cut's 0.29 um pads are under it
+MIN_AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144}
+
 # least width and space of each metal (M1.a/b, Mn.a/b, TM1.a/b, TM2.a/b)
 WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
          "TopMetal1": 1.64, "TopMetal2": 2.0}
@@ -39,14 +42,15 @@ class Cut:
     space: float
     below: float   # enclosure by the lower metal
     above: float   # enclosure by the upper metal
+    array_space: float = 0.0  # space in one direction in arrays of more than 3 x 3 (Vn.b1)
 
 
 # between METALS[i] and METALS[i + 1]; enclosures kept at 0.05 um so that no end rule bites
 CUTS = (
-    Cut("Via1", 0.19, 0.22, 0.05, 0.05),
-    Cut("Via2", 0.19, 0.22, 0.05, 0.05),
-    Cut("Via3", 0.19, 0.22, 0.05, 0.05),
-    Cut("Via4", 0.19, 0.22, 0.05, 0.05),
+    Cut("Via1", 0.19, 0.22, 0.05, 0.05, 0.29),
+    Cut("Via2", 0.19, 0.22, 0.05, 0.05, 0.29),
+    Cut("Via3", 0.19, 0.22, 0.05, 0.05, 0.29),
+    Cut("Via4", 0.19, 0.22, 0.05, 0.05, 0.29),
     Cut("TopVia1", 0.42, 0.42, 0.1, 0.42),
     Cut("TopVia2", 0.9, 1.06, 0.5, 0.5),
 )
@@ -71,15 +75,23 @@ def label(cell, layer, text, x, y):
 
 
 def cut_array(cell, cut, x0, y0, x1, y1):
-    """As many cuts as fit in the box, centred; at least one."""
+    """As many cuts as fit in the box, centred; at least one. Past 3 x 3 the columns take the
+    array space."""
     pitch = cut.size + cut.space
-    nx = max(1, int((x1 - x0 - cut.size) // pitch) + 1)
-    ny = max(1, int((y1 - y0 - cut.size) // pitch) + 1)
-    sx = snap((x0 + x1 - (nx - 1) * pitch - cut.size) / 2)
+
+    def count(span, step):
+        return max(1, int((span - cut.size) // step) + 1)
+
+    nx, ny = count(x1 - x0, pitch), count(y1 - y0, pitch)
+    pitch_x = pitch
+    if cut.array_space and nx > 3 and ny > 3:
+        pitch_x = cut.size + cut.array_space
+        nx = count(x1 - x0, pitch_x)
+    sx = snap((x0 + x1 - (nx - 1) * pitch_x - cut.size) / 2)
     sy = snap((y0 + y1 - (ny - 1) * pitch - cut.size) / 2)
     for i in range(nx):
         for j in range(ny):
-            x = sx + i * pitch
+            x = sx + i * pitch_x
             y = sy + j * pitch
             rect(cell, cut.layer, x, y, x + cut.size, y + cut.size)
     return nx * ny
@@ -89,7 +101,8 @@ def via_stack(cell, x0, y0, x1, y1, low, high):
     """Cuts from metal low up to metal high over the box, with each metal between drawn over it.
 
     The box is the cut area: every metal is drawn around it with its enclosure, so a box
-    narrower than one cut still gets a single cut and metal wide enough for it.
+    narrower than one cut still gets a single cut and metal wide enough for it. A lone single
+    cut's pads are under MIN_AREA: the caller widens the metal there.
     """
     first, last = METALS.index(low), METALS.index(high)
     if last <= first:

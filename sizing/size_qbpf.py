@@ -48,7 +48,7 @@ MIRROR_L = 3.0         # variance, so the DAC's largest step stays within half a
 CASCODE_W = 1.0
 CASCODE_L = 0.5
 CASCODE_VDS = 0.3      # tail node over the cascode source
-NCAS_ABOVE_NB = 0.3
+NCAS_ABOVE_NB = 0.35    # the bias tap: the 3 um mirror keeps 50 mV over Vdsat at the hot corners too
 IREF_LOW = 0.8         # the DAC's range is held for Iref 20% low and 20% high
 IREF_HIGH = 1.2
 
@@ -89,8 +89,8 @@ C_PAR_MAX = 0.45e-12
 DRAWN_OVER_MAX = 40e-15  # the drawn core's extraction over the wire loads it replaced, a side
 
 # the drawn core on tp and tn, a side, from its extraction at tt (signoff run signoff/NAME.toml, pex)
-DRAWN_PAIR_C = 14.0e-15    # neg_gm: straps and drawn drain junctions over the schematic (c_side_ff, 59.2 against 45.2 fF)
-DRAWN_BANK_C = 27.2e-15    # cap_bank: tp and tn rails and plate tabs, 20.8 fF, and 3.19 fF tp to tn counted twice
+DRAWN_PAIR_C = 13.7e-15    # neg_gm: straps and drawn drain junctions over the schematic (c_side_ff, 56.6 against 42.9 fF)
+DRAWN_BANK_C = 27.1e-15    # cap_bank: tp and tn rails and plate tabs, 20.8 fF, and 3.17 fF tp to tn counted twice
 REPLACED_C = 16.0e-15      # the marked loads these replaced: bank rail 10 fF, pair straps 5 fF, crossing 0.5 fF twice
 SWITCH_LAYOUT_C = 0.45e-15  # cap_bank: each inner node's drawn capacitance a um of switch width (strips, spine,
                             # plate straps), fitted to the extraction's +67, +36 and 0 fF at codes 0, 15 and 31

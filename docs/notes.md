@@ -93,3 +93,45 @@ the cold corners trim to codes 6 to 9. The procedure refuses those points and ke
 step (sizing record, Linearity). The first recorded attempt on the iip3 stretch row therefore
 rests on gm_in: -24.1 dBm at tt on the schematic against -20 dBm (predicted -25.2 dBm; the
 prediction leaves out gm_in's own third order and reads 1.1 dB low on the first cut too).
+
+## Drawn core
+
+**Pair straps coupling tp to tn.** The first drawing of neg_gm ran the tp and tn drain tracks,
+and the two gate tracks, side by side at the least space: 4.9 fF from tp to tn, which counts
+twice a side, so 15.7 fF of wiring a side. Fix: the tail track runs between the two drain
+tracks and the gate tracks sit 0.5 um apart, 2.5 fF from tp to tn and 10.9 fF of wiring a side.
+
+**MIM top plates left floating.** The cmim PCell draws its TopMetal1 plate inside the MIM edge
+by up to 0.4 um, and the bank's bridges began 0.1 um inside the edge, so LVS found no plate on
+tp and tn and DRC found TopMetal1 notches. Fix: the bridges start 0.5 um inside the plate as
+the PCell draws it.
+
+**Bank switch nodes heavier than the procedure's switch.** The first bank drawing added 111 fF
+a side at code 0 (solid via stacks along each switch, close TopMetal1 straps, long jogs to far
+resistor ends), and ss_hot could not reach 2.442 GHz. After the wiring was thinned (one Metal1
+spine, sparse vias, straps 3.5 um apart, the bias resistors folded) the switch nodes still
+carried about 0.45 fF per um of switch width, most of it the PCell's own source-drain strip
+coupling, and C_par came to 500 fF. Fix: the procedure carries that figure in the switch's off
+capacitance and the drawn rails in C_par, so the fixed MIMs re-centre the codes, and the switch
+unit is sized for 5.5% of the tank's loss at the f0 code (every code still under 10%): C_par
+426 fF a side.
+
+**Bank step 15.9 MHz at ss_hot.** ss_hot trims to a low code, where a step is largest, and the
+code 7 to 8 carry of the drawn bank stood 13% over its neighbours. Fix: the LSB carries 2%
+over the +/-7% span instead of 12% (spare codes 6 and 7 against 4): 12.6 MHz at ss_hot.
+
+**DAC steps past half an LSB under mismatch.** With 1 um x 1 um mirror units the MSB carry
+spread about 0.37 LSB (sigma) and 3 of 10 fixed-seed samples reached 0.5 to 0.92 LSB. Fix:
+3 um x 3 um units at the same W/L, so the same nb and 5 uA, with the bias block's diode and
+mirror units alike: worst sample 0.18 LSB. The longer mirror also moves the tail current only
+0.24% over the supply, and the reference diode's spread fell, so Iref now stays within +/-15%.
+The reference resistor was retuned for 20 uA at tt.
+
+**Minimum-area and implant rules.** Lone 0.29 um via pads (0.084 um2) failed M1.d and Mn.d,
+and a ptap row's pSD stood 0.24 um from the ring's (pSD.b). Fix: pads of 0.29 x 0.5 um and
+stubs of 0.75 um in the DAC and 0.33 um gate pads in the pair; the first ptap row joins the ring.
+
+**DAC bench reading a broken circuit.** ngspice's fallback of a short transient for a failed
+operating point converged on a floating node, and the bench printed a figure. Fix: the
+fallback is off in that bench and every code's current starts at -1, so any failed point stops
+the printout.
