@@ -2,14 +2,14 @@
 * Tank: Lp = 5.016 nH differential (docs/sizing.md, eq. 1), two ideal halves about a centre
 * tap on vdd as in the filter. The rest of the tank's capacitance is C_par less what the drawn
 * bank brings itself, its switches and resistors (192.4 fF) and its rails (27.1 fF):
-* 423.7 - 192.4 - 27.1 = 204.2 fF a side (docs/sizing.md, tank at tt). f0 of a code is where
+* 428.0 - 192.4 - 27.1 = 208.5 fF a side (docs/sizing.md, tank at tt). f0 of a code is where
 * the imaginary part of the tank's differential admittance crosses zero.
 
 vsup vdd 0 {vdd}
 lp tp vdd 2.508n
 ln vdd tn 2.508n
-cbp tp 0 204f
-cbn tn 0 204f
+cbp tp 0 208.5f
+cbn tn 0 208.5f
 * 1 A differential test current: v(tp) - v(tn) is the tank's differential impedance
 itest tn tp dc 0 ac 1
 

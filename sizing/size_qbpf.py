@@ -38,6 +38,7 @@ GM_IN_GM = 3.21e-3     # gm_in differential transconductance from the pins at f0
 GM_IN_GM_FIRST = 4.92e-3  # the first cut's, 40 um pair, for the linearity record
 FIRST_CUT_W = 18.5     # the first cut's pair, one unit a code step, for the same record
 FIRST_CUT_L = 0.13
+FIRST_CUT_FINGERS = 10
 BUFFER_G = -28e-6      # follower gate: its source load makes the input conductance negative
 BUFFER_C = 14.4e-15    # follower gate capacitance at f0
 
@@ -89,7 +90,7 @@ C_PAR_MAX = 0.45e-12
 DRAWN_OVER_MAX = 40e-15  # the drawn core's extraction over the wire loads it replaced, a side
 
 # the drawn core on tp and tn, a side, from its extraction at tt (signoff run signoff/NAME.toml, pex)
-DRAWN_PAIR_C = 13.7e-15    # neg_gm: straps and drawn drain junctions over the schematic (c_side_ff, 56.6 against 42.9 fF)
+DRAWN_PAIR_C = 17.9e-15    # neg_gm: straps and drawn drain junctions over the schematic (c_side_ff, 60.8 against 42.9 fF)
 DRAWN_BANK_C = 27.1e-15    # cap_bank: tp and tn rails and plate tabs, 20.8 fF, and 3.17 fF tp to tn counted twice
 REPLACED_C = 16.0e-15      # the marked loads these replaced: bank rail 10 fF, pair straps 5 fF, crossing 0.5 fF twice
 SWITCH_LAYOUT_C = 0.45e-15  # cap_bank: each inner node's drawn capacitance a um of switch width (strips, spine,
@@ -524,6 +525,11 @@ def bit_step(cb, switch, r_bias, c_end, frequency):
     return on - off
 
 
+def pair_fingers(width):
+    """A multiple of four: the ABBA / BAAB rows then put both devices' centroids at the centre."""
+    return 4 * max(1, math.ceil(width / (4.0 * PAIR_FINGER_MAX) - 1e-9))
+
+
 def fingers_for(width, finger_max):
     return 2 * max(1, math.ceil(width / (2.0 * finger_max) - 1e-9))
 
@@ -800,7 +806,7 @@ def narrowest(inductor, tables, wires, units, switch_ron, length, lsb):
     leaves the DAC its headroom: both grow with W, so a bisection on the width grid finds it."""
     def at(step):
         width = step * PAIR_W_STEP
-        fingers = fingers_for(width, PAIR_FINGER_MAX)
+        fingers = pair_fingers(width)
         return build(inductor, tables, wires, length, on_grid_width(width, fingers), fingers, units, lsb)
 
     def ok(candidate):
@@ -1306,7 +1312,7 @@ def size(tables_folder, out_folder):
         ("tail node, ss_cold, 1.14 V, Q = 30 code", f"{head['tail']:.3f} V", "", None),
     ]
     bank_codes = sorted({0, 2 ** BANK_BITS - 1, *(r["bank"] for r in rows)})
-    first = Candidate(FIRST_CUT_L, FIRST_CUT_W, fingers_for(FIRST_CUT_W, PAIR_FINGER_MAX), candidate.bank,
+    first = Candidate(FIRST_CUT_L, FIRST_CUT_W, FIRST_CUT_FINGERS, candidate.bank,
                       candidate.tanks, candidate.ops, candidate.base, candidate.c_pair, units, 1)
     first_code = code_for_q(first, tables, "tt", Q_TARGET)[0]
     results = {"tail30": tail30, "corners": rows, "checks": checks, "bank_codes": bank_codes,
