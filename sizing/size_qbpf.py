@@ -1185,10 +1185,11 @@ def write_report(candidate, tables, inductor, wires, results):
     add("")
     add("| lever | change | IIP3 |")
     add("|---|---|---|")
-    add(f"| pair at lower gm/ID, DAC full scale grown | gm/ID {first_pair.gm_id:.1f} to {lin.gm_id:.1f} | "
+    add(f"| pair at lower gm/ID: the narrowest the range and the headroom allow, with the DAC step "
+        f"the Q step allows ({candidate.lsb} unit{'s' if candidate.lsb > 1 else ''}) | gm/ID {first_pair.gm_id:.1f} to {lin.gm_id:.1f} | "
         f"{lin.iip3_dbm - first_pair.iip3_dbm:+.1f} dB |")
-    add("| split tails with a source resistor | not used: its width or current for the same Gm0 and the DAC in two "
-        "matched halves, with C_par already over its budget | 0 dB |")
+    add("| split tails with a source resistor | not used: it costs width or current for the same Gm0 and splits "
+        f"the DAC in two matched halves, with C_par at {c_par * 1e15:.0f} of its {C_PAR_MAX * 1e15:.0f} fF | 0 dB |")
     add(f"| less gm_in (hand-sized, gm_in block bench) | {GM_IN_GM_FIRST * 1e3:.2f} to {GM_IN_GM * 1e3:.2f} mS | "
         f"{first_pair.iip3_dbm - first_cut.iip3_dbm:+.1f} dB |")
     add(f"| all | | {lin.iip3_dbm - first_cut.iip3_dbm:+.1f} dB, to {lin.iip3_dbm:.1f} dBm against -20 dBm |")

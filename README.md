@@ -6,7 +6,9 @@ with a centre-tapped 5 nH LC tank whose Q0 of about 12 is lifted to an enhanced 
 cross-coupled negative-resistance pair. A bank code (fc, 5 bits) sets f0 and a Q code (qc, 7
 bits) sets the pair's tail current, both chosen at the nominal supply. The tank, the pair and
 the tail DAC are sized without simulation by the procedure of "A Q-Enhanced LC Bandpass Filter
-using CAIRO+" (sections II and III), carried to SG13G2 with gm/ID tables made in ngspice.
+using CAIRO+" (sections II and III), carried to SG13G2 with gm/ID tables made in ngspice. The
+pair, the tail DAC and the capacitor bank are drawn by a gdstk script from the kit's PCells,
+pass the kit's DRC and LVS, and every bench of the filter simulates their extracted capacitance.
 
 ## Block diagram
 
@@ -25,32 +27,45 @@ using CAIRO+" (sections II and III), carried to SG13G2 with gm/ID tables made in
 
 ## Results
 
-Every figure below is from one whole sign-off run, `signoff run signoff/qbpf.toml` (as
-`make check` runs it), on the schematic with estimated wire loads: corners tt, ss_cold, ss_hot
-and ff_cold, at the supply points each row names, and 20 fixed-seed mismatch samples a corner
-for ripple. The worst figure and where it fell are shown; the range covers every corner and
-supply point. The verdict of that run is SIGNOFF OPEN: model_q has no model yet (see
-`signoff/pending`). Nothing is drawn or extracted yet.
+Every figure below is from one `make signoff` run at this commit (`signoff run` on each
+configuration in `signoff/`, as `make check` and CI run it). The filter's rows come from
+signoff/qbpf.toml: the whole filter in ngspice with neg_gm, tail_dac and cap_bank as their
+extraction (capacitance only) and bias, gm_in and buffer as schematics with estimated wire
+loads; signoff prints such rows "on the schematic", since part of each bench is schematic.
+Corners are tt, ss_cold, ss_hot and ff_cold at the supply points each row names, with 20 fixed-seed
+mismatch samples a corner for ripple. The verdict is SIGNOFF OPEN: model_q has no model yet
+(see `signoff/pending`).
 
 | row | limit | worst | where | range | status |
 |---|---|---|---|---|---|
-| function_tt (f0 +/- 200 MHz rejection, transient) | >= 10 dB | 13.8 dB | tt | | met |
-| function, every corner | >= 10 dB | 13.5 dB | ss_hot | 13.5 to 14.0 | met |
-| f0_error at the best bank code | +/-15 MHz | 6.56 MHz | ss_cold | 0.96 to 6.56 | met |
-| q_enh at the best Q code | 27 to 33 | 29.3 | ff_cold | 29.3 to 29.9 | met |
-| q_supply, codes fixed, 1.14 to 1.26 V | +/-5% | -1.44% | ff_cold, 1.14 V | -1.44 to +1.10 | met |
-| step_decay | >= 0 dB | 80.2 dB | tt, 1.26 V | 80.2 to 83.3 | met |
-| f0_supply, codes fixed | +/-8 MHz | -0.16 MHz | ss_cold, 1.14 V | -0.16 to +0.15 | met |
-| ripple, 100 MHz on vdd, mismatch | <= -30 dB | -48.8 dB | ss_hot, sample 10 | -83.6 to -48.8 | met |
-| gain at f0 | >= 12 dB | 17.8 dB | ss_hot, 1.14 V | 17.8 to 21.1 | met |
-| noise at f0 (.noise) | <= 4 nV/rtHz | 2.61 nV/rtHz | ss_hot, 1.14 V | 1.58 to 2.61 | met |
-| power | <= 10 mW | 6.63 mW | tt | | met |
+| function_tt (f0 +/- 200 MHz rejection, transient) | >= 10 dB | 13.27 dB | tt | | met |
+| function, every corner | >= 10 dB | 12.98 dB | ss_hot | 12.98 to 14.52 | met |
+| f0_error at the best bank code | +/-15 MHz | 5.99 MHz | ss_cold | -4.47 to 5.99 | met |
+| q_enh at the best Q code | 27 to 33 | 29.26 | ff_cold | 29.26 to 30.33 | met |
+| q_supply, codes fixed, 1.14 to 1.26 V | +/-5% | -1.34% | ff_cold, 1.14 V | -1.34 to +1.02 | met |
+| step_decay | >= 0 dB | 80.2 dB | ss_hot, 1.14 V | 80.2 to 89.5 | met |
+| f0_supply, codes fixed | +/-8 MHz | -0.12 MHz | ss_cold, 1.14 V | -0.12 to +0.11 | met |
+| ripple, 100 MHz on vdd, mismatch | <= -30 dB | -49.5 dB | ss_hot, sample 10 | -81.4 to -49.5 | met |
+| gain at f0 | >= 12 dB | 14.23 dB | ss_hot, 1.14 V | 14.23 to 17.54 | met |
+| noise at f0 (.noise) | <= 4 nV/rtHz | 3.42 nV/rtHz | ss_hot, 1.14 V | 1.96 to 3.42 | met |
+| power | <= 10 mW | 5.22 mW | tt | | met |
 | model_q | +/-10% | | | | not built |
-| q80 (stretch) | 68 to 92 | 77.5 | ff_cold | 77.5 to 82.5 | met |
-| iip3 (stretch) | >= -20 dBm | -27.7 dBm | tt | | missed |
+| q80 (stretch) | 68 to 92 | 78.5 | ss_cold | 78.5 to 81.8 | met |
+| iip3 (stretch) | >= -20 dBm | -22.4 dBm | tt | | missed |
 
-Trim codes chosen at 1.2 V: fc 14 and qc 23 at tt, fc 7 and qc 8 at ss_cold, fc 7 and qc 46 at
-ss_hot, fc 23 and qc 6 at ff_cold.
+The drawn blocks, each from its own kind-analog configuration at tt, ss_hot and ff_cold, on
+its extracted layout:
+
+| block | drc, lvs | area | row | limit | figures | status |
+|---|---|---|---|---|---|---|
+| neg_gm | clean, match | 79 um2 | Gm0 a side at f0, 133 uA tail | 0.93 to 1.07 mS | 0.946 to 1.047 mS | SIGNOFF PASS |
+| tail_dac | clean, match | 5993 um2 | worst step, 10 mismatch samples | <= 0.5 LSB | 0.07 to 0.20 LSB | SIGNOFF PASS |
+| cap_bank | clean, match | 8807 um2 | f0 step at the f0 code | <= 15 MHz | 10.1 to 12.6 MHz | SIGNOFF PASS |
+
+Trim codes chosen at 1.2 V: fc 14 and qc 24 at tt, fc 6 and qc 8 at ss_cold, fc 6 and qc 46 at
+ss_hot, fc 24 and qc 7 at ff_cold. The crossings of the specification's ranges (fast and hot at
+low supply, passives against transistors) are recorded in `docs/records/crossings.md`
+(`make crossings`): every row held there.
 
 ## Use
 
@@ -58,26 +73,30 @@ Two commands do all set-up on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages, builds the gm/ID tables, runs the sizing procedure, runs every bench at tt and prints the results table |
-| `make check` | what CI runs (`.ci/run`): set-up, tables and sizing from source, the tests, and the whole sign-off `signoff run signoff/qbpf.toml` |
+| `make` | installs the Python packages, builds the gm/ID tables, runs the sizing procedure, draws the core, runs every bench at tt and prints the results table |
+| `make check` | what CI runs (`.ci/run`): set-up, tables and sizing from source, the tests, the drawn core, and `signoff run` on every configuration in `signoff/` |
 
 `make generate` copies the sizing procedure's output into `ip/` and `docs/sizing.md`;
+`make layout` draws the core into `build/gds/`; `make crossings` runs the crossings record;
 `signoff sim signoff/qbpf.toml BENCH --corner tt` runs one bench while designing.
 
 Tools needed: ngspice (45), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the sign-off command. Only a `signoff run` that ends in
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in
-`signoff/pending` with its reason.
+`requirements.txt` (gdstk among them), KLayout's Python module in `PYTHON_EXE` (default
+`/opt/eda/bin/python3`), which makes the kit's PCells, and `signoff`, the sign-off command,
+which runs the kit's KLayout DRC, Magic and Netgen for LVS and extraction, and ngspice. Only a
+`signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item
+stands in `signoff/pending` with its reason.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `ip/` | one block a file: `gm_in`, `cap_bank`, `neg_gm`, `tail_dac`, `buffer`, `bias`, and the top `qbpf` with its estimated wire loads |
+| `ip/` | one block a file: `gm_in`, `cap_bank`, `neg_gm`, `tail_dac`, `buffer`, `bias`, and the top `qbpf` with the estimated wire loads between blocks |
 | `devices/` | the inductor's pi-model, which the kit lacks |
-| `model/` | the tank relations |
+| `model/` | the tank relations, linearity included |
 | `sizing/` | the gm/ID table deck and the sizing procedure, which writes `neg_gm`, `tail_dac` and `cap_bank` |
-| `benches/` | ngspice decks, one for each figure source, the trim, and two block records that hold no row (`bias` over corners, `tail` current over the supply) |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | tests of the tank relations, the sizing script and the measurements |
-| `docs/` | the sizing record, the design review record and design notes |
+| `layout/` | the drawing of the core: `draw_core.py`, one file a block, the kit's layers and PCells in `kit.py` |
+| `benches/` | ngspice decks, one for each figure source, the trim, the block benches of the drawn blocks, and three records that hold no row (`bias` over corners, `tail` current over the supply, `gm_in` at f0) |
+| `signoff/` | the sign-off configurations (the filter and the three drawn blocks), the locked limits and the open items |
+| `tests/` | tests of the tank relations, the sizing script and the measurements; the planted faults |
+| `docs/` | the sizing record, the design review record, design notes and `records/` (the crossings) |

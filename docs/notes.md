@@ -91,8 +91,9 @@ keeps the range and the DAC headroom runs at gm/ID 11 to 13.5 and would gain 2 t
 Q step at Q = 30 reaches 2.1 to 2.5 at the worst corner and Iref against the budget of 2, since
 the cold corners trim to codes 6 to 9. The procedure refuses those points and keeps one unit a
 step (sizing record, Linearity). The first recorded attempt on the iip3 stretch row therefore
-rests on gm_in: -24.1 dBm at tt on the schematic against -20 dBm (predicted -25.2 dBm; the
-prediction leaves out gm_in's own third order and reads 1.1 dB low on the first cut too).
+rests on gm_in: -22.4 dBm at tt against -20 dBm (`make signoff`, with the core drawn and
+extracted; predicted -24.8 dBm, since the prediction leaves out gm_in's own third order and
+reads about 1 dB low on the first cut too).
 
 ## Drawn core
 
@@ -135,3 +136,20 @@ stubs of 0.75 um in the DAC and 0.33 um gate pads in the pair; the first ptap ro
 operating point converged on a floating node, and the bench printed a figure. Fix: the
 fallback is off in that bench and every code's current starts at -1, so any failed point stops
 the printout.
+
+## Extracted capacitance on the tank
+
+The drawn blocks replace 16 fF a side of marked wire loads (the bank rail, 10 fF, the pair's
+straps, 5 fF, and their crossing, 0.5 fF counted twice) and the DAC's 4 fF on tail. From the
+extraction at tt (`make signoff`, pex netlists in build/signoff/NAME/netlists):
+
+| block | on tp and tn, a side | replaced | over |
+|---|---|---|---|
+| neg_gm | 17.9 fF: 60.8 against 42.9 fF per side at f0 from the block bench, straps (2.8 fF to vss, 4.7 fF to tail, 3.5 fF tp to tn counted twice) and the drawn drain junctions | 6 fF | +11.9 fF |
+| cap_bank | 27.2 fF: rails and plate tabs, 20.8 fF to vss and 3.2 fF tp to tn counted twice | 10 fF | +17.2 fF |
+| tail_dac | none | | |
+| all | 45.1 fF | 16 fF | +29.1 fF, within the 40 fF budget |
+
+The tail node carries 290 fF of extracted wiring, 137 fF of it to vss, off the tank. Behind the
+bank's MIMs each switch node carries about 0.45 fF per um of switch width over the schematic;
+the procedure counts it in the switches, and C_par comes to 428 fF a side (budget 450).

@@ -87,8 +87,8 @@ The pair sets IM3: its third-order current sees the enhanced tank, Gp (1 - Gm0 R
 
 | lever | change | IIP3 |
 |---|---|---|
-| pair at lower gm/ID, DAC full scale grown | gm/ID 17.1 to 16.2 | +0.4 dB |
-| split tails with a source resistor | not used: its width or current for the same Gm0 and the DAC in two matched halves, with C_par already over its budget | 0 dB |
+| pair at lower gm/ID: the narrowest the range and the headroom allow, with the DAC step the Q step allows (1 unit) | gm/ID 17.1 to 16.2 | +0.4 dB |
+| split tails with a source resistor | not used: it costs width or current for the same Gm0 and splits the DAC in two matched halves, with C_par at 428 of its 450 fF | 0 dB |
 | less gm_in (hand-sized, gm_in block bench) | 4.92 to 3.21 mS | +3.7 dB |
 | all | | +4.1 dB, to -24.8 dBm against -20 dBm |
 
