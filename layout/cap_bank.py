@@ -1,27 +1,4 @@
-"""cap_bank: the switched capacitor bank that trims f0, drawn from ip/cap_bank.sp.
-
-The bank is mirrored about a vertical tp/tn axis at x = 0: tp on the left, tn on the right.
-
-      tp rail |  xcf1 (top plate tp)  ><  xcf2 (top plate tn)   | tn rail    fixed pair, crossed
-      tp rail |  cp4 ==a4 strap| switch 4 |b4 strap== cn4       | tn rail
-              |   ...                                           |            bits 4 .. 0 down
-      tp rail |  cp0 ==a0 strap| switch 0 |b0 strap== cn0       | tn rail
-      ------------------ vss bus: substrate tie across the bank ------------------
-      fc4 rg4 ------------------|g lines|------------------ rg3 fc3    gate resistors
-      ra0 (two halves) ----| a0 ... |vss| ... b0 |---- rb0 (two halves)  bias resistors, bit 0 first
-      ...
-
-Bits: each MIM's bottom plate (Metal5) goes out on a short tab to its rail, its top plate
-(TopMetal1) in on a bridge to the strap of its switch. Switches: each is two halves of ng/2
-fingers, turned so that the fingers cross the axis; a strips run out left and b strips right
-onto Metal1 spines, which sparse pillars (Via1 to TopVia1) tie to a TopMetal1 strap along the
-whole switch, so that Ron gains no bus and the a and b nodes carry little metal. The lower half
-gives its even strips to b and the upper half to a, so a and b have the same diffusion. Gates:
-poly down both sides of each half, contacted between the halves. Substrate ties lie between the
-bits and along the vss bus. Lines: a and b on Metal3 in channels beside the spines, gates and vss
-on Metal2 over the switches. The fixed MIMs sit side by side above the switches; each one's
-bottom plate crosses the centre gap into the other's top plate, so tp and tn meet only there.
-"""
+"""cap_bank: the switched capacitor bank, mirrored about the tp/tn axis, from ip/cap_bank.sp (docs/layout.md)."""
 
 import math
 

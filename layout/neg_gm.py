@@ -1,33 +1,4 @@
-"""neg_gm: the cross-coupled NMOS pair, drawn from ip/neg_gm.sp.
-
-The netlist gives two devices, A (d tp, g tn) and B (d tn, g tp), of equal W, L and ng.
-Each is split into its ng unit fingers, W/ng wide, and the 2 ng fingers stand in two rows
-of ng, one kit nmos PCell a row, so that fingers share their diffusion:
-
-    upper row   A A B B A A B B A A      (ng = 12 reads ABBAABBAABBA)
-    lower row   B B A A B B A A B B      the upper row turned half a turn, A and B exchanged
-
-A strip between two fingers of one device is their shared drain; across a source strip
-(tail) the device changes. The upper row is a palindrome, so the lower row is its
-complement under the same fingers: each device's centroid is at the centre in x, and in y
-too when ng is a multiple of 4 (else A has one pair more in the upper row, B in the lower);
-an odd ng leaves the centroids under a finger pitch apart. The whole drawing is one half and
-that half turned by 180 degrees about the centre, with tp and tn exchanged, so tp and tn see
-the same wiring and the same devices, capacitor for capacitor.
-
-Section through the upper half (the lower half is its turn):
-
-    ptap ring (vss)                                     Metal1 over pSD Activ
-    gate track, far:  gates of A (tn)  -> right spine   Metal2, 0.5 um above the near one
-    gate track, near: gates of B (tp)  -> left spine    Metal2 over the poly contacts
-    drain track:      drains of A (tp) -> left spine    Metal2 over the fingers, spread
-    source track:     tail             -> centre column Metal2, between tp's and tn's
-    drain track:      drains of B (tn) -> right spine   Metal2
-
-The spines are Metal3 over the end dummies (tp left, tn right), the tail column is Metal3 at
-the centre, and each row end has a one-finger dummy on its own Activ with gate, source and
-drain on vss, which LVS drops.
-"""
+"""neg_gm: the cross-coupled pair, common-centroid, drawn from ip/neg_gm.sp (docs/layout.md)."""
 
 import math
 

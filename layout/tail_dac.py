@@ -1,34 +1,4 @@
-"""tail_dac: the cascoded binary tail sink, one common-centroid array of unit stacks, from ip/tail_dac.sp.
-
-The netlist gives, for the base and each bit, a mirror (gate nb), a switch (gate qcK, vdd for
-the base) at the mirror's drain and a cascode (gate ncas) up to tail, each one device of ng
-units. Every unit is drawn as one column of three kit nmos PCells of one finger each:
-
-    tail rail   Metal1-3, the cascodes' left strips rise to it; Metal4 columns take it down
-    ncas bus    poly along the row, over the cascodes' gate ends
-    cascode     right strip = s, the switch's left strip below it
-    switch      right strip = m, the mirror's drain below it; gate by a poly contact at left
-    mirror      left strip = vss
-    nb bus      poly along the row, a poly stub to each unit's gate
-    ptap row    vss, Metal1 over pSD Activ
-
-A bit's units are one device each in LVS only if their inner nodes are one net, as in the
-netlist, so each unit's m, s and gate go down or up a Metal2 stub of their own to a Metal3
-track of that net, which runs along the row over the devices; a Metal4 column joins a net's
-tracks in every row, and the gate columns end at the top edge as the ports qcK and vdd.
-
-Units sit in R rows of C slots, odd by odd when the units are odd, R chosen for the squarest
-outline. Each group's units lie in pairs turned half a turn about the
-array's centre, so each group's centroid is the centre; an odd unit takes the centre slot
-(the LSB). The pairs are dealt out from the centre outwards, each to the group that is
-furthest behind its share, so that every large group spans all radii. The slots left over
-are the farthest pairs, and they and one column at each row end hold dummy mirrors with
-gate, source and drain on vss, which LVS drops. Every unit has the same orientation.
-
-nb and ncas enter each poly bus by a contact at both row ends, under a Metal4 spine on each
-side; Metal5 bars at the top join the two spines of each. tail leaves on a Metal5 strap
-along the bottom edge, vss is the ptap ring and its rows.
-"""
+"""tail_dac: the tail DAC as one common-centroid array of unit stacks, from ip/tail_dac.sp (docs/layout.md)."""
 
 import math
 
