@@ -99,4 +99,4 @@ stands in `signoff/pending` with its reason.
 | `benches/` | ngspice decks, one for each figure source, the trim, the block benches of the drawn blocks, and three records that hold no row (`bias` over corners, `tail` current over the supply, `gm_in` at f0) |
 | `signoff/` | the sign-off configurations (the filter and the three drawn blocks), the locked limits and the open items |
 | `tests/` | tests of the tank relations, the sizing script and the measurements; the planted faults |
-| `docs/` | the sizing record, the design review record, design notes and `records/` (the crossings) |
+| `docs/` | the sizing record, the drawn core (`layout.md`), the design review record, design notes and `records/` (the crossings) |
