@@ -66,7 +66,7 @@ results:
 	@for b in $(BENCHES); do \
 	    t=build/signoff/qbpf.sim.$$b/spec/table.md; \
 	    test -f $$t || { echo "no results for $$b: run make sim"; exit 1; }; \
-	    echo "== $$b (signoff sim, tt, schematic)"; cat $$t; done
+	    echo "== $$b (signoff sim, tt, drawn core extracted)"; cat $$t; done
 
 # every configuration runs to its verdict; the target fails if any failed
 signoff: tools layout

@@ -11,6 +11,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -309,29 +311,10 @@ def pair_cubic(table, length, width, tail):
                               f"pair source at {tail * 1e6:.0f} uA")
         return 0.5 * (one(vs, 1.0) - one(vs, -1.0))
 
-    points = [SWING_FIT * (k / 15.0) for k in range(-15, 16)]
-    rows = [(v, v ** 3, v ** 5) for v in points]
+    points = numpy.linspace(-SWING_FIT, SWING_FIT, 31)
     values = [currents(v) for v in points]
-    # least squares for three odd terms by the normal equations
-    normal = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
-    right = [sum(r[i] * y for r, y in zip(rows, values)) for i in range(3)]
-    g1, g3, _ = _solve3(normal, right)
-    return g1, g3
-
-
-def _solve3(matrix, vector):
-    """Gaussian elimination with partial pivoting, 3 x 3."""
-    a = [row[:] + [value] for row, value in zip(matrix, vector)]
-    for column in range(3):
-        pivot = max(range(column, 3), key=lambda r: abs(a[r][column]))
-        a[column], a[pivot] = a[pivot], a[column]
-        for row in range(column + 1, 3):
-            factor = a[row][column] / a[column][column]
-            a[row] = [x - factor * y for x, y in zip(a[row], a[column])]
-    out = [0.0] * 3
-    for row in (2, 1, 0):
-        out[row] = (a[row][3] - sum(a[row][k] * out[k] for k in range(row + 1, 3))) / a[row][row]
-    return out
+    g1, g3, _ = numpy.linalg.lstsq(numpy.stack([points, points ** 3, points ** 5], axis=1), values, rcond=None)[0]
+    return float(g1), float(g3)
 
 
 def diode_vgs(table, length, width, current):
@@ -734,13 +717,16 @@ def headroom_ok(candidate, tables, switch_ron):
     return min(head["mirror_margin"], head["cascode_margin"]) >= HEADROOM_MIN
 
 
-def worst_q_step(candidate, tables):
-    steps = []
+def q_steps(candidate, tables):
+    """Each corner's largest Q step at its Q = 30 code, over Iref 20% low, nominal and 20% high."""
+    steps = {}
     for corner in CORNERS:
+        worst = 0.0
         for iref in (IREF_LOW, 1.0, IREF_HIGH):
             code = code_for_q(candidate, tables, corner.name, Q_TARGET, iref)[0]
-            steps.append(q_step(candidate, tables, corner.name, code, iref))
-    return max(steps)
+            worst = max(worst, q_step(candidate, tables, corner.name, code, iref))
+        steps[corner.name] = worst
+    return steps
 
 
 def bank_margins(candidate, tables):
@@ -845,7 +831,7 @@ def choose_core(inductor, tables, wires, units, switch_ron):
                 continue
             code30, _, tail30, _, _ = code_for_q(candidate, tables, "tt", Q_TARGET)
             trial.c_par = c_par_of(candidate, tables)
-            trial.q_step = worst_q_step(candidate, tables)
+            trial.q_step = max(q_steps(candidate, tables).values())
             trial.current = tail30
             trial.iip3 = linearity(candidate, tables, "tt", code30)
             if not bank_ok(candidate, tables):
@@ -1068,7 +1054,7 @@ def write_report(candidate, tables, inductor, wires, results):
     parallel = inductor_at(inductor, 27.0)
     c_total = tank.tank_capacitance(F0, tank_tt.lp)
     c_bank_par = candidate.bank.parasitic(tables["tt"], CORNERS[0], F0)
-    c_par = tank_tt.c_inductor + tank_tt.c_other + c_bank_par
+    c_par = c_par_of(candidate, tables)
     c_pc = tank.c_pc(F0, tank_tt.lp, c_par)
     tail_at_q30 = results["tail30"]
     out = []
@@ -1251,22 +1237,18 @@ def size(tables_folder, out_folder):
     point = pair_at_current(tables["tt"], candidate.length, candidate.width, tail30 / 2.0)
 
     rows = []
-    worst_step = 0.0
+    steps = q_steps(candidate, tables)
+    worst_step = max(steps.values())
     for corner in CORNERS:
         op = candidate.ops[corner.name]
         code, q_code, tail, _, _ = code_for_q(candidate, tables, corner.name, Q_TARGET)
         code80 = code_for_q(candidate, tables, corner.name, Q_STRETCH)[0]
-        steps = []
-        for iref in (IREF_LOW, 1.0, IREF_HIGH):
-            c, _, _, _, _ = code_for_q(candidate, tables, corner.name, Q_TARGET, iref)
-            steps.append(q_step(candidate, tables, corner.name, c, iref))
-        worst_step = max(worst_step, max(steps))
         x_top = x_at(candidate.tanks[corner.name], op, tables[corner.name], candidate.length, candidate.width,
                      candidate.tail(corner.name, TOP_CODE, IREF_LOW))[0]
         x_zero = x_at(candidate.tanks[corner.name], op, tables[corner.name], candidate.length, candidate.width,
                       candidate.tail(corner.name, 0, IREF_HIGH))[0]
         rows.append({"name": corner.name, "bank": op.code, "f0": op.frequency, "rp": op.rp, "q0": op.q0,
-                     "code30": code, "tail30": tail, "q30": q_code, "step": max(steps), "code80": code80,
+                     "code30": code, "tail30": tail, "q30": q_code, "step": steps[corner.name], "code80": code80,
                      "x_top": x_top, "x_zero": x_zero})
 
     tank_tt = candidate.tanks["tt"]
@@ -1278,7 +1260,7 @@ def size(tables_folder, out_folder):
     step_max = max(a.frequency - b.frequency for a, b in zip(ops, ops[1:]))
     loss_share_f0 = max(candidate.ops[c.name].g_bank * candidate.ops[c.name].rp for c in CORNERS)
     loss_share_all = max(op.g_bank * op.rp for op in ops)
-    c_par = tank_tt.c_inductor + tank_tt.c_other + bank.parasitic(tables["tt"], CORNERS[0], F0)
+    c_par = c_par_of(candidate, tables)
     code80_cold = code_for_q(candidate, tables, "ss_cold", Q_STRETCH, IREF_HIGH)[0]
     head = headroom(candidate, tables, rows[2]["tail30"], dac_ron, 1.0)
     head80 = headroom(candidate, tables, candidate.tail("ss_cold", code80_cold, IREF_HIGH), dac_ron, IREF_HIGH)
