@@ -4,12 +4,12 @@
 
 vsup vdd 0 {vdd}
 
-* nb from a reference diode of four 1 um x 1 um units fed 20 uA, as the bias block feeds it
+* nb from a reference diode of four 3 um x 3 um units fed 20 uA, as the bias block feeds it
 iref vdd nb 20u
-xref nb nb 0 0 sg13_lv_nmos w=4u l=1u ng=4
+xref nb nb 0 0 sg13_lv_nmos w=12u l=3u ng=4
 
-* cascode gate 0.3 V over nb
-vcas ncas nb 0.3
+* cascode gate 0.35 V over nb, the bias block's tap
+vcas ncas nb 0.35
 
 * the pair's common source, about VGS under the tank; the ammeter reads the DAC's sink
 vtail tail 0 0.6

@@ -59,7 +59,7 @@ its extracted layout:
 | block | drc, lvs | area | row | limit | figures | status |
 |---|---|---|---|---|---|---|
 | neg_gm | clean, match | 79 um2 | Gm0 a side at f0, 133 uA tail | 0.93 to 1.07 mS | 0.946 to 1.047 mS | SIGNOFF PASS |
-| tail_dac | clean, match | 5993 um2 | worst step, 10 mismatch samples | <= 0.5 LSB | 0.07 to 0.20 LSB | SIGNOFF PASS |
+| tail_dac | clean, match | 5993 um2 | worst step, 10 mismatch samples | <= 0.5 LSB | 0.08 to 0.24 LSB | SIGNOFF PASS |
 | cap_bank | clean, match | 8807 um2 | f0 step at the f0 code | <= 15 MHz | 10.1 to 12.6 MHz | SIGNOFF PASS |
 
 Trim codes chosen at 1.2 V: fc 14 and qc 24 at tt, fc 6 and qc 8 at ss_cold, fc 6 and qc 46 at

@@ -124,9 +124,14 @@ over the +/-7% span instead of 12% (spare codes 6 and 7 against 4): 12.6 MHz at 
 **DAC steps past half an LSB under mismatch.** With 1 um x 1 um mirror units the MSB carry
 spread about 0.37 LSB (sigma) and 3 of 10 fixed-seed samples reached 0.5 to 0.92 LSB. Fix:
 3 um x 3 um units at the same W/L, so the same nb and 5 uA, with the bias block's diode and
-mirror units alike: worst sample 0.18 LSB. The longer mirror also moves the tail current only
+mirror units alike: worst sample 0.24 LSB. The longer mirror also moves the tail current only
 0.24% over the supply, and the reference diode's spread fell, so Iref now stays within +/-15%.
 The reference resistor was retuned for 20 uA at tt.
+
+**DAC bench left on the old reference.** The block bench still fed its reference diode as four
+1 um x 1 um units with ncas 0.3 V over nb after the DAC and the bias block moved to 3 um units
+and a 0.35 V tap, so it measured the DAC off its real bias (worst step 0.20 LSB). Fix: the
+bench's diode and tap follow the bias block: worst step 0.24 LSB.
 
 **Minimum-area and implant rules.** Lone 0.29 um via pads (0.084 um2) failed M1.d and Mn.d,
 and a ptap row's pSD stood 0.24 um from the ring's (pSD.b). Fix: pads of 0.29 x 0.5 um and
