@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import size_qbpf  # noqa: E402
+from procedure import pair_cubic  # noqa: E402
+from tables import TABLE_COLUMNS, DeviceTable, SizingError, read_inductor, read_wire_loads, spice_number  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TABLE_NAMES = {"tt": ("sg13_lv_nmos_tt_27c.csv", 27.0, 0.0),
@@ -32,7 +34,7 @@ def ekv_current(vgs, vds, vsb, length, celsius, shift, vt0=0.45):
 
 def write_ekv_table(path, celsius, shift, vt0=0.45):
     lines = [f"# EKV stand-in for sizing/gmid.sp's table, {celsius:g} C, written by tests/test_sizing.py",
-             ",".join(size_qbpf.TABLE_COLUMNS)]
+             ",".join(TABLE_COLUMNS)]
     step = 1e-4
     for length in (0.13, 0.5, 1.0, 3.0):
         for vsb in (0.0, 0.4, 0.8):
@@ -128,25 +130,25 @@ def test_high_threshold_stand_in_misses_the_dac_headroom(ekv_tables, tmp_path, c
 
 
 def test_inductor_and_wire_loads_are_read_from_the_design():
-    inductor = size_qbpf.read_inductor(ROOT / "devices" / "ind5n_ct.sp", "devices/ind5n_ct.sp")
+    inductor = read_inductor(ROOT / "devices" / "ind5n_ct.sp", "devices/ind5n_ct.sp")
     assert inductor["ls"] == pytest.approx(5e-9, rel=1e-9)
     assert inductor["rs"] == pytest.approx(4.383, rel=1e-9)
     assert inductor["csub"] == pytest.approx(40e-15, rel=1e-9)
     assert inductor["rsub"] == pytest.approx(354.0, rel=1e-9)
     assert inductor["tc1"] == pytest.approx(3.8e-3, rel=1e-9)
-    wires = size_qbpf.read_wire_loads(ROOT / "ip" / "qbpf.sp", "ip/qbpf.sp")
+    wires = read_wire_loads(ROOT / "ip" / "qbpf.sp", "ip/qbpf.sp")
     # inductor ports 15, gm_in 5 and buffer 5 fF to vss; the drawn blocks' loads are gone
     assert wires["tp"] == pytest.approx(25e-15, rel=1e-9)
     assert wires["tn"] == pytest.approx(25e-15, rel=1e-9)
 
 
 def test_spice_numbers():
-    assert size_qbpf.spice_number("1.5625n") == pytest.approx(1.5625e-9)
-    assert size_qbpf.spice_number("177") == 177.0
-    assert size_qbpf.spice_number("2meg") == 2e6
-    assert size_qbpf.spice_number("3.8e-3") == pytest.approx(3.8e-3)
-    with pytest.raises(size_qbpf.SizingError):
-        size_qbpf.spice_number("ten")
+    assert spice_number("1.5625n") == pytest.approx(1.5625e-9)
+    assert spice_number("177") == 177.0
+    assert spice_number("2meg") == 2e6
+    assert spice_number("3.8e-3") == pytest.approx(3.8e-3)
+    with pytest.raises(SizingError):
+        spice_number("ten")
 
 
 def test_sizing_writes_deterministic_generated_netlists(ekv_low_vt_tables, tmp_path):
@@ -180,7 +182,7 @@ def test_sizing_lands_on_its_own_targets(ekv_low_vt_tables, tmp_path):
 
 def write_square_law_table(path, k_per_um, vt):
     """id = k/2 (VGS - Vt)^2 per um, flat in VDS and VSB: a pair whose cubic term is known."""
-    lines = ["# square-law stand-in, written by tests/test_sizing.py", ",".join(size_qbpf.TABLE_COLUMNS)]
+    lines = ["# square-law stand-in, written by tests/test_sizing.py", ",".join(TABLE_COLUMNS)]
     for vsb in (0.0, 0.5, 1.0):
         for vds in (0.0, 0.6, 1.2):
             for index in range(49):
@@ -198,9 +200,9 @@ def test_pair_cubic_of_a_square_law_pair(tmp_path, tail):
     # cross-coupled pair sees vd = -v, and its differential current is half of that
     k_per_um, width = 1e-4, 10.0
     write_square_law_table(tmp_path / "square.csv", k_per_um, 0.3)
-    table = size_qbpf.DeviceTable(tmp_path / "square.csv", "square.csv")
+    table = DeviceTable(tmp_path / "square.csv", "square.csv")
     k = k_per_um * width
-    g1, g3 = size_qbpf.pair_cubic(table, 0.13, width, tail)
+    g1, g3 = pair_cubic(table, 0.13, width, tail)
     assert g1 == pytest.approx(-0.5 * math.sqrt(k * tail), rel=0.01)
     assert g3 == pytest.approx(k ** 1.5 / (16.0 * math.sqrt(tail)), rel=0.05)
 
