@@ -1,0 +1,276 @@
+"""The model (model/qbpf.py) and the model bench's reading (benches/model.py) against known
+answers: an ideal RLC tank with a known negative conductance, a known cubic, a known noise,
+the inductor deck on the inductor model, and missing or garbled outputs."""
+
+import dataclasses
+import importlib.util
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model import qbpf, tank  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+GRID = np.linspace(2.2e9, 2.7e9, 501)
+L, C = 5e-9, 0.85e-12            # f0 = 2.4413 GHz
+G_LOSS = 1 / 1150.0              # Q0 = 15.0
+G_PAIR = 0.6 * G_LOSS            # Gm0 Rp = 0.6: Q = 37.5
+GM = 3.2e-3
+KELVIN = 300.0
+
+
+def ideal(g_pair=G_PAIR, pair_curve=None, gm_curve=None, **changes):
+    """An ideal parallel RLC tank: the loss on the inductor, C on the bank, a constant negative
+    conductance on the pair, a flat transconductor and buffer."""
+    w = 2 * math.pi * GRID
+    zero = np.zeros_like(GRID)
+    line = np.linspace(-0.3, 0.3, 121)
+    blocks = qbpf.Blocks(
+        frequency=GRID, inductor=G_LOSS + 1 / (1j * w * L), bank=1j * w * C, pair=-g_pair + 0j * w,
+        gm_out=zero + 0j, buffer_in=zero + 0j, wires=zero + 0j, gm=GM + 0j * w, pins=1 + 0j * w,
+        buffer_gain=1 + 0j * w, pair_noise=zero, gm_noise=zero, buffer_noise=zero,
+        celsius=KELVIN - tank.ZERO_CELSIUS,
+        pair_dc=pair_curve or qbpf.Curve(line, -g_pair * line),
+        gm_dc=gm_curve or qbpf.Curve(line, GM * line))
+    return dataclasses.replace(blocks, **changes)
+
+
+F0 = 1 / (2 * math.pi * math.sqrt(L * C))
+Q = 2 * math.pi * F0 * C / (G_LOSS - G_PAIR)
+
+
+# --- small signal ----------------------------------------------------------------
+
+def test_ideal_tank_gives_its_f0_q_and_gain():
+    peak = qbpf.peak(GRID, qbpf.response(ideal()))
+    assert peak.f0 == pytest.approx(F0, rel=1e-4)
+    assert peak.q == pytest.approx(Q, rel=0.01)
+    assert peak.gain_db == pytest.approx(20 * math.log10(GM / (G_LOSS - G_PAIR)), abs=0.01)
+
+
+@pytest.mark.parametrize("g_pair, q", [(2 * G_PAIR, None), (0.0, 2 * math.pi * F0 * C / G_LOSS)])
+def test_pair_conductance_doubled_or_gone_moves_q(g_pair, q):
+    # twice the pair's Gm0 passes G_LOSS: the tank would oscillate and Q turns negative
+    peak = qbpf.peak(GRID, qbpf.response(ideal(g_pair)))
+    if q is None:
+        assert peak.q < 0
+    else:
+        assert peak.q == pytest.approx(q, rel=0.01)
+        assert abs(peak.q - Q) > 0.3 * Q
+
+
+def test_gm0_is_one_sides_conductance():
+    # -Re(Y_pair) is differential: one side's gm - gds is twice it
+    assert qbpf.gm0(ideal(), F0) == pytest.approx(2 * G_PAIR, rel=1e-9)
+
+
+def test_wires_are_half_a_sides_capacitance():
+    y = qbpf.wire_admittance([1e10 / (2 * math.pi)], 20e-15)
+    assert y[0] == pytest.approx(1j * 1e10 * 10e-15, rel=1e-12)
+
+
+def test_noise_of_the_loss_alone():
+    # only the inductor's loss is noisy: en = sqrt(4kT G) / Gm at every frequency
+    en = qbpf.noise_density(ideal())
+    assert en[250] == pytest.approx(math.sqrt(4 * tank.BOLTZMANN * KELVIN * G_LOSS) / GM, rel=1e-6)
+
+
+def test_noise_adds_the_buffer_at_the_output():
+    blocks = ideal(buffer_noise=np.full_like(GRID, 1e-16))
+    at_f0 = int(np.argmin(abs(GRID - F0)))
+    h = abs(qbpf.response(blocks)[at_f0])
+    expected = math.sqrt(4 * tank.BOLTZMANN * KELVIN * G_LOSS / GM ** 2 + 1e-16 / h ** 2)
+    assert qbpf.noise_density(blocks)[at_f0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_negative_noise_fails():
+    with pytest.raises(qbpf.ModelError):
+        qbpf.noise_density(ideal(pair_noise=np.full_like(GRID, -1e-20)))
+
+
+def test_peak_at_the_grid_edge_fails():
+    with pytest.raises(qbpf.ModelError, match="edge"):
+        qbpf.peak(GRID, 1 / (GRID - 1e9))
+
+
+def test_short_grid_or_bad_value_fails():
+    with pytest.raises(qbpf.ModelError):
+        ideal(bank=np.zeros(10))
+    with pytest.raises(qbpf.ModelError):
+        ideal(gm=np.full(GRID.shape, np.nan + 0j))
+
+
+# --- large signal ----------------------------------------------------------------
+
+A3 = 0.004                       # the pair's cubic, A/V^3, compressive against its -G_PAIR
+LINE = np.linspace(-0.3, 0.3, 121)
+R_NET = 1 / (G_LOSS - G_PAIR)
+
+
+def cubic_pair(a3=A3):
+    return qbpf.Curve(LINE, -G_PAIR * LINE + a3 * LINE ** 3)
+
+
+def test_odd_fit_recovers_a_polynomial():
+    odd = qbpf.Curve(LINE, 2e-3 * LINE - 5e-3 * LINE ** 3 + 1e-3 * LINE ** 2).odd()
+    assert (odd.c1, odd.c3) == pytest.approx((2e-3, -5e-3), rel=1e-6)
+
+
+def test_describing_function_of_a_cubic():
+    # on the benches' 5 mV steps, linear between points
+    curve = qbpf.Curve(LINE, 2e-3 * LINE - 5e-3 * LINE ** 3)
+    assert curve.fundamental(0.2) == pytest.approx(2e-3 - 0.75 * 5e-3 * 0.04, rel=1e-4)
+
+
+def test_intercept_of_the_pairs_cubic():
+    # tones 1 kHz apart: Z is R_NET at all four lines. V1 = Gm R s, V3 = R (3/4) a3 V1^3,
+    # so they meet at s^2 = 4 / (3 a3 R (Gm R)^2)
+    blocks = ideal(pair_curve=cubic_pair())
+    expected = tank.available_dbm(math.sqrt(4 / (3 * A3 * R_NET * (GM * R_NET) ** 2)), 100.0)
+    assert qbpf.intercept(blocks, F0, 1e3) == pytest.approx(expected, abs=0.05)
+    doubled = qbpf.intercept(ideal(pair_curve=cubic_pair(2 * A3)), F0, 1e3)
+    assert doubled == pytest.approx(expected - 10 * math.log10(2), abs=0.05)
+
+
+def test_intercept_of_gm_ins_cubic():
+    # gm_in's own cubic: I3 = (3/4) G3 s^3 against Gm s, so s^2 = 4 Gm / (3 |G3|)
+    g3 = -0.02
+    blocks = ideal(gm_curve=qbpf.Curve(LINE, GM * LINE + g3 * LINE ** 3))
+    expected = tank.available_dbm(math.sqrt(4 * GM / (3 * abs(g3))), 100.0)
+    assert qbpf.intercept(blocks, F0, 1e3) == pytest.approx(expected, abs=0.05)
+
+
+def test_intercept_takes_the_worse_side_either_way():
+    # the buffer's gain sloped in frequency makes the high side worse than a flat gain and the
+    # low side better, or the other way round: the worse side lies below the flat figure
+    slope = 1 + 2 * (GRID - F0) / 1e9
+    flat = qbpf.intercept(ideal(pair_curve=cubic_pair()), F0, 20e6)
+    for gain in (slope, 2 - slope):
+        assert qbpf.intercept(ideal(pair_curve=cubic_pair(), buffer_gain=gain + 0j), F0, 20e6) < flat - 0.1
+
+
+def test_compression_of_the_pairs_cubic():
+    # V (1 + (3/4) a3 R V^2) = Gm R s: 1 dB where (3/4) a3 R V^2 = 10^(1/20) - 1, that is
+    # 10 log10((10^(1/20) - 1) 10^(2/20)) = -8.14 dB from the two-tone intercept
+    blocks = ideal(pair_curve=cubic_pair())
+    iip3 = qbpf.intercept(blocks, F0, 1e3)
+    assert qbpf.p1db(blocks, F0) == pytest.approx(iip3 - 8.136, abs=0.05)
+
+
+def test_compression_out_of_the_range_fails():
+    # without a cubic, nothing compresses until the swing runs past the sweep's ends
+    with pytest.raises(qbpf.ModelError, match="not compressed"):
+        qbpf.p1db(ideal(), F0, high=1e-3)
+
+
+def test_short_dc_sweep_fails():
+    with pytest.raises(qbpf.ModelError):
+        qbpf.Curve(np.linspace(-0.3, 0.3, 5), np.zeros(5))
+    with pytest.raises(qbpf.ModelError, match="cover"):
+        qbpf.Curve(np.linspace(0, 0.3, 31), np.zeros(31)).odd()
+
+
+# --- the bench's reading ---------------------------------------------------------
+
+def write_table(path, columns):
+    np.savetxt(path, np.stack(columns, axis=1))
+
+
+def test_table_reads_complex_vectors(tmp_path):
+    write_table(tmp_path / "y.txt", [GRID, np.ones(501), -np.ones(501), GRID, 2 * np.ones(501), np.zeros(501)])
+    x, (a, b) = bench.read_table(tmp_path / "y.txt", 2, True)
+    assert a[0] == 1 - 1j and b[0] == 2
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no such output"):
+        bench.read_table(tmp_path / "none.txt", 1, True)
+    with pytest.raises(bench.BenchError, match="no such output"):
+        bench.read_facts(tmp_path / "none.txt", ["fc_code"])
+
+
+@pytest.mark.parametrize("case", ["garbled_wave.txt", "garbled_facts.txt"])
+def test_garbled_output_fails(case):
+    with pytest.raises(bench.BenchError):
+        bench.read_table(CASES / case, 1, True)
+
+
+def test_wrong_column_count_fails(tmp_path):
+    write_table(tmp_path / "y.txt", [GRID, np.ones(501)])
+    with pytest.raises(bench.BenchError, match="columns"):
+        bench.read_table(tmp_path / "y.txt", 1, True)
+
+
+def test_facts_need_every_name(tmp_path):
+    (tmp_path / "facts.txt").write_text("fc_code = 14\nqc_code = nan\n")
+    assert bench.read_facts(tmp_path / "facts.txt", ["fc_code"]) == [14.0]
+    with pytest.raises(bench.BenchError, match="qc_code"):
+        bench.read_facts(tmp_path / "facts.txt", ["fc_code", "qc_code"])
+
+
+def test_noise_current_from_the_holds():
+    # a block of admittance Y with noise current i across the holds' 0.5 S reads i / |Y + 0.5|
+    y = np.array([1e-3 + 2e-3j])
+    assert bench.short_circuit(np.array([1e-12]) / abs(y[0] + 0.5), y)[0] == pytest.approx(1e-24, rel=1e-9)
+
+
+def test_wire_loads_of_the_top_level():
+    sides = bench.wire_loads()
+    assert sides == pytest.approx({"tank": 25e-15, "pin": 15e-15, "out": 10e-15})
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("* deck\n.include nothing_here.sp\n.end\n")
+    with pytest.raises(bench.BenchError, match="nothing_here"):
+        bench.inline(tmp_path / "deck.sp")
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench.main() == 1
+    assert "Error" in capsys.readouterr().out
+
+
+@pytest.fixture
+def inductor_run(tmp_path, monkeypatch):
+    """The inductor deck at 27 C on the inductor model, through the bench's own runner."""
+    assert shutil.which("ngspice"), "ngspice is missing"
+    header = tmp_path / "header.spice"
+    header.write_text(f".temp 27\n.param vdd=1.2\n.include \"{ROOT / 'devices' / 'ind5n_ct.sp'}\"\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    bench.run("inductor", tmp_path)
+    return tmp_path
+
+
+def test_inductor_deck_gives_the_pi_models_admittance(inductor_run):
+    # Ls 5 nH, Rs 4.383 ohm, Csub 40 fF, Rsub 354 ohm differential (devices/ind5n_ct.sp)
+    f, (y,) = bench.read_table(inductor_run / "inductor_y.txt", 1, True)
+    w = 2 * math.pi * f[250]
+    expected = 1 / (4.383 + 1j * w * 5e-9) + 1 / (354 + 1 / (1j * w * 40e-15))
+    assert y[250] == pytest.approx(expected, rel=1e-4)
+
+
+def test_failed_deck_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(bench.BenchError, match="inductor"):
+        bench.run("inductor", tmp_path)
