@@ -22,7 +22,7 @@ vfc4 fc4 0 dc {vdd*(floor(fc_code/16) - 2*floor(fc_code/32))}
 xbank tp tn fc0 fc1 fc2 fc3 fc4 vdd 0 cap_bank
 
 .control
-ac lin 501 2.2e9 2.7e9
+ac lin 901 2.0e9 2.9e9
 let y = (i(vap) - i(van))/2/(v(tp) - v(tn))
 wrdata bank_y.txt y
 .endc

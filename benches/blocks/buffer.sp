@@ -25,11 +25,11 @@ xloadn1 0 outn 0 0 sg13_lv_nmos w=10u l=0.13u ng=5
 xloadn2 0 outn 0 0 sg13_lv_nmos w=10u l=0.13u ng=5
 
 .control
-ac lin 501 2.2e9 2.7e9
+ac lin 901 2.0e9 2.9e9
 let y = (i(vap) - i(van))/2/(v(tp) - v(tn))
 let gain = (v(outp) - v(outn))/(v(tp) - v(tn))
 wrdata buffer_ac.txt y gain
-noise v(outp, outn) vdiff lin 501 2.2e9 2.7e9
+noise v(outp, outn) vdiff lin 901 2.0e9 2.9e9
 setplot noise1
 wrdata buffer_noise.txt onoise_spectrum
 .endc

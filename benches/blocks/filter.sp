@@ -16,7 +16,7 @@ print qc_code >> filter_facts.txt
 print f0_trim >> filter_facts.txt
 print q_trim >> filter_facts.txt
 
-ac lin 501 2.2e9 2.7e9
+ac lin 901 2.0e9 2.9e9
 let h = (v(outp) - v(outn))/(v(inp) - v(inn))
 let hsrc = (v(outp) - v(outn))/v(src)
 wrdata filter_ac.txt h hsrc

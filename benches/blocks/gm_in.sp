@@ -49,13 +49,13 @@ rinpc inpc 0 1g
 rinnc innc 0 1g
 
 .control
-ac lin 501 2.2e9 2.7e9
+ac lin 901 2.0e9 2.9e9
 * current into the tank per volt between the pins, pins per source volt, output admittance
 let gm = (i(vtpa) - i(vtna))/2/(v(inpa) - v(inna))
 let pins = v(inpa) - v(inna)
 let yout = (i(vapb) - i(vanb))/2/(v(tpb) - v(tnb))
 wrdata gm_in_ac.txt gm pins yout
-noise v(tpa, tna) vsrc lin 501 2.2e9 2.7e9
+noise v(tpa, tna) vsrc lin 901 2.0e9 2.9e9
 setplot noise1
 wrdata gm_in_noise.txt onoise_spectrum
 * current into the tank against the gates' differential voltage

@@ -15,7 +15,7 @@ van tnh tn dc 0
 xind tp tn vdd 0 ind5n_ct
 
 .control
-ac lin 501 2.2e9 2.7e9
+ac lin 901 2.0e9 2.9e9
 let y = (i(vap) - i(van))/2/(v(tp) - v(tn))
 wrdata inductor_y.txt y
 .endc

@@ -31,10 +31,10 @@ xneg tp tn tail 0 neg_gm
 op
 let tail_ua = (i(vap) + i(van))*1e6
 print tail_ua > pair_op.txt
-ac lin 501 2.2e9 2.7e9
+ac lin 901 2.0e9 2.9e9
 let y = (i(vap) - i(van))/2/(v(tp) - v(tn))
 wrdata pair_y.txt y
-noise v(tp, tn) vdiff lin 501 2.2e9 2.7e9
+noise v(tp, tn) vdiff lin 901 2.0e9 2.9e9
 setplot noise1
 wrdata pair_noise.txt onoise_spectrum
 * the differential current against the differential voltage, the tail on its DAC
