@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""The filter's response at each corner, transistors against the model, from the model bench's run."""
+
+import argparse
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
+
+from model import qbpf  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "qbpf.sim.model" / "spec" / "model"
+OUT = ROOT / "docs" / "plots" / "response.png"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+COMMAND = "signoff sim signoff/qbpf.toml model"
+
+
+class PlotError(Exception):
+    pass
+
+
+def model_bench():
+    """benches/model.py, which reads the run's outputs as the bench itself did."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def temperature(folder):
+    header = folder / "header.spice"
+    if not header.is_file():
+        raise PlotError(f"{header}: no such file")
+    found = re.search(r"^\.temp\s+(\S+)", header.read_text(), re.M)
+    if not found:
+        raise PlotError(f"{header}: no .temp line")
+    return float(found[1])
+
+
+def corner(bench, folder):
+    """Frequency, the transistors' response and the model's, and the trim codes, at one corner."""
+    if not folder.is_dir():
+        raise PlotError(f"{folder}: no such folder")
+    f, (h, _) = bench.read_table(folder / "filter_ac.txt", 2, True)
+    fc, qc = bench.read_facts(folder / "filter_facts.txt", ["fc_code", "qc_code"])
+    blocks = bench.blocks_at(folder, temperature(folder), bench.wire_loads()["tank"])
+    bench.same_grid(blocks.frequency, f, "the filter's response")
+    return f, h, qbpf.response(blocks), int(round(fc)), int(round(qc))
+
+
+def plot(bench, run, out):
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for name in CORNERS:
+        f, tran, model, fc, qc = corner(bench, run / f"{name}_vdd_1.2")
+        colour = COLOURS[name]
+        axes.plot(f / 1e9, 20 * np.log10(np.abs(tran)), color=colour, lw=1.2, label=f"{name}, fc {fc}, qc {qc}")
+        axes.plot(f / 1e9, 20 * np.log10(np.abs(model)), color=colour, lw=1.2, ls=(0, (4, 3)))
+
+    # line styles, once
+    handles, labels = axes.get_legend_handles_labels()
+    handles += [Line2D([], [], color="grey", lw=1.2), Line2D([], [], color="grey", lw=1.2, ls=(0, (4, 3)))]
+    labels += ["transistors, core extracted", "model"]
+    axes.legend(handles, labels, fontsize=7.5, loc="lower center", ncol=2, frameon=False)
+
+    axes.set_xlim(2.2, 2.7)
+    axes.axvline(2.442, color="grey", lw=0.6, ls=":")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("gain, inp-inn to outp-outn (dB)")
+    axes.set_title("qbpf response at the trim codes, 1.2 V", fontsize=10)
+    axes.grid(True, lw=0.4, alpha=0.5)
+    figure.text(0.99, 0.01, COMMAND, ha="right", va="bottom", fontsize=6.5, color="grey")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=RUN, help="the model bench's corner folders")
+    parser.add_argument("--out", type=Path, default=OUT)
+    args = parser.parse_args()
+    bench = model_bench()
+    try:
+        plot(bench, args.run, args.out)
+    except (PlotError, bench.BenchError, qbpf.ModelError, ValueError, OSError) as error:
+        print(f"plot_response: {error} (run `{COMMAND}` first)", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -158,3 +158,27 @@ extraction at tt (`make signoff`, pex netlists in build/signoff/NAME/netlists):
 The tail node carries 290 fF of extracted wiring, 137 fF of it to vss, off the tank. Behind the
 bank's MIMs each switch node carries about 0.45 fF per um of switch width over the schematic;
 the procedure counts it in the switches, and C_par comes to 428 fF a side (budget 450).
+
+## Model
+
+Figures from `signoff sim signoff/qbpf.toml model` (the drawn core extracted, bias, gm_in and
+buffer schematic) unless a line says otherwise.
+
+- The model's Q agrees with the transistors' to within 0.1% at every corner (tt 30.31 against
+  30.33). Each block is simulated alone at the trimmed codes, and the blocks share nothing at f0
+  but the tank, so the sum of their admittances is the tank; what the model leaves out (the
+  inductor's and the supply's few mV of DC drop on tp and tn) moves Q by less than that.
+- Failure: the first filter deck saved only the output and input nodes before its .noise run,
+  and ngspice refused the analysis ("no data saved"). Fix: the deck saves everything.
+- Failure: with the grid from 2.2 to 2.7 GHz, the pair fault's Q of 4.9 at tt put the
+  half-power points off the grid and the bench stopped. Fix: 2.0 to 2.9 GHz at 1 MHz, which
+  measures Q down to about 2.7 at f0 and keeps 80 points across a Q = 30 passband.
+- Not fixed: the model's IIP3 is 2.3 dB below the iip3 bench at tt (-24.7 dBm against
+  -22.4 dBm). The pair's cubic term comes from a DC sweep with its tail on the DAC, an ideal
+  current source at DC. At 2 f0 the tail node's extracted 290 fF and the DAC's capacitance hold
+  it near AC ground (16 - 76j ohm into the tail at 4.8 GHz, tt), so the pair's second-order
+  current does not move the tail and fold into its third order as much as at DC. A scratch run
+  with the tail held at its DC voltage reads a cubic of the other sign and -19.0 dBm: the
+  transistors lie between the two bounds. A tail admittance at 2 f0 in the model would close
+  the gap; the model keeps the architecture's DC sweeps and prints its figure beside the
+  bench's.

@@ -16,13 +16,13 @@ rows "on the schematic", because a part of each bench is schematic.
 | DR2 | uncascoded gm_in loads the tank and moves Q with vdd | serious | common-gate cascode onto the tank; Q over supply budgeted as a sum | q_supply at ss_hot and tt, 1.14 and 1.26 V | fixed: -0.58/+0.35% at ss_hot, -1.12/+0.82% at tt |
 | DR3 | procedure sees only the inductor's loss and part of C_par | serious | Rp is every loss at f0, C_par every capacitance with the wire loads and the drawn core | predicted codes, f0 and Q against the ac bench at tt (below) | fixed: same bank code, Q code within one step, f0 within 3.9 MHz |
 | DR4 | trim keeps an oscillating code of the same abs(Q) | serious | keep codes whose output phase falls through f0 and whose Q rises with the code | tests/test_benches.py: test_ac_trim_keeps_off_the_unstable_branch, test_ac_same_q_either_side_of_x_1 | fixed |
-| DR5 | fault (1) cannot fail model_q | moderate | fault (1) aims at q_enh; the model will read Gm0 from the pair's admittance at f0 | [[fault]] pair_gates_on_drains: Q falls to 4.8 to 5.6 and q_enh fails at every corner | fixed for q_enh; the model is not built yet |
+| DR5 | fault (1) cannot fail model_q | moderate | fault (1) aims at q_enh; the model will read Gm0 from the pair's admittance at f0 | [[fault]] pair_gates_on_drains: Q falls to 4.8 to 5.6 and q_enh fails at every corner | fixed: q_enh fails, and the model's Gm0 turns to a load (DR11's record) |
 | DR6 | noise closes only at tt | serious | noise budgeted at ss_hot with the input network | noise at ss_hot, 1.14 V | fixed: 3.42 nV/rtHz (limit 4) with gm_in cut for linearity (DR10) |
 | DR7 | function's rejection reads intermodulation and compression | serious | one tone a transient, 20 dB below compression; gain_vs_ac_db printed | function bench at every corner | fixed: reject_db 12.98 to 14.52 dB, gain_vs_ac_db within 0.004 dB |
 | DR8 | gear damps the 2.44 GHz ring | serious | trapezoidal, 4 ps maximum step | tests/test_benches.py: test_step_decays_with_known_q (Q within 2%); the step bench's q_decay against the ac bench's Q | fixed: q_decay 29.18 and 29.57 against the AC Q of 29.26 and 29.61 at ff_cold and ss_cold, 1.2 V (the two corners compared) |
 | DR9 | step_decay reads 0 dB on a limit cycle | serious | small step, late window 40 ns or more after the edge | tests/test_benches.py: test_step_grows_on_unstable_tank (decay_db below -10) | fixed |
 | DR10 | no linearity lever reaches -20 dBm alone, and the first breaks the DAC's headroom | serious (stretch row) | the procedure chooses pair and DAC step under the headroom, C_par (through the bank's range), Q-step and current budgets; gm_in cut by hand within gain and noise | docs/sizing.md, Linearity; the iip3 bench at tt; every locked row at every corner | done, row still missed: -22.4 dBm at tt (predicted -24.8 dBm); first recorded attempt, see below |
-| DR11 | circuit fault (1) is no longer caught once the pair is drawn | serious | the patch changes ip/neg_gm.sp and layout/neg_gm.py together, and its build (`make layout`) redraws the pair | [[fault]] pair_gates_on_drains with the core drawn | fixed: q_enh fails at every corner; the model's Gm0 and Q under it wait for the model |
+| DR11 | circuit fault (1) is no longer caught once the pair is drawn | serious | the patch changes ip/neg_gm.sp and layout/neg_gm.py together, and its build (`make layout`) redraws the pair | [[fault]] pair_gates_on_drains with the core drawn | fixed: q_enh fails at every corner; the model reads Gm0 -3.39 mS and Q 4.94 at tt under it (below) |
 | DR12 | the model as planned cannot make the long records | moderate | the model carries admittances and noise on a frequency grid and the pair's and gm_in's third-order terms | the model bench against the iip3 bench at tt; the records | open: the model is not built (signoff/pending) |
 
 ## Recorded runs
@@ -61,6 +61,21 @@ layout/neg_gm.py, build `make layout`): Q 4.8 to 5.6 at the four corners, q_enh 
 bias_rppd_to_vdd: Q moves -7.1% to +8.0% over the supply, q_supply fails. In signoff/neg_gm.toml,
 pair_finger_crossed (the drawing alone) fails lvs; the same drawing reads 0.77 to 0.86 mS on the
 block's Gm0 row against its 0.93 mS floor.
+
+The model under pair_gates_on_drains: a run outside CI on a clone with the patch applied and
+`make layout` rerun, `signoff sim signoff/qbpf.toml model --corner tt,ss_hot` (the drawn core
+extracted, the pair's drawing patched too). The trim runs the Q code to its top, and the model
+reads the pair as a load:
+
+| corner | codes fc/qc | model Gm0 a side | model Q | transistor Q | q_err_pct |
+|---|---|---|---|---|---|
+| tt, fault | 16/127 | -3.39 mS | 4.94 | 4.94 | +0.01% |
+| ss_hot, fault | 8/127 | -2.92 mS | 5.10 | 5.10 | +0.01% |
+| tt, no fault | 14/24 | +1.006 mS | 30.31 | 30.33 | -0.07% |
+
+The first try of that run failed at tt: the model's grid then ran from 2.2 to 2.7 GHz, and a Q of
+4.9 puts the half-power points outside it, so the bench stopped with an error. The grid now runs
+from 2.0 to 2.9 GHz (docs/notes.md, Model).
 
 **Crossings.** `make crossings` ran the ac bench and the bias and tail records at ff, 85 C and ss,
 -40 C and ss, 85 C with bcs passives, and ff, -40 C with wcs passives, at 1.14, 1.2 and 1.26 V
