@@ -17,7 +17,7 @@ CROSSINGS  := ff_hot_bcs,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs
 KIT_INIT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 BENCHES    := ac noise step ripple power function q80 iip3
 
-.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings clean
+.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings plots clean
 
 all: setup tables sizing layout sim results
 
@@ -78,6 +78,12 @@ crossings: tools layout
 	@for b in ac bias tail; do \
 	    $(SIGNOFF) sim docs/records/crossings.toml $$b --corner $(CROSSINGS) --at vdd=1.14,1.2,1.26 \
 	        --out build/crossings/$$b || exit 1; done
+
+# the datasheet's plots: the model bench at every corner and the drawn core, then the figures
+plots: setup layout
+	$(SIGNOFF) sim $(CONFIG) model
+	$(PYTHON) docs/plots/plot_response.py
+	$(PYTHON) docs/plots/plot_layout.py
 
 check: setup sizing test signoff
 	@echo "== open items (signoff/pending)"

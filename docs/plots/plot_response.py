@@ -16,6 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
+from PIL import Image  # noqa: E402
 
 from model import qbpf  # noqa: E402
 
@@ -24,6 +25,10 @@ OUT = ROOT / "docs" / "plots" / "response.png"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 COMMAND = "signoff sim signoff/qbpf.toml model"
+SPAN = (2.2e9, 2.7e9)
+# the two lie within 0.02 dB, so the model is drawn thin over a broad, pale transistor line
+TRANSISTORS = {"lw": 3.0, "alpha": 0.4}
+MODEL = {"lw": 1.0, "ls": (0, (4, 2))}
 
 
 class PlotError(Exception):
@@ -62,18 +67,23 @@ def corner(bench, folder):
 def plot(bench, run, out):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for name in CORNERS:
-        f, tran, model, fc, qc = corner(bench, run / f"{name}_vdd_1.2")
+        folder = run / f"{name}_vdd_1.2"
+        f, tran, model, fc, qc = corner(bench, folder)
+        if f[0] > SPAN[0] or f[-1] < SPAN[1]:
+            raise PlotError(f"{folder}: the grid runs from {f[0] / 1e9:g} to {f[-1] / 1e9:g} GHz, "
+                            f"not over {SPAN[0] / 1e9:g} to {SPAN[1] / 1e9:g} GHz")
+        inside = (f >= SPAN[0]) & (f <= SPAN[1])
+        f, tran, model = f[inside] / 1e9, tran[inside], model[inside]
         colour = COLOURS[name]
-        axes.plot(f / 1e9, 20 * np.log10(np.abs(tran)), color=colour, lw=1.2, label=f"{name}, fc {fc}, qc {qc}")
-        axes.plot(f / 1e9, 20 * np.log10(np.abs(model)), color=colour, lw=1.2, ls=(0, (4, 3)))
+        axes.plot(f, 20 * np.log10(np.abs(tran)), color=colour, **TRANSISTORS, label=f"{name}, fc {fc}, qc {qc}")
+        axes.plot(f, 20 * np.log10(np.abs(model)), color=colour, **MODEL)
 
-    # line styles, once
-    handles, labels = axes.get_legend_handles_labels()
-    handles += [Line2D([], [], color="grey", lw=1.2), Line2D([], [], color="grey", lw=1.2, ls=(0, (4, 3)))]
-    labels += ["transistors, core extracted", "model"]
-    axes.legend(handles, labels, fontsize=7.5, loc="lower center", ncol=2, frameon=False)
+    corners = axes.legend(fontsize=7.5, loc="upper left", frameon=False, title="corner, codes", title_fontsize=7.5)
+    axes.add_artist(corners)
+    axes.legend([Line2D([], [], color="grey", **TRANSISTORS), Line2D([], [], color="grey", **MODEL)],
+                ["transistors, core extracted", "model"], fontsize=7.5, loc="upper right", frameon=False)
 
-    axes.set_xlim(2.2, 2.7)
+    axes.set_xlim(SPAN[0] / 1e9, SPAN[1] / 1e9)
     axes.axvline(2.442, color="grey", lw=0.6, ls=":")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("gain, inp-inn to outp-outn (dB)")
@@ -84,6 +94,7 @@ def plot(bench, run, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=100)
     plt.close(figure)
+    Image.open(out).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(out, optimize=True)
 
 
 def main():
@@ -95,7 +106,7 @@ def main():
     try:
         plot(bench, args.run, args.out)
     except (PlotError, bench.BenchError, qbpf.ModelError, ValueError, OSError) as error:
-        print(f"plot_response: {error} (run `{COMMAND}` first)", file=sys.stderr)
+        print(f"plot_response: {error}\n  the plot needs a complete run of `{COMMAND}`", file=sys.stderr)
         return 1
     print(f"wrote {args.out}")
     return 0

@@ -174,11 +174,13 @@ buffer schematic) unless a line says otherwise.
   half-power points off the grid and the bench stopped. Fix: 2.0 to 2.9 GHz at 1 MHz, which
   measures Q down to about 2.7 at f0 and keeps 80 points across a Q = 30 passband.
 - Not fixed: the model's IIP3 is 2.3 dB below the iip3 bench at tt (-24.7 dBm against
-  -22.4 dBm). The pair's cubic term comes from a DC sweep with its tail on the DAC, an ideal
-  current source at DC. At 2 f0 the tail node's extracted 290 fF and the DAC's capacitance hold
-  it near AC ground (16 - 76j ohm into the tail at 4.8 GHz, tt), so the pair's second-order
-  current does not move the tail and fold into its third order as much as at DC. A scratch run
-  with the tail held at its DC voltage reads a cubic of the other sign and -19.0 dBm: the
-  transistors lie between the two bounds. A tail admittance at 2 f0 in the model would close
-  the gap; the model keeps the architecture's DC sweeps and prints its figure beside the
-  bench's.
+  -22.4 dBm), and its cause is not found. The pair's cubic term comes from a DC sweep with its
+  tail on the DAC and tp, tn held at vdd in common mode. A scratch run of the model's pair deck
+  with the tail held at its DC voltage read a cubic of the other sign and -19.0 dBm, which
+  pointed at the tail node at 2 f0; but a scratch run of the iip3 bench with a 2 pF MIM from
+  tail to vss (36 um x 36 um, outside the drawing) read -22.2 dBm, so the tail is not it.
+  Nor is the second harmonic of tp and tn in common mode, which the sweep holds at vdd: a
+  scratch iip3 run with tp and tn's common mode held at vdd by an ideal 1 S (the differential
+  untouched) read -22.41 dBm, as without it. What a DC sweep cannot see at all, the devices'
+  voltage-dependent capacitances at f0, is left unchecked. The model keeps the architecture's
+  DC sweeps and prints its figure beside the bench's.

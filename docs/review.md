@@ -56,6 +56,12 @@ noise at ss_hot, 1.14 V to 3.42 nV/rtHz. The iip3 bench reads -22.4 dBm at tt ag
 stretch row's -20 dBm, and the row stays printed as missed. This is the first of the three
 recorded attempts that a row needs before it may stand as out of reach.
 
+Second attempt: the model's pair deck read a much smaller cubic term with the tail held at AC
+ground than on the DAC (docs/notes.md, Model), so a 2 pF MIM from tail to vss was tried in a
+scratch copy of the top level (`signoff sim signoff/qbpf.toml iip3 --corner tt`, drawn core
+extracted, the MIM as a schematic device): -22.2 dBm against -22.4 dBm. Not adopted, since
+0.2 dB does not pay for 1300 um2 of MIM; the row stays missed after two recorded attempts.
+
 **DR11, faults with the core drawn.** pair_gates_on_drains (patch of ip/neg_gm.sp and
 layout/neg_gm.py, build `make layout`): Q 4.8 to 5.6 at the four corners, q_enh fails.
 bias_rppd_to_vdd: Q moves -7.1% to +8.0% over the supply, q_supply fails. In signoff/neg_gm.toml,

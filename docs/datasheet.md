@@ -1,0 +1,221 @@
+# qbpf datasheet
+
+qbpf is a 2.442 GHz Q-enhanced LC bandpass filter for the receive path of a 2.4 GHz ISM radio
+on IHP SG13G2, placed between the LNA and the mixer on the 1.2 V domain. A degenerated,
+cascoded input pair drives a centre-tapped 5 nH tank, a cross-coupled NMOS pair lifts the
+tank's Q0 of about 12 to an enhanced Q of 30, and source followers drive the mixer's gates.
+Two static codes trim it at the nominal supply: a 5-bit bank code (fc) sets f0 with switched
+MIM capacitors, and a 7-bit Q code (qc) sets the pair's tail current. The pair, the tail DAC
+and the capacitor bank are drawn and pass the kit's DRC and LVS. The input pair, the buffer
+and the bias are schematics with estimated wire loads, and the inductor is a pi-model, so the
+hard IP today is the drawn core plus those netlists.
+
+## Block diagram
+
+```
+                           vdd
+                            | centre tap
+                 +---- ind5n_ct (5 nH pi-model, Q0 = 15; outside the drawn core) ----+
+                 |                                                                     |
+ inp --+         tp ------------+----------------+----------------+-------------------- tn
+       | gm_in   |              |                |                |                     |
+ inn --+ (degen. pair, cascoded)+   cap_bank     |   neg_gm       |   buffer ---> outp, outn
+        ^ vcmi, ngm, ncg            ^ fc[4:0]         | tail          ^ nbuf      (mixer gates)
+        |                                          tail_dac <-- qc[6:0]
+ vref --> bias (rppd) --> ngm, ncg, nb, ncas, nbuf, vcmi  ^ nb, ncas
+```
+
+## Pins
+
+Subcircuit `qbpf` in ip/qbpf.sp, in SPICE order:
+`vdd vss inp inn outp outn vref fc0 fc1 fc2 fc3 fc4 qc0 qc1 qc2 qc3 qc4 qc5 qc6`.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdd | supply | 1.2 V | Supply. The inductor's centre tap is on vdd, so the tank and the follower gates sit at vdd. |
+| vss | supply | ground | Ground and substrate. |
+| inp, inn | input | RF, differential | Signal from the LNA. Each pin is coupled on chip through 1.5 pF of cap_cmim, so the LNA's DC level is blocked; the input pair's gates are biased inside from vcmi. |
+| outp, outn | output | RF, differential | Source-follower outputs, DC-coupled to the mixer's gates. The DC level is 0.44 to 0.49 V at 1.2 V over the four corners (see the note below the table). |
+| vref | input | analog, 1.0 V | Reference voltage. The bias block draws Iref, about 20 uA at tt, from it through rppd, and every current in the filter follows Iref. It must come from a reference, never from vdd. |
+| fc0 to fc4 | input | static logic, vdd domain | Bank code, binary, fc0 the LSB. A 1 switches that bit's MIM pair onto the tank and lowers f0. Each bit drives its switch gate through 20 kOhm of rppd. |
+| qc0 to qc6 | input | static logic, vdd domain | Q code, binary, qc0 the LSB. A 1 switches that bit's mirror units into the pair's tail, about 5 uA a code step on top of a fixed 20 uA base, and raises Q. |
+
+The output DC level is not a bench figure. It comes from an operating point of the model
+bench's buffer deck (benches/blocks/buffer.sp, the tank held at vdd, the mixer load as in the
+benches), run once at each corner at 1.2 V from the folders that `signoff sim
+signoff/qbpf.toml model` leaves: 0.437 V at ss_cold, 0.473 V at ss_hot, 0.484 V at tt and
+0.490 V at ff_cold.
+
+## Operating conditions
+
+| quantity | condition |
+|---|---|
+| supply vdd | 1.14 to 1.26 V, nominal 1.2 V; the benches feed it through 0.5 Ohm |
+| temperature | -40 to 85 C |
+| vref | 1.0 V from a reference |
+| source | 100 Ohm differential; gain and noise are quoted against it, noise without the source's own |
+| load, each output | the gates of two sg13_lv_nmos, W = 10 um in 5 fingers, L = 0.13 um, sources and drains at 0 V; ip/qbpf.sp already holds 10 fF of estimated wiring to them |
+| code inputs | static, at vss or vdd; the benches drive them through 1 kOhm with 100 ps edges |
+
+The filter is signed off at four corners, each at 1.2 V and at 1.14 and 1.26 V for the rows
+that name supply points (q_supply, step_decay, f0_supply, gain and noise):
+
+| corner | transistors | temperature | rppd, cap_cmim, HBT |
+|---|---|---|---|
+| tt | tt | 27 C | typical |
+| ss_cold | ss | -40 C | wcs |
+| ss_hot | ss | 85 C | wcs |
+| ff_cold | ff | -40 C | bcs |
+
+The ripple row adds 20 fixed-seed mismatch samples at each corner. Four crossings that these
+corners leave out (ff at 85 C with bcs passives, ss at -40 C and at 85 C with bcs passives, ff at
+-40 C with wcs passives) were run once outside CI with the ac bench at 1.14, 1.2 and 1.26 V, and
+every row that bench measures held there (docs/records/crossings.md).
+
+## Trimming
+
+Both codes are chosen at the nominal supply of 1.2 V, at the temperature of use. The IP has no
+detector and no tuning loop, so the radio that integrates it must measure f0 and Q of its
+response and write the codes. The benches do this with benches/trim.ctl, whose search is the
+reference procedure:
+
+1. With qc at 32, fc is found by successive approximation from its MSB. A bit is kept while f0
+   stays above 2.442 GHz, since each bit adds capacitance. The final code is whichever of the
+   last kept code and the next one up lies nearer to 2.442 GHz.
+2. qc is found the same way over its 7 bits. A bit is kept while the tank is stable and Q is
+   below 30, and the final code is whichever of the two neighbours lies nearer to 30.
+3. fc is searched again at that qc.
+
+Each trial measures f0 at the peak of the differential response and Q as f0 over the
+half-power bandwidth, 17 measurements in all. The Q code has no safe top end. Past a corner's
+stable range Gm0 Rp exceeds 1 and the tank oscillates, and an AC measurement shows a peak of the
+same |Q| there. The search tells the two apart by the phase of the output, which falls through
+f0 on a stable tank and rises on an unstable one, and never keeps a code on the unstable side.
+
+With the codes held, the supply may move over 1.14 to 1.26 V: rows q_supply, f0_supply and
+step_decay in the results table give the drift of Q and f0 and show that the ring after a step
+still decays. No run holds the codes across temperature, and the corners need very different Q
+codes (qc 8 at ss_cold, 46 at ss_hot), so a part trimmed at one temperature must be trimmed
+again when its temperature moves.
+
+Codes and figures at 1.2 V, transistors against the model, from run M (below). Transistor
+figures are the whole filter with the drawn core extracted. The last column is the Q = 80 code
+that the q80 bench finds, from run S.
+
+| corner | fc | qc | f0, MHz | Q | gain, dB | noise, nV/rtHz | fc, qc at Q = 80 |
+|---|---|---|---|---|---|---|---|
+| tt | 14 | 24 | 2439.5 / 2439.4 | 30.33 / 30.31 | 16.17 / 16.17 | 2.61 / 2.60 | 14, 48 |
+| ss_cold | 6 | 8 | 2448.0 / 2447.9 | 29.61 / 29.60 | 15.31 / 15.31 | 2.28 / 2.28 | 6, 29 |
+| ss_hot | 6 | 46 | 2443.0 / 2442.9 | 29.93 / 29.90 | 14.56 / 14.56 | 3.34 / 3.33 | 6, 79 |
+| ff_cold | 24 | 7 | 2437.5 / 2437.4 | 29.26 / 29.24 | 17.26 / 17.27 | 1.99 / 1.98 | 23, 23 |
+
+Each pair of figures reads transistors / model.
+
+## Results
+
+The runs behind the figures:
+
+| run | command | what it simulates |
+|---|---|---|
+| S | `make signoff`, which runs `signoff run signoff/qbpf.toml` | the whole filter at the four corners and each row's supply points, with the drawn core extracted |
+| B | `make signoff`, which runs `signoff run` on signoff/neg_gm.toml, signoff/tail_dac.toml and signoff/cap_bank.toml | each drawn block alone, extracted, at tt, ss_hot and ff_cold, with the kit's DRC and LVS |
+| M | `signoff sim signoff/qbpf.toml model` | the filter trimmed at each corner at 1.2 V, each block alone at those codes, and the Python model built from them |
+| L | `make layout` | the drawn core in build/gds |
+
+Sources: "schematic, core extracted" is the whole filter in ngspice with neg_gm, tail_dac and
+cap_bank as their extraction (capacitance only), gm_in, buffer and bias as schematics with
+estimated wire loads, and the inductor as its pi-model (signoff prints such rows "on the
+schematic"). "Extracted layout" is a drawn block alone from its extraction. "Model" is
+model/qbpf.py built from block simulations at the same corner.
+
+| row | limit (the specification's) | worst | where | over the corners | source | run | status |
+|---|---|---|---|---|---|---|---|
+| function_tt: f0 +/- 200 MHz rejection, transient | >= 10 dB | 13.27 dB | tt | | schematic, core extracted | S | met |
+| function, every corner | >= 10 dB | 12.98 dB | ss_hot | 12.98 to 14.52 dB | schematic, core extracted | S | met |
+| f0_error at the best bank code | +/-15 MHz | +5.99 MHz | ss_cold, 1.2 V | -4.47 to +5.99 MHz | schematic, core extracted | S | met |
+| q_enh at the best Q code | 27 to 33 | 29.26 | ff_cold, 1.2 V | 29.26 to 30.33 | schematic, core extracted | S | met |
+| q_supply, codes fixed, 1.14 to 1.26 V | +/-5% | -1.34% | ff_cold, 1.14 V | -1.34 to +1.02% | schematic, core extracted | S | met |
+| step_decay, codes fixed | >= 0 dB | 80.2 dB | ss_hot, 1.14 V | 80.2 to 89.5 dB | schematic, core extracted | S | met |
+| f0_supply, codes fixed | +/-8 MHz | -0.12 MHz | ss_cold, 1.14 V | -0.12 to +0.11 MHz | schematic, core extracted | S | met |
+| ripple, 100 MHz on vdd, with mismatch | <= -30 dB | -49.5 dB | ss_hot, sample 10 | -81.4 to -49.5 dB | schematic, core extracted | S | met |
+| gain at f0 | >= 12 dB | 14.23 dB | ss_hot, 1.14 V | 14.23 to 17.54 dB | schematic, core extracted | S | met |
+| noise at f0, input-referred, .noise | <= 4 nV/rtHz | 3.42 nV/rtHz | ss_hot, 1.14 V | 1.96 to 3.42 nV/rtHz | schematic, core extracted | S | met |
+| power, buffer and bias included | <= 10 mW | 5.22 mW | tt | | schematic, core extracted | S | met |
+| model_q, model's Q against the transistors' | +/-10% | -0.09% | ss_hot, 1.2 V | -0.09 to -0.04% | model against schematic, core extracted | M | met in M; not measured in S |
+| q80 at the best Q = 80 code (stretch) | 68 to 92 | 81.78 | ss_hot, 1.2 V | 78.50 to 81.78 | schematic, core extracted | S | met |
+| iip3, two tones in band (stretch) | >= -20 dBm | -22.39 dBm | tt | | schematic, core extracted | S | missed; model -24.7 dBm at tt (M) |
+| neg_gm: Gm0 a side at f0, 133 uA tail (block row) | 0.93 to 1.07 mS | 0.946 mS | ss_hot | 0.946 to 1.047 mS | extracted layout | B | met |
+| tail_dac: worst step, 10 mismatch samples (block row) | <= 0.5 LSB | 0.24 LSB | tt, sample 5 | 0.08 to 0.24 LSB | extracted layout | B | met |
+| cap_bank: f0 step at the f0 code (block row) | <= 15 MHz | 12.6 MHz | ss_hot | 10.1 to 12.6 MHz | extracted layout | B | met |
+
+The block rows are the project's own, with limits from the architecture's budgets; the
+specification sets no limit on a single block. Runs S and B ended SIGNOFF OPEN for the filter
+and SIGNOFF PASS for each drawn block, with DRC clean and LVS matched on all three.
+
+## What is not met
+
+- iip3 (stretch) is missed: -22.39 dBm at tt against -20 dBm. The attempts so far are in the
+  design review record (DR10); a row may stand as out of reach only after three. The model
+  reads 2.3 dB lower than the bench, since its pair's cubic term comes from a DC sweep that
+  leaves out the tail node's capacitance at 2 f0.
+- model_q is met only in run M, a `signoff sim` run. Run S predates the model, prints the row
+  as not measured, and signoff/pending still lists the model as not built.
+- The long records (f0 and Q against code, IIP3 and compression against level, noise against
+  frequency, Q at the Q = 80 codes) are listed in signoff/pending as not built.
+- Iref is 15.9% above tt at ff, 85 C with bcs passives, a crossing outside the sign-off corners,
+  against the architecture's +/-15% budget. The DAC and gm_in are sized for +/-20%, and every
+  row held there.
+- The latch-up rule LU.b (N+ Activ within 20 um of a pSD tie) is not in the kit's DRC deck that
+  signoff runs, so no check covers the drawn core for it. The integrator's full-chip check
+  must.
+- The kit helper that draws via stacks leaves a lone cut's pads under the minimum metal areas.
+  Each drawing widens its own pads and DRC is clean, but the helper does not do it itself.
+
+Not shown by any run:
+
+- Codes held across temperature (see Trimming).
+- gm_in, buffer and bias as layout, and the inductor as a drawn device. Their wire loads are
+  estimates in ip/qbpf.sp, and the inductor must meet the pi-model in devices/ind5n_ct.sp
+  (5 nH differential, centre-tapped, Q0 of 15 at 2.442 GHz and 27 C).
+- The input impedance and match to the LNA, and 1 dB compression on the transistors.
+
+## Plots
+
+![Response at each corner](plots/response.png)
+
+`plots/response.png` shows the gain from inp-inn to outp-outn from 2.2 to 2.7 GHz at each
+corner's 1.2 V codes, transistors (schematic, core extracted) as a broad pale line and the model
+dashed over it, within 0.02 dB of each other. It is made by docs/plots/plot_response.py from
+run M (`make plots`).
+
+![neg_gm](plots/layout_neg_gm.png) ![tail_dac](plots/layout_tail_dac.png) ![cap_bank](plots/layout_cap_bank.png)
+
+`plots/layout_neg_gm.png`, `plots/layout_tail_dac.png` and `plots/layout_cap_bank.png` show
+each drawn block's drawing layers in the kit's colours, with implant, marker, pin and text
+layers hidden. They are rendered by KLayout from run L's build/gds/NAME.gds and framed in um by
+docs/plots/plot_layout.py (`make plots`).
+
+The records too long for CI have their own plots, each made from the run that its record
+under docs/records/ names:
+
+- `plots/f0_code.png`: f0 at every bank code at each corner.
+- `plots/q_code.png`: Q at every Q code at each corner.
+- `plots/iip3_level.png`: IIP3 and 1 dB compression against tone level.
+- `plots/noise.png`: input-referred noise from 2.2 to 2.7 GHz.
+- `plots/q80.png`: Q at the Q = 80 codes.
+
+## Drawn core
+
+Each block is one top cell in build/gds/NAME.gds, drawn by layout/draw_core.py (`make layout`)
+from the netlists in ip/, with every port labelled on its metal. docs/layout.md describes the
+arrangements.
+
+| block | size | area | ports |
+|---|---|---|---|
+| neg_gm | 10.52 x 7.48 um | 79 um2 | tp, tn, tail on Metal3; vss on the Metal1 ring |
+| tail_dac | 70.44 x 85.08 um | 5993 um2 | qc0 to qc6 and vdd on Metal4 at the top edge; nb, ncas on Metal5 at the top; tail on Metal5 along the bottom; vss on Metal1 |
+| cap_bank | 82.67 x 106.53 um | 8807 um2 | tp, tn on TopMetal1 at the top; fc0 to fc4 on Metal1 at the sides; vss, vdd on Metal1 |
+| core | | 14879 um2 | |
+
+The areas are the cells' bounding boxes. The input pair, the buffer, the bias and the 5 nH
+inductor are not drawn, so the filter's final area is not known yet.
