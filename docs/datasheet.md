@@ -165,9 +165,6 @@ and SIGNOFF PASS for each drawn block, with DRC clean and LVS matched on all thr
 - Iref is 15.9% above tt at ff, 85 C with bcs passives, a crossing outside the sign-off corners,
   against the architecture's +/-15% budget. The DAC and gm_in are sized for +/-20%, and every
   row held there.
-- The latch-up rule LU.b (N+ Activ within 20 um of a pSD tie) is not in the kit's DRC deck that
-  signoff runs, so no check covers the drawn core for it. The integrator's full-chip check
-  must.
 - The kit helper that draws via stacks leaves a lone cut's pads under the minimum metal areas.
   Each drawing widens its own pads and DRC is clean, but the helper does not do it itself.
 

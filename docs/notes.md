@@ -155,6 +155,11 @@ extraction at tt (`make signoff`, pex netlists in build/signoff/NAME/netlists):
 | tail_dac | none | | |
 | all | 45.1 fF | 16 fF | +29.1 fF, within the 40 fF budget |
 
+A latch-up worry, once listed as open, did not hold: the kit's rule LU.b (any N+ Activ in
+PWell within 20 um of a pSD tie) does run in the DRC that signoff makes. Each drawn block's
+front-end log reads "Executing rule LU.b", and its report holds the rule's category with no
+item (`make signoff`, build/signoff/NAME/drc/front.log and front.lyrdb).
+
 The tail node carries 290 fF of extracted wiring, 137 fF of it to vss, off the tank. Behind the
 bank's MIMs each switch node carries about 0.45 fF per um of switch width over the schematic;
 the procedure counts it in the switches, and C_par comes to 428 fF a side (budget 450).
