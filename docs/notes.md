@@ -142,6 +142,11 @@ operating point converged on a floating node, and the bench printed a figure. Fi
 fallback is off in that bench and every code's current starts at -1, so any failed point stops
 the printout.
 
+A latch-up worry, once listed as open, did not hold: the kit's rule LU.b (any N+ Activ in
+PWell within 20 um of a pSD tie) does run in the DRC that signoff makes. Each drawn block's
+front-end log reads "Executing rule LU.b", and its report holds the rule's category with no
+item (`make signoff`, build/signoff/NAME/drc/front.log and front.lyrdb).
+
 ## Extracted capacitance on the tank
 
 The drawn blocks replace 16 fF a side of marked wire loads (the bank rail, 10 fF, the pair's
@@ -154,11 +159,6 @@ extraction at tt (`make signoff`, pex netlists in build/signoff/NAME/netlists):
 | cap_bank | 27.2 fF: rails and plate tabs, 20.8 fF to vss and 3.2 fF tp to tn counted twice | 10 fF | +17.2 fF |
 | tail_dac | none | | |
 | all | 45.1 fF | 16 fF | +29.1 fF, within the 40 fF budget |
-
-A latch-up worry, once listed as open, did not hold: the kit's rule LU.b (any N+ Activ in
-PWell within 20 um of a pSD tie) does run in the DRC that signoff makes. Each drawn block's
-front-end log reads "Executing rule LU.b", and its report holds the rule's category with no
-item (`make signoff`, build/signoff/NAME/drc/front.log and front.lyrdb).
 
 The tail node carries 290 fF of extracted wiring, 137 fF of it to vss, off the tank. Behind the
 bank's MIMs each switch node carries about 0.45 fF per um of switch width over the schematic;
