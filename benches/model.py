@@ -177,14 +177,16 @@ def blocks_at(folder, celsius, wires):
     same_grid(f, x, "the buffer")
     x, (buffer_onoise,) = read_table(folder / "buffer_noise.txt", 1, False)
     same_grid(f, x, "the buffer's noise")
-    v, (pair_i,) = read_table(folder / "pair_dc.txt", 1, False)
+    v, (pair_i, pair_held) = read_table(folder / "pair_dc.txt", 2, False)
+    tail_f, (tail,) = read_table(folder / "pair_tail.txt", 1, True)
     u, (gm_i,) = read_table(folder / "gm_in_dc.txt", 1, False)
     return qbpf.Blocks(
         frequency=f, inductor=inductor, bank=bank, pair=pair, gm_out=gm_out, buffer_in=buffer_in,
         wires=qbpf.wire_admittance(f, wires), gm=gm, pins=pins, buffer_gain=gain,
         pair_noise=short_circuit(pair_onoise, pair), gm_noise=short_circuit(gm_onoise, gm_out),
         buffer_noise=buffer_onoise ** 2, celsius=celsius,
-        pair_dc=qbpf.Curve(v, pair_i), gm_dc=qbpf.Curve(u, gm_i))
+        pair_dc=qbpf.Curve(v, pair_i), pair_held=qbpf.Curve(v, pair_held), gm_dc=qbpf.Curve(u, gm_i),
+        tail_frequency=tail_f, tail=tail)
 
 
 def figures(folder, celsius):

@@ -20,6 +20,15 @@ DC sweeps at the corner. Their cubic terms a3 and G3 give the intercept: two ton
 f2 leave a current (3/4)(G3 u1^2 u2* - a3 V1^2 V2*) at 2 f1 - f2, which the tank turns into
 V3 = Z(2 f1 - f2) I3; IIP3 is the tone level where A(f3) V3 would meet A(f1) V1. Their
 describing functions give the tank's swing for one large tone, and so compression.
+
+The pair's tail is a current source at DC but not at 2 f0, where its capacitance holds it: the
+pair's second-order current moves the tail by h(f) = Y_tail(0) / Y_tail(f) of what it does at
+DC, and that movement is what folds back into the third order. Two DC sweeps bound it, a3_dac
+with the tail on its DAC and a3_held with the tail at a fixed voltage; of the second-order
+products that make the third order, the one at the tones' difference carries 2/3 and the one at
+their sum 1/3, so
+
+    a3 = a3_held + (a3_dac - a3_held) (2/3 h(f1 - f2) + 1/3 h(2 f1))
 """
 
 import math
@@ -103,8 +112,11 @@ class Blocks:
     gm_noise: np.ndarray
     buffer_noise: np.ndarray  # between outp and outn with the tank held, V^2/Hz
     celsius: float
-    pair_dc: Curve            # current drawn from the tank against the volts across it
+    pair_dc: Curve            # current drawn from the tank against the volts across it, tail on its DAC
+    pair_held: Curve          # the same with the tail held at its DC voltage
     gm_dc: Curve              # current into the tank against the volts between gm_in's gates
+    tail_frequency: np.ndarray  # the tail node's admittance from about DC to past 2 f0
+    tail: np.ndarray
 
     def __post_init__(self):
         f = np.asarray(self.frequency, dtype=float)
@@ -116,6 +128,22 @@ class Blocks:
                 raise ModelError(f"{name}: {values.size} points on a grid of {len(f)}")
             if not np.all(np.isfinite(values)):
                 raise ModelError(f"{name}: a value is not finite")
+        t = np.asarray(self.tail_frequency, dtype=float)
+        if (t.ndim != 1 or len(t) < 2 or t[0] <= 0 or t[0] > 10e6 or np.any(np.diff(t) <= 0) or np.shape(self.tail) != t.shape
+                or not np.all(np.isfinite(self.tail)) or np.any(np.asarray(self.tail) == 0)):
+            raise ModelError("the tail's admittance needs a finite nonzero value on a rising grid from 10 MHz or below")
+
+    def tail_hold(self, frequency):
+        """h(f) = Y_tail(0) / Y_tail(f): the tail's movement at f against its movement at DC."""
+        f = abs(frequency)
+        if f <= self.tail_frequency[0]:
+            return 1.0 + 0.0j          # the grid's first point stands for DC
+        if f > self.tail_frequency[-1]:
+            raise ModelError(f"{f / 1e9:.4f} GHz lies outside the tail's grid")
+        x = np.log(self.tail_frequency)
+        y = complex(np.interp(math.log(f), x, self.tail.real), np.interp(math.log(f), x, self.tail.imag))
+        h = complex(self.tail[0]) / y
+        return h if frequency >= 0 else h.conjugate()
 
     def at(self, name, frequency):
         """A quantity between grid points, linear in its real and imaginary parts."""
@@ -214,15 +242,27 @@ def _tone(blocks, frequency, source, gm_slope):
     return current / gm_slope, current / admittance_at(blocks, frequency)
 
 
+def tail_share(blocks, beat, second):
+    """The share of the DC sweep's tail movement left at the products that make the third order."""
+    return 2.0 / 3.0 * blocks.tail_hold(beat) + 1.0 / 3.0 * blocks.tail_hold(second)
+
+
+def pair_cubic(blocks, beat, second):
+    """a3 of the pair between its two DC sweeps (the module's notes)."""
+    dac, held = blocks.pair_dc.odd().c3, blocks.pair_held.odd().c3
+    return held + (dac - held) * tail_share(blocks, beat, second)
+
+
 def intercept(blocks, f0, offset):
     """Two-tone IIP3 in dBm of available source power, tones at f0 -/+ offset, the worse side."""
-    pair, gm = blocks.pair_dc.odd(), blocks.gm_dc.odd()
+    gm = blocks.gm_dc.odd()
     worst = math.inf
     for fa, fb in ((f0 - offset, f0 + offset), (f0 + offset, f0 - offset)):
         f3 = 2.0 * fa - fb
         ua, va = _tone(blocks, fa, 1.0, gm.c1)
         ub, vb = _tone(blocks, fb, 1.0, gm.c1)
-        i3 = 0.75 * (gm.c3 * ua * ua * ub.conjugate() - pair.c3 * va * va * vb.conjugate())
+        a3 = pair_cubic(blocks, fa - fb, 2.0 * fa)
+        i3 = 0.75 * (gm.c3 * ua * ua * ub.conjugate() - a3 * va * va * vb.conjugate())
         out1 = abs(blocks.at("buffer_gain", fa) * va)
         out3 = abs(blocks.at("buffer_gain", f3) * i3 / admittance_at(blocks, f3))
         if out3 == 0:
@@ -230,6 +270,12 @@ def intercept(blocks, f0, offset):
         # out1 grows with the tone's amplitude s, out3 with s^3: they meet at s^2 = out1 / out3
         worst = min(worst, tank.available_dbm(math.sqrt(out1 / out3), SOURCE_OHMS))
     return worst
+
+
+def pair_fundamental(blocks, amplitude, share):
+    """The pair's describing function between its two DC sweeps, as a3 is (the module's notes)."""
+    held = blocks.pair_held.fundamental(amplitude)
+    return held + (blocks.pair_dc.fundamental(amplitude) - held) * share
 
 
 def tank_swing(blocks, frequency, source, rounds=400):
@@ -240,10 +286,12 @@ def tank_swing(blocks, frequency, source, rounds=400):
     gates, v = _tone(blocks, frequency, source, gm_slope)
     drive = gates * blocks.gm_dc.fundamental(abs(gates))
     y = admittance_at(blocks, frequency)
-    pair_slope = blocks.pair_dc.fundamental(small)
+    # one tone: its second-order products lie at DC and at 2 f
+    share = tail_share(blocks, 0.0, 2.0 * frequency)
+    pair_slope = pair_fundamental(blocks, small, share)
     for _ in range(rounds):
         # Y holds the pair's small-signal part: only the change of its fundamental is added
-        new = (drive - (blocks.pair_dc.fundamental(abs(v)) - pair_slope) * v) / y
+        new = (drive - (pair_fundamental(blocks, abs(v), share) - pair_slope) * v) / y
         if abs(new - v) <= 1e-9 * abs(new):
             return new
         v = 0.5 * (v + new)

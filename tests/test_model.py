@@ -33,7 +33,8 @@ KELVIN = 300.0
 
 def ideal(g_pair=G_PAIR, pair_curve=None, gm_curve=None, **changes):
     """An ideal parallel RLC tank: the loss on the inductor, C on the bank, a constant negative
-    conductance on the pair, a flat transconductor and buffer."""
+    conductance on the pair, a flat transconductor and buffer; the pair's two DC sweeps alike,
+    so that its tail makes no difference."""
     w = 2 * math.pi * GRID
     zero = np.zeros_like(GRID)
     line = np.linspace(-0.3, 0.3, 121)
@@ -43,7 +44,9 @@ def ideal(g_pair=G_PAIR, pair_curve=None, gm_curve=None, **changes):
         buffer_gain=1 + 0j * w, pair_noise=zero, gm_noise=zero, buffer_noise=zero,
         celsius=KELVIN - tank.ZERO_CELSIUS,
         pair_dc=pair_curve or qbpf.Curve(line, -g_pair * line),
-        gm_dc=gm_curve or qbpf.Curve(line, GM * line))
+        pair_held=pair_curve or qbpf.Curve(line, -g_pair * line),
+        gm_dc=gm_curve or qbpf.Curve(line, GM * line),
+        tail_frequency=np.array([1e6, 1e10]), tail=np.array([1e-3 + 0j, 1e-3 + 0j]))
     return dataclasses.replace(blocks, **changes)
 
 
@@ -159,6 +162,48 @@ def test_intercept_takes_the_worse_side_either_way():
     flat = qbpf.intercept(ideal(pair_curve=cubic_pair()), F0, 20e6)
     for gain in (slope, 2 - slope):
         assert qbpf.intercept(ideal(pair_curve=cubic_pair(), buffer_gain=gain + 0j), F0, 20e6) < flat - 0.1
+
+
+TAIL_F = np.logspace(6, 10, 81)
+TAIL_G, TAIL_C = 2.4e-3, 400e-15
+
+
+def held_tail(**changes):
+    """The pair's tail: its own conductance and 400 fF, h(f) = G / (G + j w C)."""
+    return ideal(tail_frequency=TAIL_F, tail=TAIL_G + 2j * math.pi * TAIL_F * TAIL_C, **changes)
+
+
+def test_tail_hold_of_a_known_tail():
+    blocks = held_tail()
+    f = TAIL_F[70]
+    # the grid's first point, 1 MHz, stands for DC
+    dc = TAIL_G + 2j * math.pi * 1e6 * TAIL_C
+    assert blocks.tail_hold(f) == pytest.approx(dc / (TAIL_G + 2j * math.pi * f * TAIL_C), rel=1e-6)
+    assert blocks.tail_hold(-f) == pytest.approx(blocks.tail_hold(f).conjugate())
+    assert blocks.tail_hold(0.0) == 1
+
+
+def test_pair_cubic_between_its_two_sweeps():
+    # a tail fully held at the sum frequency and free at the difference: 2/3 of the way from held to DAC
+    blocks = ideal(pair_curve=None, tail_frequency=np.array([1e6, 1e9, 1e10]),
+                   tail=np.array([1e-3, 1e-3, 1e6]) + 0j)
+    blocks = dataclasses.replace(blocks, pair_dc=cubic_pair(0.006), pair_held=cubic_pair(-0.0012))
+    assert qbpf.pair_cubic(blocks, 20e6, 1e10) == pytest.approx(-0.0012 + 0.0072 * 2 / 3, rel=1e-4)
+    assert qbpf.pair_cubic(blocks, 20e6, 1e7) == pytest.approx(0.006, rel=1e-4)
+
+
+def test_intercept_follows_the_tail():
+    # held at 2 f0, the pair's cubic is a3_held + (a3_dac - a3_held) (2/3 + h(2 f0)/3)
+    blocks = dataclasses.replace(held_tail(), pair_dc=cubic_pair(0.006), pair_held=cubic_pair(-0.0012))
+    a3 = qbpf.pair_cubic(blocks, 1e3, 2 * F0)
+    plain = qbpf.intercept(ideal(pair_curve=cubic_pair(abs(a3))), F0, 1e3)
+    assert qbpf.intercept(blocks, F0, 1e3) == pytest.approx(plain, abs=0.05)
+    assert abs(a3) < 0.006 * 0.8
+
+
+def test_bad_tail_grid_fails():
+    with pytest.raises(qbpf.ModelError, match="tail"):
+        ideal(tail_frequency=np.array([1e8, 1e10]), tail=np.array([1e-3, 1e-3]) + 0j)
 
 
 def test_compression_of_the_pairs_cubic():

@@ -30,7 +30,8 @@ let y = (i(vap) - i(van))/2/(v(tp) - v(tn))
 let gain = (v(outp) - v(outn))/(v(tp) - v(tn))
 wrdata buffer_ac.txt y gain
 noise v(outp, outn) vdiff lin 901 2.0e9 2.9e9
-setplot noise1
+* the spectrum: the plot before the integrated noise
+setplot previous
 wrdata buffer_noise.txt onoise_spectrum
 .endc
 

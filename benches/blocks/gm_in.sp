@@ -56,7 +56,8 @@ let pins = v(inpa) - v(inna)
 let yout = (i(vapb) - i(vanb))/2/(v(tpb) - v(tnb))
 wrdata gm_in_ac.txt gm pins yout
 noise v(tpa, tna) vsrc lin 901 2.0e9 2.9e9
-setplot noise1
+* the spectrum: the plot before the integrated noise
+setplot previous
 wrdata gm_in_noise.txt onoise_spectrum
 * current into the tank against the gates' differential voltage
 dc vdiffc -0.3 0.3 0.005

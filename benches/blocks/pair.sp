@@ -27,20 +27,46 @@ xbias vref ngm ncg nb ncas nbuf vcmi vdd 0 bias
 xdac tail qc0 qc1 qc2 qc3 qc4 qc5 qc6 nb ncas vdd 0 tail_dac
 xneg tp tn tail 0 neg_gm
 
+* the same pair with its tail held at the DAC copy's DC voltage (set after the op), swept
+* with it: at 2 f0 the tail's capacitance holds it part of the way
+btph tpsh 0 v = vdd + 0.5*v(d)
+btnh tnsh 0 v = vdd - 0.5*v(d)
+vaph tpsh tpx dc 0
+vanh tnsh tnx dc 0
+vtailh tailx 0 dc 0.6
+xnegh tpx tnx tailx 0 neg_gm
+
+* the tail node's admittance, the pair's own with the DAC's and the wiring's, tp and tn at vdd:
+* 1 A ac into it
+vtpt tpt 0 dc {vdd}
+vtnt tnt 0 dc {vdd}
+xbiast vref ngmt ncgt nbt ncast nbuft vcmit vdd 0 bias
+xdact tailt qc0 qc1 qc2 qc3 qc4 qc5 qc6 nbt ncast vdd 0 tail_dac
+xnegt tpt tnt tailt 0 neg_gm
+itail 0 tailt dc 0 ac 1
+
 .control
 op
 let tail_ua = (i(vap) + i(van))*1e6
+let tail_v = v(tail)
 print tail_ua > pair_op.txt
+print tail_v >> pair_op.txt
+alter vtailh dc = $&tail_v
+ac dec 20 1e6 1e10
+let ytail = 1/v(tailt)
+wrdata pair_tail.txt ytail
 ac lin 901 2.0e9 2.9e9
 let y = (i(vap) - i(van))/2/(v(tp) - v(tn))
 wrdata pair_y.txt y
 noise v(tp, tn) vdiff lin 901 2.0e9 2.9e9
-setplot noise1
+* the spectrum: the plot before the integrated noise
+setplot previous
 wrdata pair_noise.txt onoise_spectrum
-* the differential current against the differential voltage, the tail on its DAC
+* the differential current against the differential voltage, the tail on its DAC and held
 dc vdiff -0.3 0.3 0.005
 let id = (i(vap) - i(van))/2
-wrdata pair_dc.txt id
+let idh = (i(vaph) - i(vanh))/2
+wrdata pair_dc.txt id idh
 .endc
 
 .end

@@ -178,14 +178,21 @@ buffer schematic) unless a line says otherwise.
 - Failure: with the grid from 2.2 to 2.7 GHz, the pair fault's Q of 4.9 at tt put the
   half-power points off the grid and the bench stopped. Fix: 2.0 to 2.9 GHz at 1 MHz, which
   measures Q down to about 2.7 at f0 and keeps 80 points across a Q = 30 passband.
-- Not fixed: the model's IIP3 is 2.3 dB below the iip3 bench at tt (-24.7 dBm against
-  -22.4 dBm), and its cause is not found. The pair's cubic term comes from a DC sweep with its
-  tail on the DAC and tp, tn held at vdd in common mode. A scratch run of the model's pair deck
-  with the tail held at its DC voltage read a cubic of the other sign and -19.0 dBm, which
-  pointed at the tail node at 2 f0; but a scratch run of the iip3 bench with a 2 pF MIM from
-  tail to vss (36 um x 36 um, outside the drawing) read -22.2 dBm, so the tail is not it.
-  Nor is the second harmonic of tp and tn in common mode, which the sweep holds at vdd: a
-  scratch iip3 run with tp and tn's common mode held at vdd by an ideal 1 S (the differential
-  untouched) read -22.41 dBm, as without it. What a DC sweep cannot see at all, the devices'
-  voltage-dependent capacitances at f0, is left unchecked. The model keeps the architecture's
-  DC sweeps and prints its figure beside the bench's.
+- Failure: the model's IIP3 first read 2.3 dB below the iip3 bench at tt (-24.7 dBm against
+  -22.4 dBm). Its pair's cubic term came from one DC sweep with the tail on the DAC, a current
+  source at DC. A sweep with the tail held at its DC voltage reads a cubic of the other sign
+  (-19.0 dBm), and the transistors lie between. Two scratch runs of the iip3 bench ruled out
+  the obvious suspects alone: a 2 pF MIM from tail to vss read -22.2 dBm, and tp and tn's
+  common mode held at vdd by an ideal 1 S read -22.41 dBm. Cause: the pair's second-order
+  current moves the tail, and that movement folds into the third order; of the second-order
+  products that make IM3, the one at the tones' difference (20 MHz, where the tail is a
+  current source) carries 2/3, the one at their sum (2 f0, where the tail's 290 fF of wiring
+  and the DAC hold it to 16 - 75j ohm against about 400 ohm from the pair) 1/3. The MIM only
+  moves the smaller third, hence its 0.2 dB. Fix: the pair deck sweeps both and reads the tail's
+  admittance, and the model weighs the two cubic terms by 2/3 h(f1 - f2) + 1/3 h(2 f1), h the
+  tail's movement against DC (model/qbpf.py). The model now reads -22.44 dBm at tt against the
+  bench's -22.39 dBm; worked by hand from the same relation, the MIM would gain 0.3 dB, where
+  the bench found 0.2 dB.
+- Failure: once the pair deck ran two AC analyses before its .noise, `setplot noise1` named no
+  plot, since ngspice numbers plots across analyses. Fix: each deck takes the plot before the
+  integrated noise (`setplot previous`).
