@@ -23,7 +23,7 @@ rows "on the schematic", because a part of each bench is schematic.
 | DR9 | step_decay reads 0 dB on a limit cycle | serious | small step, late window 40 ns or more after the edge | tests/test_benches.py: test_step_grows_on_unstable_tank (decay_db below -10) | fixed |
 | DR10 | no linearity lever reaches -20 dBm alone, and the first breaks the DAC's headroom | serious (stretch row) | the procedure chooses pair and DAC step under the headroom, C_par (through the bank's range), Q-step and current budgets; gm_in cut by hand within gain and noise | docs/sizing.md, Linearity; the iip3 bench at tt; every locked row at every corner | done, row still missed: -22.4 dBm at tt (predicted -24.8 dBm); first recorded attempt, see below |
 | DR11 | circuit fault (1) is no longer caught once the pair is drawn | serious | the patch changes ip/neg_gm.sp and layout/neg_gm.py together, and its build (`make layout`) redraws the pair | [[fault]] pair_gates_on_drains with the core drawn | fixed: q_enh fails at every corner; the model reads Gm0 -3.39 mS and Q 4.94 at tt under it (below) |
-| DR12 | the model as planned cannot make the long records | moderate | the model carries admittances and noise on a frequency grid and the pair's and gm_in's third-order terms | the model bench against the iip3 bench at tt; the records | open: the model is not built (signoff/pending) |
+| DR12 | the model as planned cannot make the long records | moderate | the model carries admittances and noise on a frequency grid and the pair's and gm_in's third-order terms from DC sweeps; the pair's between its tail on the DAC and held, weighed by the tail's admittance | the model bench against the iip3 bench at tt; the records | fixed: IIP3 -22.44 dBm from the model at tt against -22.39 dBm from the iip3 bench; the records in docs/records/ |
 
 ## Recorded runs
 
