@@ -12,6 +12,8 @@ import gdstk
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from layout import kit  # noqa: E402
+
 BLOCKS = ("neg_gm", "tail_dac", "cap_bank")
 
 
@@ -21,6 +23,8 @@ def draw(name, out):
     top = module.draw(library)
     if top.name != name:
         raise RuntimeError(f"layout.{name} drew a top cell named {top.name}")
+    for x0, y0, x1, y1 in kit.min_area(top):
+        print(f"{name}: widened a metal shape under its least area to {x0:g},{y0:g} {x1:g},{y1:g}")
     for cell in [top] + top.dependencies(True):
         if cell not in library.cells:
             library.add(cell)

@@ -1,6 +1,7 @@
 """SG13G2 layers, rules and PCells for the drawn core, and the device lists of ip/*.sp."""
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -102,7 +103,7 @@ def via_stack(cell, x0, y0, x1, y1, low, high):
 
     The box is the cut area: every metal is drawn around it with its enclosure, so a box
     narrower than one cut still gets a single cut and metal wide enough for it. A lone single
-    cut's pads are under MIN_AREA: the caller widens the metal there.
+    cut's pads are under MIN_AREA: min_area widens them once the drawing is done.
     """
     first, last = METALS.index(low), METALS.index(high)
     if last <= first:
@@ -116,6 +117,30 @@ def via_stack(cell, x0, y0, x1, y1, low, high):
         cut_array(cell, cut, bx0, by0, bx1, by1)
         rect(cell, METALS[index], bx0 - cut.below, by0 - cut.below, bx1 + cut.below, by1 + cut.below)
         rect(cell, METALS[index + 1], bx0 - cut.above, by0 - cut.above, bx1 + cut.above, by1 + cut.above)
+
+
+def min_area(cell):
+    """Widen every metal shape of the finished drawing that lies under its least area (M1.d,
+    Mn.d), such as a lone via's pads: along its longer side, about its centre. Shapes of the
+    cell's references count, so a pad that touches a PCell's metal is left alone. Returns the
+    rectangles added."""
+    flat = cell.copy(f"{cell.name}_flat").flatten()
+    added = []
+    for layer, least in MIN_AREA.items():
+        number, datatype = LAYER[layer]
+        shapes = [p for p in flat.polygons if (p.layer, p.datatype) == (number, datatype)]
+        for shape in gdstk.boolean(shapes, [], "or", layer=number, datatype=datatype):
+            if shape.area() >= least - 1e-9:
+                continue
+            (x0, y0), (x1, y1) = shape.bounding_box()
+            w, h = x1 - x0, y1 - y0
+            if w >= h:
+                grow = GRID * math.ceil((least / h - w) / 2 / GRID - 1e-9)
+                added.append(rect(cell, layer, x0 - grow, y0, x1 + grow, y1))
+            else:
+                grow = GRID * math.ceil((least / w - h) / 2 / GRID - 1e-9)
+                added.append(rect(cell, layer, x0, y0 - grow, x1, y1 + grow))
+    return added
 
 
 # the kit's PCells, made by KLayout in a child process and read back by gdstk

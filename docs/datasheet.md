@@ -165,8 +165,6 @@ and SIGNOFF PASS for each drawn block, with DRC clean and LVS matched on all thr
 - Iref is 15.9% above tt at ff, 85 C with bcs passives, a crossing outside the sign-off corners,
   against the architecture's +/-15% budget. The DAC and gm_in are sized for +/-20%, and every
   row held there.
-- The kit helper that draws via stacks leaves a lone cut's pads under the minimum metal areas.
-  Each drawing widens its own pads and DRC is clean, but the helper does not do it itself.
 
 Not shown by any run:
 

@@ -136,6 +136,9 @@ bench's diode and tap follow the bias block: worst step 0.24 LSB.
 **Minimum-area and implant rules.** Lone 0.29 um via pads (0.084 um2) failed M1.d and Mn.d,
 and a ptap row's pSD stood 0.24 um from the ring's (pSD.b). Fix: pads of 0.29 x 0.5 um and
 stubs of 0.75 um in the DAC and 0.33 um gate pads in the pair; the first ptap row joins the ring.
+The kit helper's via stacks still drew such pads for the next drawing to trip on; a last pass
+of each drawing (layout/kit.py, min_area) now widens any metal shape under its least area, and
+on the present drawings it adds nothing (the GDS files are byte-identical with and without it).
 
 **DAC bench reading a broken circuit.** ngspice's fallback of a short transient for a failed
 operating point converged on a floating node, and the bench printed a figure. Fix: the
