@@ -16,8 +16,10 @@ CONFIGS    := $(CONFIG) signoff/neg_gm.toml signoff/tail_dac.toml signoff/cap_ba
 CROSSINGS  := ff_hot_bcs,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs
 KIT_INIT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 BENCHES    := ac noise step ripple power function q80 iip3
+RECORDS        := codes levels noise_band q80_model
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings plots clean
+.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings plots records clean
 
 all: setup tables sizing layout sim results
 
@@ -78,6 +80,21 @@ crossings: tools layout
 	@for b in ac bias tail; do \
 	    $(SIGNOFF) sim docs/records/crossings.toml $$b --corner $(CROSSINGS) --at vdd=1.14,1.2,1.26 \
 	        --out build/crossings/$$b || exit 1; done
+
+# the records too long for CI, once, outside it: each at the four corners on 4 cores, then
+# benches/records/gather.py writes docs/records/{codes,levels,noise,q80}.md and docs/plots/;
+# a failed corner is gathered as a failure and fails the target
+records: setup layout
+	@status=0; for b in $(RECORDS); do \
+	    echo "== records: $$b"; $(SIGNOFF) sim docs/records/records.toml $$b --corner $(RECORD_CORNERS) -j 4 \
+	        --out build/records/$$b || status=1; done; \
+	$(PYTHON) benches/records/gather.py || status=1; exit $$status
+
+# one record: make record-codes (levels, noise_band, q80_model)
+record-%: setup layout
+	@status=0; $(SIGNOFF) sim docs/records/records.toml $* --corner $(RECORD_CORNERS) -j 4 \
+	    --out build/records/$* || status=1; \
+	$(PYTHON) benches/records/gather.py $* || status=1; exit $$status
 
 # the datasheet's plots: the model bench at every corner and the drawn core, then the figures
 plots: setup layout

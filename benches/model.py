@@ -85,23 +85,28 @@ def spice_number(text):
     return float(match[1]) * scale.get(match[2] or "", 1.0)
 
 
-def run(name, folder, params=""):
-    """Run benches/blocks/NAME.sp at the corner in folder; its log must hold no error."""
+def run_text(name, text, folder, front=""):
+    """Run a deck's text at the corner in folder as NAME.sp, the corner's models, the cells and
+    front put after its title; its log must hold no error."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist or not Path(header).is_file() or not Path(netlist).is_file():
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
-    body = inline(BLOCKS / f"{name}.sp")
-    title, _, rest = body.partition("\n")
+    title, _, rest = text.partition("\n")
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{params}{rest}\n")
+    deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{front}{rest}\n")
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    found = ERROR.search(text)
+    found = ERROR.search(log.read_text())
     if done.returncode != 0 or found:
         raise BenchError(f"{name}: ngspice {'exit ' + str(done.returncode) if done.returncode else found[0].strip()}; see {log}")
+
+
+def run(name, folder, params=""):
+    """Run benches/blocks/NAME.sp at the corner in folder."""
+    run_text(name, inline(BLOCKS / f"{name}.sp"), folder, params)
 
 
 # --- outputs -----------------------------------------------------------------------

@@ -1,0 +1,543 @@
+#!/usr/bin/env python3
+"""Gather the records' runs (`make records`: signoff sim docs/records/records.toml BENCH --out
+build/records/BENCH) into docs/records/{codes,levels,noise,q80}.md and docs/plots/{f0_code,
+q_code,iip3_level,noise,q80}.png.
+
+Each corner's figures come from its command.log (`name = number`), its tables from the CSVs the
+record wrote, the netlist's source from its cells.spice. A corner that failed, or whose output
+is missing or garbled, is written into the record as a failure and the script exits 1.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
+from PIL import Image  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import common  # noqa: E402
+
+ROOT = common.ROOT
+SCRIPT = "benches/records/gather.py"
+CONFIG = "docs/records/records.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+CODES = ["code", "f0_model_mhz", "q_model", "f0_tran_mhz", "q_tran", "f0_err_mhz", "q_err_pct",
+         "inv_q_err_milli", "resolved"]
+LEVELS = ["tone_mv", "pin_dbm", "iip3_model_dbm", "gain_change_model_db", "compression_model_db",
+          "iip3_tran_dbm", "gain_change_tran_db"]
+NOISE = ["frequency_mhz", "noise_model_nv", "noise_tran_nv", "err_pct"]
+Q80 = ["qc", "q_model", "f0_model_mhz", "q_tran", "f0_tran_mhz", "q_err_pct"]
+# each bench's figures that the records use
+NEEDS = {
+    "codes": ["fc_code", "qc_code", "f0_code0_mhz", "f0_code31_mhz", "bank_f0_err_mhz", "bank_q_err_pct",
+              "q_f0_err_mhz", "q_q_err_pct", "q_inv_q_err_milli", "unresolved"],
+    "levels": ["fc_code", "qc_code", "iip3_small_model_dbm", "iip3_2mv_model_dbm", "p1db_model_dbm", "p1db_tank_mv",
+               "model_top_mv"],
+    "noise_band": ["fc_code", "qc_code", "f0_trim_mhz", "noise_f0_model_nv", "noise_f0_tran_nv", "noise_f0_err_pct",
+                   "noise_err_worst_pct", "noise_min_model_nv"],
+    "q80_model": ["fc_code", "qc_code", "q_model", "q_tran", "q_err_pct", "q_trim", "f0_model_mhz", "f0_tran_mhz",
+                  "gain_model_db", "gain_tran_db"],
+}
+# each bench's tables: key, file, columns
+TABLES = {
+    "codes": {"bank": ("codes_bank.csv", CODES), "q": ("codes_q.csv", CODES)},
+    "levels": {"levels": ("levels.csv", LEVELS)},
+    "noise_band": {"noise": ("noise.csv", NOISE)},
+    "q80_model": {"q80": ("q80.csv", Q80)},
+}
+
+
+class GatherError(Exception):
+    pass
+
+
+# --- reading a run -------------------------------------------------------------------------
+
+def command(bench):
+    return f"signoff sim {CONFIG} {bench} --corner {','.join(CORNERS)} -j 4 --out build/records/{bench}"
+
+
+def corner_folder(runs, bench, corner):
+    """One corner's folder of a run: spec/BENCH/CORNER, or CORNER_... where the bench has points."""
+    base = Path(runs) / bench / "spec" / bench
+    found = [path for path in [base / corner, *sorted(base.glob(f"{corner}_*"))] if path.is_dir()]
+    if len(found) != 1:
+        raise GatherError(f"{base}: {len(found)} folders for corner {corner}, not one")
+    return found[0]
+
+
+def read_figures(folder, needs=()):
+    """The `name = number` lines that the record printed; an `Error:` line fails, as does a log
+    without run_minutes (the record's last line) or without a figure it needs."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        raise GatherError(f"{log}: no such file")
+    text = log.read_text()
+    error = re.search(r"^Error:.*$", text, re.M)
+    if error:
+        raise GatherError(error[0])
+    found = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise GatherError(f"{log}: {match[1]} is {match[2]!r}, not a number") from None
+    if "run_minutes" not in found:
+        raise GatherError(f"{log}: no run_minutes, so the record did not finish")
+    missing = [name for name in needs if name not in found]
+    if missing:
+        raise GatherError(f"{log}: no {', '.join(missing)}")
+    return found
+
+
+def read_source(folder):
+    """Which cells the run simulated as extracted layout and which as schematic, from the
+    comment line that signoff puts before each .subckt in cells.spice."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise GatherError(f"{path}: no such file")
+    extracted, schematic = [], []
+    previous = ""
+    for line in path.read_text().split("\n"):
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if match:
+            (extracted if "extracted" in previous.lower() else schematic).append(match[1])
+        if line.strip():
+            previous = line
+    if not extracted and not schematic:
+        raise GatherError(f"{path}: no cells")
+    parts = []
+    if extracted:
+        parts.append(f"extracted layout (capacitance only) of {', '.join(extracted)}")
+    if schematic:
+        parts.append(f"schematic of {', '.join(schematic)}, with the top level's marked wire loads")
+    return "; ".join(parts)
+
+
+class Run:
+    """One record's run at every corner: figures and tables where it worked, the error where not."""
+
+    def __init__(self, runs, bench):
+        self.bench = bench
+        self.figures, self.tables, self.failures, self.sources = {}, {}, {}, set()
+        for corner in CORNERS:
+            try:
+                folder = corner_folder(runs, bench, corner)
+                figures = read_figures(folder, NEEDS[bench])
+                tables = {key: common.read_table(folder / name, columns) for key, (name, columns) in TABLES[bench].items()}
+                self.sources.add(read_source(folder))
+            except (GatherError, common.BenchError) as error:
+                self.failures[corner] = str(error)
+                continue
+            self.figures[corner], self.tables[corner] = figures, tables
+
+    @property
+    def corners(self):
+        return [corner for corner in CORNERS if corner in self.tables]
+
+    def source(self):
+        if not self.sources:
+            return "none, no corner ran"
+        return " / ".join(sorted(self.sources)) + (" (differs between corners)" if len(self.sources) > 1 else "")
+
+    def minutes(self):
+        return ", ".join(f"{corner} {self.figures[corner]['run_minutes']:.1f}" for corner in self.corners) or "none"
+
+
+# --- writing -------------------------------------------------------------------------------
+
+def fixed(value, digits=2, sign=False):
+    if value is None or not np.isfinite(value):
+        return ""
+    return f"{value:{'+' if sign else ''}.{digits}f}"
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def preamble(title, run, what, plots, source_words):
+    text = [f"# {title}", "",
+            f"Written by `{SCRIPT}` from the runs of `make records`; do not edit by hand.", "",
+            *what, "",
+            f"Command: `{command(run.bench)}`. docs/records/records.toml includes signoff/qbpf.toml, so the "
+            "corners, cells and extraction are the sign-off's, at 1.2 V. " + source_words + " The netlist: "
+            + run.source() + ".", "",
+            f"Minutes a corner, as the record timed itself: {run.minutes()}.", ""]
+    for name, caption in plots:
+        text += [f"![{caption}](../plots/{name})", "", f"*{caption}: the command above. {source_words}*", ""]
+    text += ["## Failures", ""]
+    if run.failures:
+        text += [f"- {corner}: {message}" for corner, message in run.failures.items()]
+    else:
+        text.append("None: every corner ran and wrote its tables.")
+    text.append("")
+    return text
+
+
+def new_figure():
+    return plt.subplots(figsize=(6.4, 4.0), dpi=100)
+
+
+def footer(bench, what):
+    """The run that made a plot, short enough for its foot."""
+    return f"make records: signoff sim {CONFIG} {bench}, 1.2 V; {what}"
+
+
+def save(figure, path, footer):
+    figure.text(0.99, 0.01, footer, ha="right", va="bottom", fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    Image.open(path).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(path, optimize=True)
+
+
+def legends(axes, corners, model="model", tran="transistors", where=("upper left", "upper right"), line=True):
+    kept = axes.legend([Line2D([], [], color=COLOURS[c]) for c in corners], corners,
+                       fontsize=7, loc=where[0], frameon=False)
+    axes.add_artist(kept)
+    handles = [Line2D([], [], color="grey", ls="-" if line else "", marker="" if line else "s"),
+               Line2D([], [], color="grey", ls="", marker="o", mfc="none")]
+    axes.legend(handles, [model, tran], fontsize=7, loc=where[1], frameon=False)
+
+
+# --- codes ---------------------------------------------------------------------------------
+
+# the Qs the filter is used at, 30 to 80, with margin: the worst Q error is also taken over them
+Q_OF_USE = 100
+
+
+def within(table, top):
+    """The largest Q error (signed) over the transistor points with a stable Q up to top."""
+    tran = table["q_tran"]
+    keep = np.isfinite(tran) & (tran > 0) & (tran <= top)
+    return max(table["q_err_pct"][keep], key=abs) if keep.any() else np.nan
+
+
+def codes_record(run, docs, plots):
+    source = "Model: each block alone (benches/blocks/), summed by model/qbpf.py; transistors: the whole filter."
+    text = preamble(
+        "f0 over the bank code and Q over the Q code", run,
+        ["At each corner the filter is trimmed to Q = 30 (the model bench's filter block). The model then "
+         "sums the blocks simulated alone at those codes, with the bank block at each bank code 0..31 "
+         "(benches/records/bank_codes.sp, the pair at the trimmed Q code) and the pair block at each Q code "
+         "0..127 (pair_codes.sp, AC only, the bank at the trimmed bank code). The transistor points are the "
+         "whole filter's AC at every eighth code and the last, the other code trimmed (codes_filter.sp). "
+         "Both sides are read by qbpf.peak on the block decks' grid, 2.0 to 2.9 GHz in 1 MHz steps. A "
+         "negative Q marks a tank whose pair's Gm0 passes its loss: it would oscillate."],
+        [("f0_code.png", "f0 against the bank code, the Q code trimmed, at each corner"),
+         ("q_code.png", "Q against the Q code, the bank code trimmed, at each corner")], source)
+    text += ["## Summary", "",
+             "Errors are the model's against the transistors', the largest over the transistor points. The "
+             "Q error counts the points whose half-power width spans 5 grid steps (|Q| under about 490); "
+             "next to the Q code where the pair's Gm0 cancels the tank's loss, |Q| runs to infinity and a "
+             "small error in the net conductance becomes a large one in Q, so the Q error is also given "
+             f"over the stable points up to Q = {Q_OF_USE}, and the error in 1000/Q (the net conductance "
+             "over the tank's susceptance, times 1000) over every point, resolved or not.", ""]
+    rows = []
+    for corner in run.corners:
+        f = run.figures[corner]
+        rows.append([corner, f"{f['fc_code']:.0f} / {f['qc_code']:.0f}", fixed(f["f0_code0_mhz"], 1),
+                     fixed(f["f0_code31_mhz"], 1), fixed(f["bank_f0_err_mhz"], 3, True),
+                     fixed(f["bank_q_err_pct"], 3, True), fixed(f["q_f0_err_mhz"], 3, True),
+                     fixed(f["q_q_err_pct"], 3, True), fixed(within(run.tables[corner]["q"], Q_OF_USE), 3, True),
+                     fixed(f["q_inv_q_err_milli"], 4, True), f"{f['unresolved']:.0f}"])
+    text += markdown_table(["corner", "trim fc / qc", "f0 at fc 0 (MHz)", "f0 at fc 31 (MHz)",
+                            "bank sweep: f0 error (MHz)", "bank sweep: Q error (%)", "Q sweep: f0 error (MHz)",
+                            "Q sweep: Q error (%)", f"Q sweep: Q error, 0 < Q <= {Q_OF_USE} (%)",
+                            "Q sweep: 1000/Q error", "points unresolved"], rows)
+    text.append("")
+    for key, title, column, unit, digits in (("bank", "Bank code sweep", "f0", " (MHz)", 1),
+                                             ("q", "Q code sweep", "q", "", 2)):
+        name = "f0" if column == "f0" else "Q"
+        text += [f"## {title}", "",
+                 f"The model's {name}{unit} at every code, the transistors' where simulated.", ""]
+        header = ["code"] + [f"{corner} {side}" for corner in run.corners for side in ("model", "transistors")]
+        suffix = "_mhz" if column == "f0" else ""
+        rows = []
+        count = len(run.tables[run.corners[0]][key]["code"]) if run.corners else 0
+        for index in range(count):
+            row = [index]
+            for corner in run.corners:
+                t = run.tables[corner][key]
+                row += [fixed(t[f"{column}_model{suffix}"][index], digits), fixed(t[f"{column}_tran{suffix}"][index], digits)]
+            rows.append(row)
+        text += markdown_table(header, rows) + [""]
+    (docs / "codes.md").write_text("\n".join(text))
+
+    foot = footer(run.bench, "core extracted")
+    figure, axes = new_figure()
+    for corner in run.corners:
+        t = run.tables[corner]["bank"]
+        axes.plot(t["code"], t["f0_model_mhz"] / 1e3, color=COLOURS[corner], lw=1.0)
+        axes.plot(t["code"], t["f0_tran_mhz"] / 1e3, color=COLOURS[corner], ls="", marker="o", mfc="none", ms=5)
+    axes.axhline(2.442, color="grey", lw=0.6, ls=":")
+    axes.set_xlabel("bank code fc (Q code trimmed)")
+    axes.set_ylabel("f0 (GHz)")
+    axes.set_title("f0 against the bank code, 1.2 V", fontsize=10)
+    axes.grid(True, lw=0.4, alpha=0.5)
+    legends(axes, run.corners, where=("lower left", "upper right"))
+    save(figure, plots / "f0_code.png", foot)
+
+    figure, axes = new_figure()
+    for corner in run.corners:
+        t = run.tables[corner]["q"]
+        model = t["q_model"].copy()
+        # no line across the sign change, where |Q| passes through infinity
+        model[np.append(np.diff(np.sign(model)) != 0, False)] = np.nan
+        axes.plot(t["code"], model, color=COLOURS[corner], lw=1.0)
+        axes.plot(t["code"], t["q_tran"], color=COLOURS[corner], ls="", marker="o", mfc="none", ms=5)
+    axes.set_ylim(-150, 250)
+    axes.axhline(0, color="grey", lw=0.6)
+    for q in (30, 80):
+        axes.axhline(q, color="grey", lw=0.6, ls=":")
+    axes.set_xlabel("Q code qc (bank code trimmed)")
+    axes.set_ylabel("Q (negative: the tank would oscillate)")
+    axes.set_title("Q against the Q code, 1.2 V", fontsize=10)
+    axes.grid(True, lw=0.4, alpha=0.5)
+    legends(axes, run.corners, where=("upper right", "lower right"))
+    save(figure, plots / "q_code.png", foot)
+
+
+# --- levels --------------------------------------------------------------------------------
+
+def levels_record(run, docs, plots):
+    source = "Model: the blocks' admittances and DC sweeps in model/qbpf.py; transistors: the whole filter at tt."
+    text = preamble(
+        "IIP3 and compression against tone level", run,
+        ["At each corner the filter is trimmed to Q = 30 and the blocks simulated at those codes (the model "
+         "bench's decks). The model's IIP3 at each level is the intercept from the two tones' describing "
+         "functions: two tones at f0 -/+ 10 MHz, the tank's envelope solved over the odd harmonics of the "
+         "offset up to the eleventh, the pair drawing N_pair(|w|) w and gm_in injecting N_gm(|u|) u "
+         "(benches/records/levels.py, TwoTone). The pair's N lies between its two DC sweeps, tail on the DAC "
+         "and held, by the tail's share at the tones' difference and sum (qbpf.tail_share), taken for each "
+         "IM3 side as qbpf.intercept takes it. Below the sweeps' fit span (0.1 V) N(a) is the odd fit's "
+         "series c1 + 3/4 c3 a^2 + 5/8 c5 a^4, so the small-signal end equals qbpf.intercept; above it, the "
+         "sweeps' own describing function. The gain change is the two tones' fundamental against small "
+         "signal. One tone's compression at f0 and P1dB are model/qbpf.py's compression_db and p1db; "
+         "between the sweeps' 5 mV steps they read no compression below about 1 mV a tone.",
+         "",
+         "The transistor points, at tt only, are the iip3 bench's two-tone transient "
+         "(benches/records/tones.sp: tones f0 -/+ about 10 MHz, 4 ps steps, trapezoidal, a 50 ns window "
+         "after 40 ns) at 2, 4 and 8 mV a tone, read by benches/tones.py. Each transient takes about 4 "
+         "minutes with the core extracted, so the record stops at three levels to stay near 15 minutes. "
+         "Their gain change is the output's tones against the AC gain from the source at the same codes. "
+         "Levels are open-circuit peak volts a tone from the 100 ohm source; Pin is one tone's available "
+         "power. The other corners are model only: not run on transistors.",
+         "",
+         "Failure met: the first version ran the three levels as three transients in one ngspice session. "
+         "The second and third started from a false operating point (the tank at -0.24 V and 0.03 V "
+         "against vdd, after dynamic gmin stepping from the end of the transient before) and read "
+         "+0.87 dB and +0.47 dB of gain against the AC, and IIP3 -29.2 and -24.6 dBm, with no error in "
+         "the log. Fix: one ngspice run a level, and each transient's tank common mode at its start must "
+         "lie within 50 mV of vdd, or the record fails; run alone, the 4 and 8 mV points agree with the "
+         "model (the tables below)."],
+        [("iip3_level.png", "IIP3 and the two tones' gain change against the level of a tone")], source)
+    text += ["## Summary", "",
+             "Small-signal IIP3 is qbpf.intercept (the model bench's iip3_model_dbm); the two-tone one at "
+             "2 mV is the describing functions' at the iip3 bench's level. The model's levels stop at the "
+             "last (three a factor of 2 from 0.5 mV) whose two tones keep the tank's and gm_in's gates' "
+             "peak swing within the DC sweeps (+/-0.3 V): past their ends the sweeps hold their end values "
+             "and stand for no circuit. The tank's one-tone swing at P1dB is checked the same way.", ""]
+    rows = []
+    for corner in run.corners:
+        f = run.figures[corner]
+        tran = ", ".join(f"{fixed(f[k], 2)} at {k.split('_')[1].removesuffix('mv')} mV"
+                         for k in f if k.startswith("iip3_") and k.endswith("_tran_dbm"))
+        rows.append([corner, f"{f['fc_code']:.0f} / {f['qc_code']:.0f}", fixed(f["iip3_small_model_dbm"], 2),
+                     fixed(f["iip3_2mv_model_dbm"], 2), fixed(f["p1db_model_dbm"], 2), fixed(f["p1db_tank_mv"], 0),
+                     fixed(f["model_top_mv"], 1), tran or "not run"])
+    text += markdown_table(["corner", "trim fc / qc", "model IIP3, small signal (dBm)", "model IIP3 at 2 mV (dBm)",
+                            "model P1dB, one tone (dBm)", "tank at P1dB (mV peak)", "model's top level (mV)",
+                            "transistor IIP3 (dBm)"], rows)
+    text.append("")
+    for corner in run.corners:
+        t = run.tables[corner]["levels"]
+        text += [f"## {corner}", ""]
+        rows = [[fixed(t["tone_mv"][i], 3), fixed(t["pin_dbm"][i], 2), fixed(t["iip3_model_dbm"][i], 2),
+                 fixed(t["iip3_tran_dbm"][i], 2), fixed(t["gain_change_model_db"][i], 3, True),
+                 fixed(t["gain_change_tran_db"][i], 3, True), fixed(t["compression_model_db"][i], 3, True)]
+                for i in range(len(t["tone_mv"]))]
+        text += markdown_table(["tone (mV)", "Pin a tone (dBm)", "IIP3 model (dBm)", "IIP3 transistors (dBm)",
+                                "two tones' gain change, model (dB)", "two tones' gain change, transistors (dB)",
+                                "one tone's compression, model (dB)"], rows) + [""]
+    (docs / "levels.md").write_text("\n".join(text))
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 4.0), dpi=100)
+    for corner in run.corners:
+        t = run.tables[corner]["levels"]
+        colour = COLOURS[corner]
+        left.plot(t["pin_dbm"], t["iip3_model_dbm"], color=colour, lw=1.0)
+        left.plot(t["pin_dbm"], t["iip3_tran_dbm"], color=colour, ls="", marker="o", mfc="none", ms=5)
+        right.plot(t["pin_dbm"], t["gain_change_model_db"], color=colour, lw=1.0)
+        right.plot(t["pin_dbm"], t["compression_model_db"], color=colour, lw=0.8, ls=(0, (3, 2)))
+        right.plot(t["pin_dbm"], t["gain_change_tran_db"], color=colour, ls="", marker="o", mfc="none", ms=5)
+    left.set_xlabel("Pin a tone (dBm)")
+    left.set_ylabel("IIP3 (dBm)")
+    left.set_title("two-tone IIP3", fontsize=9)
+    right.axhline(-1, color="grey", lw=0.6, ls=":")
+    right.set_xlabel("Pin a tone (dBm)")
+    right.set_ylabel("gain change (dB)")
+    right.set_title("gain against small signal", fontsize=9)
+    for axes in (left, right):
+        axes.grid(True, lw=0.4, alpha=0.5)
+        axes.tick_params(labelsize=7)
+    kept = left.legend([Line2D([], [], color=COLOURS[c]) for c in run.corners], run.corners, fontsize=6.5,
+                       loc="upper left", frameon=False)
+    left.add_artist(kept)
+    left.legend([Line2D([], [], color="grey"), Line2D([], [], color="grey", ls="", marker="o", mfc="none")],
+                ["model", "transistors (tt)"], fontsize=6.5, loc="lower right", frameon=False)
+    right.legend([Line2D([], [], color="grey"), Line2D([], [], color="grey", lw=0.8, ls=(0, (3, 2))),
+                  Line2D([], [], color="grey", ls="", marker="o", mfc="none")],
+                 ["model, two tones", "model, one tone at f0", "transistors, two tones (tt)"],
+                 fontsize=6.5, loc="lower left", frameon=False)
+    save(figure, plots / "iip3_level.png", footer(run.bench, "transistors at tt, core extracted"))
+
+
+# --- noise ---------------------------------------------------------------------------------
+
+def noise_record(run, docs, plots):
+    source = "Model: model/qbpf.py's noise_density from each block's .noise; transistors: .noise of the whole filter."
+    text = preamble(
+        "Input-referred noise over the band", run,
+        ["At each corner the filter is trimmed to Q = 30 and the blocks simulated at those codes (the model "
+         "bench's decks). The model's differential input-referred noise is qbpf.noise_density, against "
+         "the source's open-circuit voltage, on the block decks' grid from 2.2 to 2.7 GHz. The transistor "
+         "points are .noise of the whole filter at the same codes at eleven frequencies from 2.2 to 2.7 GHz "
+         "and at the trim's f0 (benches/records/noise_points.sp), the source, supply and code resistors "
+         "noiseless as in the noise bench. Where a point falls between grid points the model is "
+         "interpolated.",
+         "",
+         "Failure met: the first run read the f0 point after `setplot previous`, as for the band, but a "
+         "one-point .noise makes no integrated plot, so that moved off the spectrum; ngspice found no "
+         "inoise_spectrum and every corner failed. Fix: the f0 point reads the current plot, as the "
+         "filter block does."],
+        [("noise.png", "Input-referred noise from 2.2 to 2.7 GHz at each corner")], source)
+    text += ["## Summary", ""]
+    rows = []
+    for corner in run.corners:
+        f = run.figures[corner]
+        t = run.tables[corner]["noise"]
+        rows.append([corner, f"{f['fc_code']:.0f} / {f['qc_code']:.0f}", fixed(f["noise_f0_model_nv"], 3),
+                     fixed(f["noise_f0_tran_nv"], 3), fixed(f["noise_f0_err_pct"], 2, True),
+                     fixed(f["noise_err_worst_pct"], 2, True), fixed(f["noise_min_model_nv"], 3)])
+    text += markdown_table(["corner", "trim fc / qc", "model at f0 (nV/rtHz)", "transistors at f0 (nV/rtHz)",
+                            "error at f0 (%)", "largest error, 2.2 to 2.7 GHz (%)", "model's least (nV/rtHz)"], rows)
+    text += ["", "## Points", "", "Model and transistors at the transistors' frequencies (nV/rtHz), f0 marked.", ""]
+    rows = []
+    for corner in run.corners:
+        t = run.tables[corner]["noise"]
+        f0 = run.figures[corner]["f0_trim_mhz"]
+        for i in np.flatnonzero(np.isfinite(t["noise_tran_nv"])):
+            mark = " (f0)" if abs(t["frequency_mhz"][i] - f0) < 0.01 else ""
+            rows.append([corner, fixed(t["frequency_mhz"][i], 2) + mark, fixed(t["noise_model_nv"][i], 3),
+                         fixed(t["noise_tran_nv"][i], 3), fixed(t["err_pct"][i], 2, True)])
+    text += markdown_table(["corner", "frequency (MHz)", "model", "transistors", "error (%)"], rows) + [""]
+    (docs / "noise.md").write_text("\n".join(text))
+
+    figure, axes = new_figure()
+    for corner in run.corners:
+        t = run.tables[corner]["noise"]
+        axes.plot(t["frequency_mhz"] / 1e3, t["noise_model_nv"], color=COLOURS[corner], lw=1.0)
+        axes.plot(t["frequency_mhz"] / 1e3, t["noise_tran_nv"], color=COLOURS[corner], ls="", marker="o", mfc="none", ms=5)
+    axes.axvline(2.442, color="grey", lw=0.6, ls=":")
+    axes.set_xlim(2.2, 2.7)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.set_title("differential input-referred noise at the Q = 30 codes, 1.2 V", fontsize=10)
+    axes.grid(True, lw=0.4, alpha=0.5)
+    legends(axes, run.corners, where=("upper center", "upper right"))
+    save(figure, plots / "noise.png", footer(run.bench, "core extracted"))
+
+
+# --- Q = 80 --------------------------------------------------------------------------------
+
+def q80_record(run, docs, plots):
+    source = "Model: each block alone (benches/blocks/), summed by model/qbpf.py; transistors: the whole filter."
+    text = preamble(
+        "Q at the Q = 80 codes", run,
+        ["At each corner the whole filter is trimmed to Q = 80 as the q80 bench trims it "
+         "(benches/records/q80_filter.sp), each block simulated alone at those codes as the model bench "
+         "does, and both read by qbpf.peak on the block decks' grid. Around the Q code the model's Q comes "
+         "from the pair block at each code within 8 (pair_codes.sp), the transistors' from the whole filter "
+         "at the code and one either side (codes_filter.sp). The trim's own Q (its 41-point fine sweep at "
+         "vnom, the q80 bench's figure) stands beside them."],
+        [("q80.png", "Q against the Q code around the Q = 80 code, bank code at its Q = 80 trim")], source)
+    text += ["## Summary", ""]
+    rows = []
+    for corner in run.corners:
+        f = run.figures[corner]
+        rows.append([corner, f"{f['fc_code']:.0f} / {f['qc_code']:.0f}", fixed(f["q_model"], 2), fixed(f["q_tran"], 2),
+                     fixed(f["q_err_pct"], 2, True), fixed(f["q_trim"], 2), fixed(f["f0_model_mhz"], 1),
+                     fixed(f["f0_tran_mhz"], 1), fixed(f["gain_model_db"], 2), fixed(f["gain_tran_db"], 2)])
+    text += markdown_table(["corner", "trim fc / qc", "Q model", "Q transistors", "Q error (%)", "Q, trim's own",
+                            "f0 model (MHz)", "f0 transistors (MHz)", "gain model (dB)", "gain transistors (dB)"], rows)
+    text += ["", "## Around the code", "", "Q of the model and of the transistors at the codes around each corner's "
+             "Q = 80 code.", ""]
+    rows = []
+    for corner in run.corners:
+        t = run.tables[corner]["q80"]
+        for i in range(len(t["qc"])):
+            rows.append([corner, f"{t['qc'][i]:.0f}", fixed(t["q_model"][i], 2), fixed(t["q_tran"][i], 2),
+                         fixed(t["q_err_pct"][i], 2, True)])
+    text += markdown_table(["corner", "qc", "Q model", "Q transistors", "error (%)"], rows) + [""]
+    (docs / "q80.md").write_text("\n".join(text))
+
+    figure, axes = new_figure()
+    for corner in run.corners:
+        t = run.tables[corner]["q80"]
+        offset = t["qc"] - run.figures[corner]["qc_code"]
+        axes.plot(offset, t["q_model"], color=COLOURS[corner], lw=1.0)
+        axes.plot(offset, t["q_tran"], color=COLOURS[corner], ls="", marker="o", mfc="none", ms=5)
+    axes.axhline(80, color="grey", lw=0.6, ls=":")
+    axes.set_xlabel("Q code less the Q = 80 code")
+    axes.set_ylabel("Q")
+    axes.set_title("Q around the Q = 80 codes, 1.2 V", fontsize=10)
+    axes.grid(True, lw=0.4, alpha=0.5)
+    legends(axes, run.corners, where=("upper left", "lower right"))
+    save(figure, plots / "q80.png", footer(run.bench, "core extracted"))
+
+
+WRITERS = {"codes": codes_record, "levels": levels_record, "noise_band": noise_record, "q80_model": q80_record}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "records", help="the folder of the --out folders")
+    parser.add_argument("--docs", type=Path, default=ROOT / "docs" / "records")
+    parser.add_argument("--plots", type=Path, default=ROOT / "docs" / "plots")
+    parser.add_argument("benches", nargs="*", default=list(WRITERS), help="the records to gather (default: all)")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.benches if name not in WRITERS]
+    if unknown:
+        parser.error(f"no record {', '.join(unknown)}")
+    args.docs.mkdir(parents=True, exist_ok=True)
+    failed = False
+    for name in args.benches:
+        run = Run(args.runs, name)
+        WRITERS[name](run, args.docs, args.plots)
+        for corner, message in run.failures.items():
+            print(f"{name} {corner}: {message}", file=sys.stderr)
+        failed |= bool(run.failures)
+        print(f"gathered {name}: {', '.join(run.corners) or 'no corner'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,445 @@
+"""The records' own measurement code (benches/records/) against known answers: the two tones'
+describing functions on an ideal tank with a known cubic, the transistor points read from
+synthetic tones, the code sweeps read off ideal tanks, the code decks on stand-in cells, the
+tables and the gathering, and missing or garbled inputs."""
+
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "records"))
+
+from model import qbpf, tank  # noqa: E402
+
+import codes  # noqa: E402
+import common  # noqa: E402
+import gather  # noqa: E402
+import levels  # noqa: E402
+import noise_band  # noqa: E402
+
+GRID = np.linspace(2.0e9, 2.9e9, 901)
+L, C = 5e-9, 0.85e-12            # f0 = 2.4413 GHz
+G_LOSS = 1 / 1150.0              # Q0 = 15.0
+G_PAIR = 0.6 * G_LOSS            # Q = 37.5
+GM = 3.2e-3
+KELVIN = 300.0
+LINE = np.linspace(-0.3, 0.3, 121)
+F0 = 1 / (2 * math.pi * math.sqrt(L * C))
+R_NET = 1 / (G_LOSS - G_PAIR)
+A3 = 0.004                       # the pair's cubic, compressive against its -G_PAIR
+
+
+def ideal(c=C, g_pair=G_PAIR, pair_curve=None, gm_curve=None, held_curve=None, tail=(1e-3, 1e-3)):
+    """An ideal parallel RLC tank: the loss on the inductor, C on the bank, a constant negative
+    conductance on the pair, a flat transconductor and buffer; the pair's two DC sweeps alike
+    unless held_curve is given, and its tail's admittance tail at 1 MHz and 10 GHz."""
+    w = 2 * math.pi * GRID
+    zero = np.zeros_like(GRID)
+    pair = pair_curve or qbpf.Curve(LINE, -g_pair * LINE)
+    return qbpf.Blocks(
+        frequency=GRID, inductor=G_LOSS + 1 / (1j * w * L), bank=1j * w * c, pair=-g_pair + 0j * w,
+        gm_out=zero + 0j, buffer_in=zero + 0j, wires=zero + 0j, gm=GM + 0j * w, pins=1 + 0j * w,
+        buffer_gain=1 + 0j * w, pair_noise=zero, gm_noise=zero, buffer_noise=zero,
+        celsius=KELVIN - tank.ZERO_CELSIUS,
+        pair_dc=pair, pair_held=held_curve or pair, gm_dc=gm_curve or qbpf.Curve(LINE, GM * LINE),
+        tail_frequency=np.array([1e6, 1e10]), tail=np.array(tail, dtype=complex))
+
+
+def cubic_pair(a3=A3):
+    return qbpf.Curve(LINE, -G_PAIR * LINE + a3 * LINE ** 3)
+
+
+# --- two tones through the describing functions --------------------------------------------
+
+def test_two_tone_intercept_of_the_pairs_cubic():
+    # tones 1 kHz apart: Z is R_NET at all lines, V1 = Gm R s, V3 = R (3/4) a3 V1^3:
+    # they meet at s^2 = 4 / (3 a3 R (Gm R)^2), and twice the cubic is 3 dB lower
+    expected = tank.available_dbm(math.sqrt(4 / (3 * A3 * R_NET * (GM * R_NET) ** 2)), 100.0)
+    small = levels.TwoTone(ideal(pair_curve=cubic_pair()), F0, offset=1e3).figures(1e-5)[0]
+    assert small == pytest.approx(expected, abs=0.02)
+    doubled = levels.TwoTone(ideal(pair_curve=cubic_pair(2 * A3)), F0, offset=1e3).figures(1e-5)[0]
+    assert doubled == pytest.approx(expected - 10 * math.log10(2), abs=0.02)
+
+
+def test_two_tone_agrees_with_the_small_signal_intercept():
+    # the describing functions' series below the fit span hold the same cubic as qbpf.intercept
+    blocks = ideal(pair_curve=cubic_pair(), gm_curve=qbpf.Curve(LINE, GM * LINE - 0.01 * LINE ** 3))
+    assert levels.TwoTone(blocks, F0).figures(1e-5)[0] == pytest.approx(qbpf.intercept(blocks, F0, 10e6), abs=0.02)
+
+
+def test_two_tone_weighs_the_pairs_two_sweeps_as_the_intercept_does():
+    # tail on its DAC: a3 = A3; held: -A3. A tail held hard at 2 f0 (h = 0 there, h = 1 at
+    # the tones' difference) leaves a3 = -A3 + 2 A3 (2/3) = A3 / 3, 4.8 dB above the DAC's alone
+    blocks = ideal(pair_curve=cubic_pair(), held_curve=cubic_pair(-A3), tail=(1e-3, 1e3))
+    two_tone = levels.TwoTone(blocks, F0, offset=1e3).figures(1e-5)[0]
+    assert two_tone == pytest.approx(qbpf.intercept(blocks, F0, 1e3), abs=0.02)
+    dac_only = levels.TwoTone(ideal(pair_curve=cubic_pair()), F0, offset=1e3).figures(1e-5)[0]
+    assert two_tone - dac_only == pytest.approx(10 * math.log10(3), abs=0.1)
+
+
+def test_two_tone_gain_change_of_gm_ins_cubic():
+    # gm_in alone is cubic, i = g1 u + g3 u^3, the tank linear: each tone's fundamental is
+    # g1 U + (9/4) g3 U^3 and its IM3 (3/4) g3 U^3, with U = s (pins 1, gates per volt 1); the
+    # tank's swing, 2 x 92 mV at the peak, stays inside the pair's sweep
+    g3 = -0.5
+    blocks = ideal(gm_curve=qbpf.Curve(LINE, GM * LINE + g3 * LINE ** 3))
+    s = 0.01
+    iip3, change = levels.TwoTone(blocks, F0, offset=1e3).figures(s)
+    fundamental = GM * s + 2.25 * g3 * s ** 3
+    assert change == pytest.approx(20 * math.log10(fundamental / (GM * s)), abs=0.003)
+    assert iip3 == pytest.approx(tank.available_dbm(s, 100.0) + 20 * math.log10(fundamental / (0.75 * abs(g3) * s ** 3)) / 2,
+                                 abs=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_two_tone_gain_change_follows_the_cubics_sign(sign):
+    # a compressive cubic on the pair lowers the gain at a large level, an expansive one raises it
+    change = levels.TwoTone(ideal(pair_curve=cubic_pair(sign * A3)), F0).figures(4e-3)[1]
+    assert sign * change < -0.05
+
+
+def test_two_tone_knows_when_the_tank_leaves_the_sweep():
+    # each tone puts Gm R s = 9.2 s on the tank, so the two tones' peak passes 0.3 V near 16 mV
+    blocks = ideal()
+    model = levels.TwoTone(blocks, F0, offset=1e3)
+    model.figures(10e-3)
+    assert model.peaks[0] == pytest.approx(2 * GM * R_NET * 10e-3, rel=1e-3) and model.inside(blocks)
+    model.figures(20e-3)
+    assert not model.inside(blocks)
+
+
+def test_two_tone_refuses_a_level_of_zero():
+    with pytest.raises(qbpf.ModelError):
+        levels.TwoTone(ideal(), F0).figures(0.0)
+
+
+def test_describing_joins_the_series_to_the_sweep():
+    curve = qbpf.Curve(LINE, 1e-3 * np.tanh(LINE / 0.15))
+    n = levels.Describing.of_curve(curve)
+    odd = curve.odd()
+    assert n(0.02) == pytest.approx(odd.c1 + 0.75 * odd.c3 * 0.02 ** 2 + 0.625 * odd.c5 * 0.02 ** 4, rel=1e-12)
+    assert n(0.2) == pytest.approx(curve.fundamental(0.2), rel=1e-4)
+    assert n(0.1 * (1 + 1e-9)) == pytest.approx(n(0.1), rel=1e-3)
+    with pytest.raises(qbpf.ModelError):
+        n(20.0)
+
+
+# --- the transistor points, read from synthetic tones ----------------------------------------
+
+def write_tones(folder, gain, iip3_dbm, tone, ac_gain=None, tank_start=1.195):
+    """The tones deck's outputs at one level for a linear gain with a known IM3: out = G s at f1
+    and f2 and the IM3 lines at the level that puts the intercept at iip3_dbm."""
+    folder.mkdir(parents=True, exist_ok=True)
+    f0 = 2.44e9
+    cycles = math.floor(f0 * 50e-9)
+    window = (cycles + 0.5) / f0
+    f1, f2 = cycles / window, (cycles + 1) / window
+    start, stop = 40e-9, 40e-9 + window
+    facts = (("f_one", f1), ("f_two", f2), ("window_start", start), ("window_stop", stop), ("tone_v", tone),
+             ("tank_start", tank_start), ("supply", 1.2))
+    (folder / "tones_facts.txt").write_text("".join(f"{name} = {value!r}\n" for name, value in facts))
+    ac = gain if ac_gain is None else ac_gain
+    np.savetxt(folder / "tones_ac.txt", [[f1, ac, 0.0], [f2, ac, 0.0]])
+    t = np.arange(0, stop + 0.2e-9, 2e-12)
+    a1 = gain * tone
+    # Pin + 10 log10(A1 / A3) = IIP3
+    a3 = a1 / 10 ** ((iip3_dbm - 10 * math.log10(tone ** 2 / 800 / 1e-3)) / 10)
+    out = (a1 * np.cos(2 * math.pi * f1 * t) + a1 * np.cos(2 * math.pi * f2 * t)
+           + a3 * np.cos(2 * math.pi * (2 * f1 - f2) * t) + a3 * np.cos(2 * math.pi * (2 * f2 - f1) * t))
+    np.savetxt(folder / "tones.txt", np.stack([t, out], axis=1))
+
+
+@pytest.mark.parametrize("tone", [2e-3, 8e-3])
+def test_transistor_point_reads_known_tones(tmp_path, tone):
+    write_tones(tmp_path, 6.0, -22.0, tone)
+    level, iip3, change = levels.transistor_point(tmp_path)
+    assert level == tone
+    assert iip3 == pytest.approx(-22.0, abs=0.01)
+    # the tones come out at the AC gain: no change
+    assert change == pytest.approx(0.0, abs=1e-3)
+
+
+def test_transistor_gain_change_against_the_ac_gain(tmp_path):
+    # the wave carries gain 6, the AC says 12: the tones read 6 dB below small signal
+    write_tones(tmp_path, 6.0, -22.0, 2e-3, ac_gain=12.0)
+    assert levels.transistor_point(tmp_path)[2] == pytest.approx(-20 * math.log10(2), abs=1e-3)
+
+
+def test_transistor_point_fails_off_the_operating_point(tmp_path):
+    # a transient that starts with the tank at -0.24 V, as a second one in one session did
+    write_tones(tmp_path, 6.0, -22.0, 2e-3, tank_start=-0.24)
+    with pytest.raises(common.BenchError, match="not the operating point"):
+        levels.transistor_point(tmp_path)
+
+
+def test_transistor_point_fails_on_a_missing_wave(tmp_path):
+    write_tones(tmp_path, 6.0, -22.0, 2e-3)
+    (tmp_path / "tones.txt").unlink()
+    with pytest.raises(common.tones.MeasurementError, match="no such waveform"):
+        levels.transistor_point(tmp_path)
+
+
+def test_gains_off_the_tones_fail(tmp_path):
+    np.savetxt(tmp_path / "tones_ac.txt", [[2.4e9, 6.0, 0.0], [2.5e9, 6.0, 0.0]])
+    with pytest.raises(common.BenchError, match="not the tones'"):
+        levels.read_gains(tmp_path / "tones_ac.txt", 2.43e9, 2.45e9)
+    (tmp_path / "tones_ac.txt").write_text("2.43e9 six 0\n2.45e9 6 0\n")
+    with pytest.raises(common.BenchError, match="not a table"):
+        levels.read_gains(tmp_path / "tones_ac.txt", 2.43e9, 2.45e9)
+
+
+# --- the code sweeps off ideal tanks ---------------------------------------------------------
+
+def test_rows_give_the_models_error_against_the_transistors():
+    # the model's tank 1% short of capacitance: f0 and Q = sqrt(C / L) / G move by 1 / sqrt(0.99) and sqrt(0.99)
+    model = [qbpf.response(ideal(c=0.99 * C)), qbpf.response(ideal(c=0.99 * C))]
+    tran = {1: qbpf.response(ideal())}
+    rows = codes.rows_of(GRID, model, tran)
+    assert rows[0][4:] == [""] * 7
+    f0_err, q_err = rows[1][7], rows[1][8]
+    assert f0_err == pytest.approx(F0 * (1 / math.sqrt(0.99) - 1) / 1e6, rel=0.02)
+    assert q_err == pytest.approx(100 * (math.sqrt(0.99) - 1), abs=0.02)
+    assert rows[1][9] == pytest.approx(1e3 * (1 / rows[1][2] - 1 / rows[1][5]), rel=1e-9)
+    assert rows[1][10] == 1
+    assert codes.worst(rows, "q_err_pct", True) == q_err
+
+
+def test_a_q_beyond_the_grid_is_left_out_of_the_worst():
+    # Gm0 Rp = 0.999: Q 15000, a half-power width of 0.16 MHz on a 1 MHz grid
+    sharp = qbpf.response(ideal(g_pair=0.999 * G_LOSS))
+    rows = codes.rows_of(GRID, [qbpf.response(ideal()), sharp], {0: qbpf.response(ideal()), 1: sharp})
+    assert rows[1][10] == 0 and rows[0][10] == 1
+    assert codes.worst(rows, "q_err_pct", True) == rows[0][8]
+    with pytest.raises(common.BenchError):
+        codes.worst(rows[1:], "q_err_pct", True)
+
+
+def test_an_unstable_tank_reads_a_negative_q():
+    rows = codes.rows_of(GRID, [qbpf.response(ideal(g_pair=1.5 * G_LOSS))], {})
+    assert rows[0][2] == pytest.approx(-2 * math.pi * F0 * C / (0.5 * G_LOSS), rel=0.02)
+
+
+def test_transistor_codes_every_eighth_and_the_last():
+    assert codes.tran_codes(32) == [0, 8, 16, 24, 31]
+    assert codes.tran_codes(128)[-2:] == [120, 127]
+
+
+# --- the code decks on stand-in cells ---------------------------------------------------------
+
+STAND_INS = """
+* stand-in cells: the bank and the pair conduct 1e-3 and 1e-4 S a count of their codes
+.subckt cap_bank tp tn fc0 fc1 fc2 fc3 fc4 vdd vss
+bbank tp tn i = (v(tp) - v(tn))*1e-3*(v(fc0) + 2*v(fc1) + 4*v(fc2) + 8*v(fc3) + 16*v(fc4))/1.2
+.ends
+.subckt tail_dac tail qc0 qc1 qc2 qc3 qc4 qc5 qc6 nb ncas vdd vss
+btail tail vss v = (v(qc0) + 2*v(qc1) + 4*v(qc2) + 8*v(qc3) + 16*v(qc4) + 32*v(qc5) + 64*v(qc6))/1.2
+.ends
+.subckt neg_gm tp tn tail vss
+bneg tp tn i = (v(tp) - v(tn))*1e-4*v(tail)
+.ends
+.subckt bias vref ngm ncg nb ncas nbuf vcmi vdd vss
+rngm ngm vss 1k
+rncg ncg vss 1k
+rnb nb vss 1k
+rncas ncas vss 1k
+rnbuf nbuf vss 1k
+rvcmi vcmi vss 1k
+.ends
+"""
+
+
+@pytest.fixture
+def stand_ins(tmp_path, monkeypatch):
+    assert shutil.which("ngspice"), "ngspice is missing"
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STAND_INS)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    # no start-up file: the stand-ins need no kit
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    return tmp_path
+
+
+def sweep_admittance(folder, block, codes_wanted):
+    out = {}
+    for code in codes_wanted:
+        _, (y,) = common.bench.read_table(folder / f"{block}_y_{code}.txt", 1, True)
+        out[code] = y
+    return out
+
+
+def test_bank_deck_decodes_every_code(stand_ins):
+    front = common.code_params(5, 0, {"pin": 1e-15, "out": 1e-15}) + common.grid_params((11, 2.0e9, 2.9e9))
+    common.sweep_deck("bank", stand_ins / "run", front, 0, 31)
+    y = sweep_admittance(stand_ins / "run", "bank", range(32))
+    for code, values in y.items():
+        assert values.real == pytest.approx(np.full(11, code * 1e-3), abs=1e-9)
+
+
+def test_pair_deck_decodes_every_code(stand_ins):
+    front = common.code_params(0, 5, {"pin": 1e-15, "out": 1e-15}) + common.grid_params((11, 2.0e9, 2.9e9))
+    common.sweep_deck("pair", stand_ins / "run", front, 0, 127)
+    y = sweep_admittance(stand_ins / "run", "pair", range(128))
+    for code, values in y.items():
+        assert values.real == pytest.approx(np.full(11, code * 1e-4), abs=1e-9)
+    assert not (stand_ins / "run" / "pair_y_128.txt").exists()
+
+
+def test_a_failing_deck_fails(stand_ins):
+    with pytest.raises(common.BenchError, match="ngspice"):
+        common.run_text("broken", "* broken\nr1 a 0 1\n.control\nac lin 5 1e9 2e9 1\nnosuchcommand\n.endc\n.end\n",
+                        stand_ins / "run")
+
+
+def test_block_circuit_leaves_out_the_control_section():
+    circuit = common.block_circuit("bank")
+    assert "xbank" in circuit and ".control" not in circuit.lower() and "wrdata" not in circuit
+    assert not circuit.lower().rstrip().endswith(".end")
+
+
+def test_block_grid_is_one_for_every_block(tmp_path, monkeypatch):
+    for name in common.BLOCK_NAMES:
+        (tmp_path / f"{name}.sp").write_text(f"* {name}\n.control\nac lin 901 2.0e9 2.9e9\n.endc\n.end\n")
+    monkeypatch.setattr(common.bench, "BLOCKS", tmp_path)
+    assert common.block_grid() == (901, 2.0e9, 2.9e9)
+    (tmp_path / "pair.sp").write_text("* pair\n.control\nac lin 501 2.2e9 2.7e9\n.endc\n.end\n")
+    with pytest.raises(common.BenchError, match="2 AC grids"):
+        common.block_grid()
+    (tmp_path / "pair.sp").write_text("* pair\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(common.BenchError, match="0 ac lin"):
+        common.block_grid()
+
+
+# --- facts and tables --------------------------------------------------------------------------
+
+def test_trimmed_codes_are_whole(tmp_path):
+    (tmp_path / "filter_facts.txt").write_text("fc_code = 1.4e+01\nqc_code = 24\nf0_trim = 2.44e9\nq_trim = 30.1\n")
+    assert common.trimmed(tmp_path) == (14, 24, 2.44e9, 30.1)
+    (tmp_path / "filter_facts.txt").write_text("fc_code = 14.5\nqc_code = 24\nf0_trim = 2.44e9\nq_trim = 30.1\n")
+    with pytest.raises(common.BenchError, match="whole"):
+        common.trimmed(tmp_path)
+    (tmp_path / "filter_facts.txt").write_text("fc_code = 14\nqc_code = 24\nf0_trim = 2.44e9\n")
+    with pytest.raises(common.BenchError, match="q_trim"):
+        common.trimmed(tmp_path)
+
+
+def test_table_round_trip(tmp_path):
+    common.write_table(tmp_path / "t.csv", ["a", "b"], [[1, 2.5], [3, ""]], "tests/test_records.py")
+    assert (tmp_path / "t.csv").read_text().startswith("# written by tests/test_records.py")
+    t = common.read_table(tmp_path / "t.csv", ["b", "a"])
+    assert t["a"].tolist() == [1.0, 3.0] and t["b"][0] == 2.5 and math.isnan(t["b"][1])
+
+
+@pytest.mark.parametrize("text, match", [
+    ("a,b\n1,two\n", "not a number"),
+    ("a\n1\n", "no column b"),
+    ("a,b\n1,2,3\n", "cells under"),
+    ("", "empty"),
+])
+def test_garbled_table_fails(tmp_path, text, match):
+    (tmp_path / "t.csv").write_text(text)
+    with pytest.raises(common.BenchError, match=match):
+        common.read_table(tmp_path / "t.csv", ["a", "b"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(common.BenchError, match="no such table"):
+        common.read_table(tmp_path / "none.csv", ["a"])
+
+
+def test_noise_points_read_and_refuse(tmp_path):
+    np.savetxt(tmp_path / "n.txt", [[2.2e9 + k * 5e7, 3e-9] for k in range(11)])
+    f, n = noise_band.read_points(tmp_path / "n.txt", 11)
+    assert f[-1] == pytest.approx(2.7e9) and n[0] == 3e-9
+    np.savetxt(tmp_path / "n.txt", [[2.2e9, -3e-9]] * 11)
+    with pytest.raises(common.BenchError, match="positive"):
+        noise_band.read_points(tmp_path / "n.txt", 11)
+    with pytest.raises(common.BenchError, match="no such output"):
+        noise_band.read_points(tmp_path / "none.txt", 1)
+
+
+def test_corner_needs_signoffs_environment(tmp_path):
+    with pytest.raises(common.BenchError, match="SIGNOFF_DIR"):
+        common.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
+    with pytest.raises(common.BenchError, match="not a number"):
+        common.Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "hot"})
+    assert common.Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "-40"}).celsius == -40
+
+
+# --- gathering -----------------------------------------------------------------------------
+
+CELLS = "* The cells of bench q80_model\n* cap_bank, extracted by Magic\n.subckt cap_bank tp tn\n.ends\n* bias\n.subckt bias a\n.ends\n"
+
+
+def fake_q80_run(runs, failing=None):
+    for number, corner in enumerate(gather.CORNERS):
+        folder = runs / "q80_model" / "spec" / "q80_model" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(CELLS)
+        if corner == failing:
+            (folder / "command.log").write_text("Error: q80_filter: ngspice exit 1; see q80_filter.log\n")
+            continue
+        qc = 40 + number
+        figures = {"fc_code": 14, "qc_code": qc, "q_model": 80.0, "q_tran": 80.4, "q_err_pct": -0.5, "q_trim": 80.3,
+                   "f0_model_mhz": 2437.5, "f0_tran_mhz": 2437.6, "gain_model_db": 24.6, "gain_tran_db": 24.62,
+                   "run_minutes": 0.7}
+        (folder / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
+        rows = [[code, 80.0 + 5 * (code - qc), 2437.5, 80.4 + 5 * (code - qc) if abs(code - qc) <= 1 else "",
+                 2437.6 if abs(code - qc) <= 1 else "", -0.5 if abs(code - qc) <= 1 else ""]
+                for code in range(qc - 3, qc + 4)]
+        common.write_table(folder / "q80.csv", gather.Q80, rows, "tests/test_records.py")
+
+
+def test_gather_writes_the_record_and_its_plot(tmp_path):
+    fake_q80_run(tmp_path / "runs")
+    assert gather.main(["--runs", str(tmp_path / "runs"), "--docs", str(tmp_path / "docs"),
+                        "--plots", str(tmp_path / "plots"), "q80_model"]) == 0
+    text = (tmp_path / "docs" / "q80.md").read_text()
+    assert "benches/records/gather.py" in text and gather.command("q80_model") in text
+    assert "extracted layout (capacitance only) of cap_bank; schematic of bias" in text
+    assert "| ff_cold | 14 / 43 | 80.00 | 80.40 | -0.50 |" in text
+    plot = tmp_path / "plots" / "q80.png"
+    assert plot.is_file() and plot.stat().st_size < 60_000
+
+
+def test_gather_records_a_failed_corner_and_fails(tmp_path):
+    fake_q80_run(tmp_path / "runs", failing="ss_hot")
+    assert gather.main(["--runs", str(tmp_path / "runs"), "--docs", str(tmp_path / "docs"),
+                        "--plots", str(tmp_path / "plots"), "q80_model"]) == 1
+    text = (tmp_path / "docs" / "q80.md").read_text()
+    assert "- ss_hot: Error: q80_filter: ngspice exit 1" in text
+    assert "| ss_hot |" not in text.split("## Failures")[1]
+
+
+def test_gather_refuses_a_garbled_log(tmp_path):
+    (tmp_path / "command.log").write_text("q_model = eighty\nrun_minutes = 1\n")
+    with pytest.raises(gather.GatherError, match="not a number"):
+        gather.read_figures(tmp_path)
+    (tmp_path / "command.log").write_text("q_model = 80\n")
+    with pytest.raises(gather.GatherError, match="did not finish"):
+        gather.read_figures(tmp_path)
+
+
+def test_gather_fails_without_runs(tmp_path):
+    assert gather.main(["--runs", str(tmp_path / "none"), "--docs", str(tmp_path / "docs"),
+                        "--plots", str(tmp_path / "plots"), "q80_model"]) == 1
+    assert "0 folders for corner tt" in (tmp_path / "docs" / "q80.md").read_text()
+
+
+def test_records_configuration_names_the_gathered_benches():
+    import tomllib
+    config = tomllib.loads((ROOT / "docs" / "records" / "records.toml").read_text())
+    assert config["include"] == "signoff/qbpf.toml"
+    benches = {bench["name"]: bench["command"] for bench in config["bench"]}
+    assert set(benches) == set(gather.TABLES) == set(gather.NEEDS)
+    for name, command in benches.items():
+        script = command.split()[-1]
+        assert command.startswith("python3 ") and (ROOT / script).is_file(), name
