@@ -27,11 +27,28 @@ print gain_sup >> function_facts.txt
 print f_center >> function_facts.txt
 print f_low >> function_facts.txt
 print f_high >> function_facts.txt
-alter vtoneamp dc = tone_v
+
+* the operating point at the trimmed codes. A transient started right after another one can
+* converge on a false operating point, so each tone starts from a reset circuit with the codes
+* set again, and must start where this one lies.
+op
+let out_op = v(outp)
+set out_dc = "$&out_op"
+destroy all
 
 foreach tone center low high
+  reset
+  setplot const
+  alter vfcode dc = fc_code
+  alter vqcode dc = qc_code
+  alter vtoneamp dc = tone_v
   alter vtonefreq dc = f_$tone
   tran 4p $&tone_stop 0 4p
+  let out_start = v(outp)[0]
+  if abs(out_start - $out_dc) gt 1e-3
+    echo "Error: the $tone tone's transient starts with outp at $&out_start V, not at the operating point's $out_dc V"
+    quit 1
+  end
   let out = v(outp) - v(outn)
   let into = v(inp) - v(inn)
   wrdata tone_{$tone}.txt out into

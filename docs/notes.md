@@ -73,6 +73,16 @@ went when the plot did. Fix: all trim state is declared in the const plot first.
 **Repeated last time point.** A transient can end on a time point repeated to ten digits,
 which the post script refused. Fix: the later row is kept; only time running backwards fails.
 
+**Function bench started two of its three tones from a false operating point.** Its tones ran
+as three transients in one ngspice session; the second and third computed their operating
+points from the end of the one before and converged on states no DC circuit has (at tt the tank
+at -0.19 V and the outputs at 0 V, at ss_hot the tank at 9.5 V), and 40 ns of settling did not
+undo them. The records' tone runs met the same thing. Fix: each tone starts from a reset circuit
+with its codes set again, and stops with an error unless its first point lies on the operating
+point taken once before the tones. `signoff sim signoff/qbpf.toml function --corner tt,ss_hot`:
+reject_db 13.84 dB at tt and 13.72 dB at ss_hot, where the false starts had read 13.27 and
+12.98 dB.
+
 ## Linearity
 
 **Which block sets IM3.** The pair's third-order current lands in the band and sees the enhanced
