@@ -9,6 +9,9 @@ the tail DAC are sized without simulation by the procedure of "A Q-Enhanced LC B
 using CAIRO+" (sections II and III), carried to SG13G2 with gm/ID tables made in ngspice. The
 pair, the tail DAC and the capacitor bank are drawn by a gdstk script from the kit's PCells,
 pass the kit's DRC and LVS, and every bench of the filter simulates their extracted capacitance.
+A Python model built from each block's own simulation at the corner predicts f0, Q, gain, noise,
+IIP3 and compression; it is held to the transistors on Q (model_q below) and makes the records
+too long for CI. The datasheet for integrators is [docs/datasheet.md](docs/datasheet.md).
 
 ## Block diagram
 
@@ -33,8 +36,10 @@ signoff/qbpf.toml: the whole filter in ngspice with neg_gm, tail_dac and cap_ban
 extraction (capacitance only) and bias, gm_in and buffer as schematics with estimated wire
 loads; signoff prints such rows "on the schematic", since part of each bench is schematic.
 Corners are tt, ss_cold, ss_hot and ff_cold at the supply points each row names, with 20 fixed-seed
-mismatch samples a corner for ripple. The verdict is SIGNOFF OPEN: model_q has no model yet
-(see `signoff/pending`).
+mismatch samples a corner for ripple. model_q is the model bench (`benches/model.py`): at each
+corner it trims the filter as the ac bench does, simulates each block alone at those codes, and
+compares the model's Q with the transistors'. The verdict is SIGNOFF OPEN: the stretch row iip3
+is missed and stands in `signoff/pending` with the open budget and records.
 
 | row | limit | worst | where | range | status |
 |---|---|---|---|---|---|
@@ -49,8 +54,8 @@ mismatch samples a corner for ripple. The verdict is SIGNOFF OPEN: model_q has n
 | gain at f0 | >= 12 dB | 14.23 dB | ss_hot, 1.14 V | 14.23 to 17.54 | met |
 | noise at f0 (.noise) | <= 4 nV/rtHz | 3.42 nV/rtHz | ss_hot, 1.14 V | 1.96 to 3.42 | met |
 | power | <= 10 mW | 5.22 mW | tt | | met |
-| model_q | +/-10% | | | | not built |
-| q80 (stretch) | 68 to 92 | 78.5 | ss_cold | 78.5 to 81.8 | met |
+| model_q (model against transistors, 1.2 V) | +/-10% | -0.09% | ss_hot | -0.09 to -0.04% | met |
+| q80 (stretch) | 68 to 92 | 81.8 | ss_hot | 78.5 to 81.8 | met |
 | iip3 (stretch) | >= -20 dBm | -22.4 dBm | tt | | missed |
 
 The drawn blocks, each from its own kind-analog configuration at tt, ss_hot and ff_cold, on
@@ -78,6 +83,8 @@ Two commands do all set-up on a fresh machine with the tools below:
 
 `make generate` copies the sizing procedure's output into `ip/` and `docs/sizing.md`;
 `make layout` draws the core into `build/gds/`; `make crossings` runs the crossings record;
+`make records` runs the records too long for CI (about 15 minutes on 4 cores) and writes
+`docs/records/` and their plots; `make plots` draws the datasheet's response and layout plots;
 `signoff sim signoff/qbpf.toml BENCH --corner tt` runs one bench while designing.
 
 Tools needed: ngspice (45), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in
@@ -93,10 +100,10 @@ stands in `signoff/pending` with its reason.
 |---|---|
 | `ip/` | one block a file: `gm_in`, `cap_bank`, `neg_gm`, `tail_dac`, `buffer`, `bias`, and the top `qbpf` with the estimated wire loads between blocks |
 | `devices/` | the inductor's pi-model, which the kit lacks |
-| `model/` | the tank relations, linearity included |
-| `sizing/` | the gm/ID table deck and the sizing procedure, which writes `neg_gm`, `tail_dac` and `cap_bank` |
+| `model/` | the tank relations (`tank.py`) and the filter's model (`qbpf.py`): each block's admittance, noise and DC sweeps summed on the tank |
+| `sizing/` | the gm/ID table deck and the sizing procedure (`size_qbpf.py`: the paper's steps in `procedure.py`, the tables in `tables.py`, the netlists and report in `writers.py`), which writes `neg_gm`, `tail_dac` and `cap_bank` |
 | `layout/` | the drawing of the core: `draw_core.py`, one file a block, the kit's layers and PCells in `kit.py` |
-| `benches/` | ngspice decks, one for each figure source, the trim, the block benches of the drawn blocks, and three records that hold no row (`bias` over corners, `tail` current over the supply, `gm_in` at f0) |
+| `benches/` | ngspice decks, one for each figure source, the trim, the block benches of the drawn blocks, three records that hold no row (`bias` over corners, `tail` current over the supply, `gm_in` at f0), the model bench (`model.py` with its block decks in `blocks/`) and the long records (`records/`) |
 | `signoff/` | the sign-off configurations (the filter and the three drawn blocks), the locked limits and the open items |
-| `tests/` | tests of the tank relations, the sizing script and the measurements; the planted faults |
-| `docs/` | the sizing record, the drawn core (`layout.md`), the design review record, design notes and `records/` (the crossings) |
+| `tests/` | tests of the tank relations, the sizing script, the measurements, the model and the records, the drawing kit's least-area pass; the planted faults |
+| `docs/` | the datasheet, the sizing record, the drawn core (`layout.md`), the design review record, design notes, `records/` (the crossings, codes, levels, noise and Q = 80 records) and `plots/` with the scripts that draw the response and layouts |

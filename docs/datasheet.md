@@ -154,14 +154,9 @@ and SIGNOFF PASS for each drawn block, with DRC clean and LVS matched on all thr
 
 ## What is not met
 
-- iip3 (stretch) is missed: -22.39 dBm at tt against -20 dBm. The attempts so far are in the
-  design review record (DR10); a row may stand as out of reach only after three. The model
-  reads 2.3 dB lower than the bench, since its pair's cubic term comes from a DC sweep that
-  leaves out the tail node's capacitance at 2 f0.
-- model_q is met only in run M, a `signoff sim` run. Run S predates the model, prints the row
-  as not measured, and signoff/pending still lists the model as not built.
-- The long records (f0 and Q against code, IIP3 and compression against level, noise against
-  frequency, Q at the Q = 80 codes) are listed in signoff/pending as not built.
+- iip3 (stretch) is missed: -22.39 dBm at tt against -20 dBm, after two recorded attempts
+  (design review record, DR10). The model reads -22.44 dBm there (run M), and IIP3 against
+  tone level is in docs/records/levels.md.
 - Iref is 15.9% above tt at ff, 85 C with bcs passives, a crossing outside the sign-off corners,
   against the architecture's +/-15% budget. The DAC and gm_in are sized for +/-20%, and every
   row held there.
@@ -172,7 +167,8 @@ Not shown by any run:
 - gm_in, buffer and bias as layout, and the inductor as a drawn device. Their wire loads are
   estimates in ip/qbpf.sp, and the inductor must meet the pi-model in devices/ind5n_ct.sp
   (5 nH differential, centre-tapped, Q0 of 15 at 2.442 GHz and 27 C).
-- The input impedance and match to the LNA, and 1 dB compression on the transistors.
+- The input impedance and match to the LNA, and 1 dB compression on the transistors (the
+  model's is in docs/records/levels.md: -31.9 dBm at tt).
 
 ## Plots
 
@@ -190,14 +186,28 @@ each drawn block's drawing layers in the kit's colours, with implant, marker, pi
 layers hidden. They are rendered by KLayout from run L's build/gds/NAME.gds and framed in um by
 docs/plots/plot_layout.py (`make plots`).
 
-The records too long for CI have their own plots, each made from the run that its record
-under docs/records/ names:
+The records too long for CI (`make records`) have their own plots, each drawn by
+benches/records/gather.py from the run that its record under docs/records/ names: the model
+as lines over every code, level or frequency, the whole filter on transistors (core extracted)
+as markers.
 
-- `plots/f0_code.png`: f0 at every bank code at each corner.
-- `plots/q_code.png`: Q at every Q code at each corner.
-- `plots/iip3_level.png`: IIP3 and 1 dB compression against tone level.
-- `plots/noise.png`: input-referred noise from 2.2 to 2.7 GHz.
-- `plots/q80.png`: Q at the Q = 80 codes.
+![f0 against the bank code](plots/f0_code.png) ![Q against the Q code](plots/q_code.png)
+
+`plots/f0_code.png` and `plots/q_code.png`: f0 at every bank code and Q at every Q code at each
+corner, 1.2 V, the other code trimmed (docs/records/codes.md). Q turns negative past the code
+where the pair's Gm0 cancels the tank's loss: the tank would oscillate there, and the trim never
+keeps such a code.
+
+![Noise against frequency](plots/noise.png) ![IIP3 against tone level](plots/iip3_level.png)
+
+`plots/noise.png`: input-referred noise from 2.2 to 2.7 GHz at each corner, with .noise points
+of the whole filter (docs/records/noise.md). `plots/iip3_level.png`: IIP3 and the two tones'
+gain change against tone level, with the two-tone transients at tt (docs/records/levels.md).
+
+![Q at the Q = 80 codes](plots/q80.png)
+
+`plots/q80.png`: Q at the codes that the trim aimed at Q = 80 finds, model against transistors
+(docs/records/q80.md).
 
 ## Drawn core
 
