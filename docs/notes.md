@@ -206,6 +206,10 @@ buffer schematic) unless a line says otherwise.
   tail's movement against DC (model/qbpf.py). The model now reads -22.44 dBm at tt against the
   bench's -22.39 dBm; worked by hand from the same relation, the MIM would gain 0.3 dB, where
   the bench found 0.2 dB.
+- Not fixed: the model's noise tilts against the transistors' across the band, +1.3 to +1.7%
+  at 2.2 GHz and -2.0 to -2.3% at 2.7 GHz at every corner, against -0.2% at f0 (`make records`,
+  docs/records/noise.md). Not traced: the model leaves out any noise of the buffer's input
+  conductance and takes each block's noise with the tank held, not loaded.
 - Failure: once the pair deck ran two AC analyses before its .noise, `setplot noise1` named no
   plot, since ngspice numbers plots across analyses. Fix: each deck takes the plot before the
   integrated noise (`setplot previous`).
