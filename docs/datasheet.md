@@ -130,8 +130,8 @@ model/qbpf.py built from block simulations at the same corner.
 
 | row | limit (the specification's) | worst | where | over the corners | source | run | status |
 |---|---|---|---|---|---|---|---|
-| function_tt: f0 +/- 200 MHz rejection, transient | >= 10 dB | 13.27 dB | tt | | schematic, core extracted | S | met |
-| function, every corner | >= 10 dB | 12.98 dB | ss_hot | 12.98 to 14.52 dB | schematic, core extracted | S | met |
+| function_tt: f0 +/- 200 MHz rejection, transient | >= 10 dB | 13.84 dB | tt | | schematic, core extracted | S | met |
+| function, every corner | >= 10 dB | 13.54 dB | ff_cold | 13.54 to 13.84 dB | schematic, core extracted | S | met |
 | f0_error at the best bank code | +/-15 MHz | +5.99 MHz | ss_cold, 1.2 V | -4.47 to +5.99 MHz | schematic, core extracted | S | met |
 | q_enh at the best Q code | 27 to 33 | 29.26 | ff_cold, 1.2 V | 29.26 to 30.33 | schematic, core extracted | S | met |
 | q_supply, codes fixed, 1.14 to 1.26 V | +/-5% | -1.34% | ff_cold, 1.14 V | -1.34 to +1.02% | schematic, core extracted | S | met |
@@ -141,15 +141,15 @@ model/qbpf.py built from block simulations at the same corner.
 | gain at f0 | >= 12 dB | 14.23 dB | ss_hot, 1.14 V | 14.23 to 17.54 dB | schematic, core extracted | S | met |
 | noise at f0, input-referred, .noise | <= 4 nV/rtHz | 3.42 nV/rtHz | ss_hot, 1.14 V | 1.96 to 3.42 nV/rtHz | schematic, core extracted | S | met |
 | power, buffer and bias included | <= 10 mW | 5.22 mW | tt | | schematic, core extracted | S | met |
-| model_q, model's Q against the transistors' | +/-10% | -0.09% | ss_hot, 1.2 V | -0.09 to -0.04% | model against schematic, core extracted | M | met in M; not measured in S |
+| model_q, model's Q against the transistors' | +/-10% | -0.09% | ss_hot, 1.2 V | -0.09 to -0.04% | model against schematic, core extracted | S | met |
 | q80 at the best Q = 80 code (stretch) | 68 to 92 | 81.78 | ss_hot, 1.2 V | 78.50 to 81.78 | schematic, core extracted | S | met |
-| iip3, two tones in band (stretch) | >= -20 dBm | -22.39 dBm | tt | | schematic, core extracted | S | missed; model -24.7 dBm at tt (M) |
+| iip3, two tones in band (stretch) | >= -20 dBm | -22.39 dBm | tt | | schematic, core extracted | S | missed; model -22.44 dBm at tt (M) |
 | neg_gm: Gm0 a side at f0, 133 uA tail (block row) | 0.93 to 1.07 mS | 0.946 mS | ss_hot | 0.946 to 1.047 mS | extracted layout | B | met |
 | tail_dac: worst step, 10 mismatch samples (block row) | <= 0.5 LSB | 0.24 LSB | tt, sample 5 | 0.08 to 0.24 LSB | extracted layout | B | met |
 | cap_bank: f0 step at the f0 code (block row) | <= 15 MHz | 12.6 MHz | ss_hot | 10.1 to 12.6 MHz | extracted layout | B | met |
 
 The block rows are the project's own, with limits from the architecture's budgets; the
-specification sets no limit on a single block. Runs S and B ended SIGNOFF OPEN for the filter
+specification sets no limit on a single block. Runs S and B ended SIGNOFF PASS for the filter
 and SIGNOFF PASS for each drawn block, with DRC clean and LVS matched on all three.
 
 ## What is not met

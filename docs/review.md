@@ -18,7 +18,7 @@ rows "on the schematic", because a part of each bench is schematic.
 | DR4 | trim keeps an oscillating code of the same abs(Q) | serious | keep codes whose output phase falls through f0 and whose Q rises with the code | tests/test_benches.py: test_ac_trim_keeps_off_the_unstable_branch, test_ac_same_q_either_side_of_x_1 | fixed |
 | DR5 | fault (1) cannot fail model_q | moderate | fault (1) aims at q_enh; the model will read Gm0 from the pair's admittance at f0 | [[fault]] pair_gates_on_drains: Q falls to 4.8 to 5.6 and q_enh fails at every corner | fixed: q_enh fails, and the model's Gm0 turns to a load (DR11's record) |
 | DR6 | noise closes only at tt | serious | noise budgeted at ss_hot with the input network | noise at ss_hot, 1.14 V | fixed: 3.42 nV/rtHz (limit 4) with gm_in cut for linearity (DR10) |
-| DR7 | function's rejection reads intermodulation and compression | serious | one tone a transient, 20 dB below compression; gain_vs_ac_db printed | function bench at every corner | fixed: reject_db 12.98 to 14.52 dB, gain_vs_ac_db within 0.004 dB |
+| DR7 | function's rejection reads intermodulation and compression | serious | one tone a transient, 20 dB below compression; gain_vs_ac_db printed | function bench at every corner | fixed: reject_db 13.54 to 13.84 dB, gain_vs_ac_db within 0.004 dB, each tone started from the checked operating point (docs/notes.md, Benches) |
 | DR8 | gear damps the 2.44 GHz ring | serious | trapezoidal, 4 ps maximum step | tests/test_benches.py: test_step_decays_with_known_q (Q within 2%); the step bench's q_decay against the ac bench's Q | fixed: q_decay 29.18 and 29.57 against the AC Q of 29.26 and 29.61 at ff_cold and ss_cold, 1.2 V (the two corners compared) |
 | DR9 | step_decay reads 0 dB on a limit cycle | serious | small step, late window 40 ns or more after the edge | tests/test_benches.py: test_step_grows_on_unstable_tank (decay_db below -10) | fixed |
 | DR10 | no linearity lever reaches -20 dBm alone, and the first breaks the DAC's headroom | serious (stretch row) | the procedure chooses pair and DAC step under the headroom, C_par (through the bank's range), Q-step and current budgets; gm_in cut by hand within gain and noise | docs/sizing.md, Linearity; the iip3 bench at tt; every locked row at every corner | done, row still missed: -22.4 dBm at tt (predicted -24.8 dBm); first recorded attempt, see below |
