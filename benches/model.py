@@ -17,8 +17,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+# after the root, so that the package model/ comes before this file of the same name
+sys.path.insert(1, str(ROOT / "benches"))
 
+import tones  # noqa: E402
 from model import qbpf  # noqa: E402
+from sizing import tables  # noqa: E402
 
 BLOCKS = ROOT / "benches" / "blocks"
 TOP = ROOT / "ip" / "qbpf.sp"
@@ -57,32 +61,23 @@ def inline(path, seen=()):
 
 
 def wire_loads(path=TOP):
-    """The marked wire loads of the top level, per side: on the tank, on the pins, on the outputs."""
-    sides = {"tank": 0.0, "pin": 0.0, "out": 0.0}
-    nets = {"tp": "tank", "inp": "pin", "outp": "out"}
-    marked = False
-    for line in Path(path).read_text().lower().split("\n"):
-        text = line.strip()
-        if text.startswith("* estimated wire loads"):
-            marked = True
-        if not marked or not text.startswith("c"):
-            continue
-        words = text.split()
-        if len(words) < 4 or words[2] != "vss":
-            raise BenchError(f"{path}: a marked wire load that is not to vss: {line.strip()}")
-        if words[1] in nets:
-            sides[nets[words[1]]] += spice_number(words[3])
-    if not marked or min(sides.values()) <= 0:
+    """The marked wire loads of the top level, per side: on the tank, on the pins, on the outputs
+    (the sizing procedure's reader of them)."""
+    try:
+        sides = tables.read_wire_loads(path, Path(path).name, ("tp", "inp", "outp"))
+    except tables.SizingError as error:
+        raise BenchError(str(error)) from None
+    if min(sides.values()) <= 0:
         raise BenchError(f"{path}: no marked wire loads on tp, inp and outp")
-    return sides
+    return {"tank": sides["tp"], "pin": sides["inp"], "out": sides["outp"]}
 
 
 def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise BenchError(f"not a number: {text}")
-    return float(match[1]) * scale.get(match[2] or "", 1.0)
+    """A SPICE number, read as the sizing procedure reads it."""
+    try:
+        return tables.spice_number(text)
+    except tables.SizingError as error:
+        raise BenchError(str(error)) from None
 
 
 def run_text(name, text, folder, front=""):
@@ -111,15 +106,20 @@ def run(name, folder, params=""):
 
 # --- outputs -----------------------------------------------------------------------
 
-def read_table(path, vectors, complex_values):
-    """wrdata's columns: (x, value) or (x, real, imaginary) for each vector. Returns x and the vectors."""
+def load_numbers(path):
+    """A deck's table of numbers; a missing or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such output")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BenchError(f"{path}: not a table of numbers ({error})") from None
+
+
+def read_table(path, vectors, complex_values):
+    """wrdata's columns: (x, value) or (x, real, imaginary) for each vector. Returns x and the vectors."""
+    table = load_numbers(path)
     width = 3 if complex_values else 2
     if table.shape[0] < 5 or table.shape[1] != width * vectors:
         raise BenchError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, not {vectors} vector(s)")
@@ -136,22 +136,11 @@ def read_table(path, vectors, complex_values):
 
 
 def read_facts(path, names):
-    """The 'name = number' lines that a deck printed."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such output")
-    found = {}
-    for line in path.read_text().split("\n"):
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise BenchError(f"{path}: {match[1]} is {match[2]!r}, not a number") from None
-    missing = [name for name in names if name not in found or not np.isfinite(found[name])]
-    if missing:
-        raise BenchError(f"{path}: no value for {', '.join(missing)}")
-    return [found[name] for name in names]
+    """The 'name = number' lines that a deck printed, read as the tone script reads them."""
+    try:
+        return tones.read_facts(path, names)
+    except tones.MeasurementError as error:
+        raise BenchError(str(error)) from None
 
 
 def same_grid(reference, x, what):

@@ -45,7 +45,7 @@ def read_facts(path, names):
     """The 'name = number' lines that the deck printed, for the names asked."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
+        raise MeasurementError(f"{path}: no such output")
     found = {}
     for line in path.read_text().split("\n"):
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)

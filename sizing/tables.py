@@ -265,11 +265,14 @@ def read_inductor(path, label):
     }
 
 
-def read_wire_loads(path, label):
-    """Per side capacitance of the marked wire loads on tp and tn in the top level."""
+def read_wire_loads(path, label, nets=("tp", "tn")):
+    """Per side capacitance of the marked wire loads on each of nets in the top level: a capacitor
+    to vss counts once, one bridging a differential pair (tp-tn, inp-inn, outp-outn) twice on each
+    side; a capacitor to any other net is an error."""
     if not Path(path).is_file():
         raise SizingError(f"missing top level {label}")
-    sides = {"tp": 0.0, "tn": 0.0}
+    sides = {net: 0.0 for net in nets}
+    pairs = ({"tp", "tn"}, {"inp", "inn"}, {"outp", "outn"})
     marked = False
     found = False
     for line in Path(path).read_text().splitlines():
@@ -286,11 +289,16 @@ def read_wire_loads(path, label):
             continue
         found = True
         a, b, value = words[1], words[2], spice_number(words[3])
-        if {a, b} == {"tp", "tn"}:
-            sides["tp"] += tank.side_capacitance(value)
-            sides["tn"] += tank.side_capacitance(value)
-        elif a in sides or b in sides:
-            sides[a if a in sides else b] += value
+        if {a, b} in pairs:
+            for net in (a, b):
+                if net in sides:
+                    sides[net] += tank.side_capacitance(value)
+        elif "vss" in (a, b):
+            net = b if a == "vss" else a
+            if net in sides:
+                sides[net] += value
+        else:
+            raise SizingError(f"top level {label}: a marked wire load from {a} to {b}, neither to vss nor across a pair")
     if not found:
         raise SizingError(f"top level {label}: no capacitors under '* estimated wire loads'")
     return sides

@@ -276,6 +276,16 @@ def test_wire_loads_of_the_top_level():
     assert sides == pytest.approx({"tank": 25e-15, "pin": 15e-15, "out": 10e-15})
 
 
+def test_wire_loads_bridging_and_stray(tmp_path):
+    # a capacitor across tp-tn counts twice a side; one from tp to inp is no wire load to vss
+    top = tmp_path / "top.sp"
+    top.write_text("* estimated wire loads\nc1 tp vss 10f\nc2 tp tn 5f\nc3 inp vss 4f\nc4 outp vss 3f\n.ends\n")
+    assert bench.wire_loads(top) == pytest.approx({"tank": 20e-15, "pin": 4e-15, "out": 3e-15})
+    top.write_text("* estimated wire loads\nc1 tp vss 10f\nc2 tp inp 5f\nc3 inp vss 4f\nc4 outp vss 3f\n.ends\n")
+    with pytest.raises(bench.BenchError, match="neither to vss"):
+        bench.wire_loads(top)
+
+
 def test_missing_include_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("* deck\n.include nothing_here.sp\n.end\n")
     with pytest.raises(bench.BenchError, match="nothing_here"):

@@ -433,7 +433,6 @@ def noise_record(run, docs, plots):
     rows = []
     for corner in run.corners:
         f = run.figures[corner]
-        t = run.tables[corner]["noise"]
         rows.append([corner, f"{f['fc_code']:.0f} / {f['qc_code']:.0f}", fixed(f["noise_f0_model_nv"], 3),
                      fixed(f["noise_f0_tran_nv"], 3), fixed(f["noise_f0_err_pct"], 2, True),
                      fixed(f["noise_err_worst_pct"], 2, True), fixed(f["noise_min_model_nv"], 3)])

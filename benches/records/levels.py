@@ -193,13 +193,7 @@ def transistor_point(folder):
 
 def read_gains(path, f1, f2):
     """|H| from the source to the outputs at the two tones, a row each from the deck's two ACs."""
-    path = Path(path)
-    if not path.is_file():
-        raise common.BenchError(f"{path}: no such output")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise common.BenchError(f"{path}: not a table of numbers ({error})") from None
+    table = bench.load_numbers(path)
     if table.shape != (2, 3) or not np.all(np.isfinite(table)):
         raise common.BenchError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, not the two tones' gains")
     if not np.allclose(table[:, 0], [f1, f2], rtol=1e-5, atol=0):

@@ -27,13 +27,7 @@ BAND = (2.2e9, 2.7e9)
 
 def read_points(path, least):
     """wrdata's (frequency, density) rows of a .noise, at least this many."""
-    path = Path(path)
-    if not path.is_file():
-        raise common.BenchError(f"{path}: no such output")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise common.BenchError(f"{path}: not a table of numbers ({error})") from None
+    table = bench.load_numbers(path)
     if table.shape[0] < least or table.shape[1] != 2 or not np.all(np.isfinite(table)) or np.any(table[:, 1] <= 0):
         raise common.BenchError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, not {least} positive densities")
     return table[:, 0], table[:, 1]
