@@ -89,6 +89,25 @@ def amplitude(time, value, frequency, start, stop):
     return abs(phasor(time, value, frequency, start, stop))
 
 
+def ring_amplitude(time, value, frequency, start, stop, points_per_cycle=64):
+    """Peak amplitude of a ring at frequency over [start, stop], with the output's slow settling
+    taken out: a least-squares fit of a quadratic drift and the tone together on a uniform
+    resampling of the window. A single-bin DFT alone leaks that drift into the tone's bin, and
+    40 ns after a step the leak is larger than the ring itself."""
+    if not (frequency > 0 and stop > start):
+        raise MeasurementError(f"no window: {frequency:g} Hz from {start:g} s to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    count = max(16, int(round((stop - start) * frequency * points_per_cycle)) + 1)
+    t = np.linspace(start, stop, count)
+    v = np.interp(t, time, value)
+    u = (t - start) / (stop - start) - 0.5
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack((np.ones_like(u), u, u * u, np.cos(omega * t), np.sin(omega * t)))
+    coefficients, *_ = np.linalg.lstsq(basis, v, rcond=None)
+    return math.hypot(coefficients[3], coefficients[4])
+
+
 def whole_cycles(time, frequency, start, least=10):
     """The end of the longest window of whole cycles from start to the run's end."""
     cycles = math.floor((time[-1] - start) * frequency + 1e-9)
@@ -101,9 +120,9 @@ def decay(time, ring, f0, edge, gap=STEP_GAP, q_gap=Q_GAP, cycles=STEP_CYCLES):
     """Ring amplitude at the edge, gap later and q_gap later: the fall in dB (positive when it
     decays), the Q that the fall over q_gap implies, and the early amplitude in volts."""
     span = cycles / f0
-    early = amplitude(time, ring, f0, edge, edge + span)
-    middle = amplitude(time, ring, f0, edge + q_gap, edge + q_gap + span)
-    late = amplitude(time, ring, f0, edge + gap, edge + gap + span)
+    early = ring_amplitude(time, ring, f0, edge, edge + span)
+    middle = ring_amplitude(time, ring, f0, edge + q_gap, edge + q_gap + span)
+    late = ring_amplitude(time, ring, f0, edge + gap, edge + gap + span)
     if min(early, middle, late) <= 0:
         raise MeasurementError("a window holds no ring at all")
     nepers = math.log(early / middle)

@@ -294,6 +294,34 @@ def test_decay_of_known_ring():
     assert measured == pytest.approx(-100, rel=0.005)
 
 
+def test_decay_under_slow_settling():
+    # the output settles by 100 uV over tens of ns while the ring falls 90 dB from 1 mV: the
+    # settling leaks past the late ring in a single-bin DFT, and the fit takes it out
+    f0, q, edge = 2.44e9, 30.0, 1e-9
+    time = uneven_time(46e-9)
+    after = np.clip(time - edge, 0, None)
+    ring = np.where(time > edge, 1e-3 * np.exp(-np.pi * f0 * after / q) * np.sin(2 * np.pi * f0 * after), 0)
+    settling = 100e-6 * np.exp(-after / 30e-9)
+    expected = 20 * math.log10(math.e) * np.pi * f0 * 40e-9 / q
+    fall, measured, _ = tones.decay(time, ring + settling, f0, edge)
+    assert fall == pytest.approx(expected, abs=0.5)
+    assert measured == pytest.approx(q, rel=0.005)
+    span = 8 / f0
+    plain = 20 * math.log10(tones.amplitude(time, ring + settling, f0, edge, edge + span)
+                            / tones.amplitude(time, ring + settling, f0, edge + 40e-9, edge + 40e-9 + span))
+    assert plain < expected - 5
+
+
+def test_ring_amplitude_of_known_tone():
+    time = uneven_time(10e-9)
+    f = 2.44e9
+    wave = 0.6 + 1e-4 * (time / 1e-9) ** 2 + 2e-3 * np.cos(2 * np.pi * f * time + 1.1)
+    assert tones.ring_amplitude(time, wave, f, 2e-9, 2e-9 + 8 / f) == pytest.approx(2e-3, rel=1e-3)
+    assert tones.ring_amplitude(time, 2 * wave, f, 2e-9, 2e-9 + 8 / f) == pytest.approx(4e-3, rel=1e-3)
+    with pytest.raises(tones.MeasurementError):
+        tones.ring_amplitude(time, wave, f, 8e-9, 12e-9)
+
+
 @pytest.mark.parametrize("low, high", [(0.25, 0.1), (0.1, 0.25)])
 def test_rejection_takes_the_worse_side(low, high):
     assert tones.rejection(1.0, low, high) == pytest.approx(20 * math.log10(4), abs=1e-9)

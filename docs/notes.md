@@ -83,6 +83,15 @@ point taken once before the tones. `signoff sim signoff/qbpf.toml function --cor
 reject_db 13.84 dB at tt and 13.72 dB at ss_hot, where the false starts had read 13.27 and
 12.98 dB.
 
+**Step decay read the output's settling, not the ring.** The late window printed 80.2 dB at
+ss_hot, 1.14 V, where the trimmed Q of 29.75 gives 89.6 dB over 40 ns. A tighter solver
+(reltol 1e-5, vntol 10 nV) read the same 80.19 dB, so the floor was not the solver's. The
+differential output still settles by about 40 uV after the step, and a single-bin DFT over
+8 cycles leaks that slow drift into the f0 bin, which 40 ns after the edge is larger than the
+ring itself. Fix: each window's ring amplitude comes from a least-squares fit of the tone and a
+quadratic drift together (tones.ring_amplitude). `signoff sim signoff/qbpf.toml step --corner
+ss_hot --at vdd=1.14`: decay_db 89.52 dB, with q_decay 29.72 from the 10 ns window.
+
 ## Linearity
 
 **Which block sets IM3.** The pair's third-order current lands in the band and sees the enhanced
