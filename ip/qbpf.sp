@@ -18,6 +18,11 @@ xind tp tn vdd vss ind5n_ct
 * tank rail, inductor ports to the core: 150 um TopMetal1 a side at 0.1 fF/um
 cw_ind_p tp vss 15f
 cw_ind_n tn vss 15f
+* tank rail between neg_gm and cap_bank, 30 um TopMetal1 a side at 0.1 fF/um
+cw_rail_p tp vss 3f
+cw_rail_n tn vss 3f
+* tail wire from tail_dac to the pair's sources, 30 um Metal2 at 0.12 fF/um
+cw_dac_tail tail vss 4f
 * gm_in: cascode drains to the tank rail, 40 um Metal4 a side at 0.12 fF/um
 cw_gm_p tp vss 5f
 cw_gm_n tn vss 5f

@@ -19,12 +19,12 @@ The procedure of "A Q-Enhanced LC Bandpass Filter using CAIRO+" (sections II and
 | Rp (all losses) | 541.4 ohm (1083 ohm differential) | parallel of every loss |
 | pair | 42.9 fF | Cgg + Cdd + Cgd + Cdg at the Q = 30 bias |
 | gm_in output, buffer input | 32.0 fF, 14.4 fF | gm_in and buffer block benches, tt |
-| marked wire loads | 25.0 fF | top level |
+| marked wire loads | 28.0 fF | top level |
 | drawn core on tp and tn | 45.0 fF | neg_gm 17.9 fF and cap_bank 27.1 fF, extracted at tt |
 | bank switches and bias resistors | 192.4 fF | every bit off, no fixed MIM |
-| C_par | 428.0 fF | eq. 5 |
+| C_par | 431.0 fF | eq. 5 |
 | C_PC + C_par | 1693.5 fF | resonates Lp at 2.442 GHz |
-| C_PC | 1265.5 fF | eq. 6 |
+| C_PC | 1262.5 fF | eq. 6 |
 | Q0 | 14.07 | Rp / (w0 Lp) |
 | Gm0 Rp for Q = 30 | 0.5309 | eq. 3 |
 | Gm0 | 0.9806 mS | eq. 4 |
@@ -42,7 +42,7 @@ The procedure of "A Q-Enhanced LC Bandpass Filter using CAIRO+" (sections II and
 | tail_dac | base | 4 units, 20 uA | Gm0 Rp <= 0.25 at code 0 with Iref 20% high |
 | cap_bank | LSB step | 15.76 fF | +/-7% of f0 and 2% over 31 steps |
 | cap_bank | switch unit | W 7.3 um, L 0.13 um | narrowest with bank loss <= 5.5% of the tank's at the f0 code |
-| cap_bank | fixed MIM | 2 x 13.15 x 13.15 um | code 0 half way inside its window |
+| cap_bank | fixed MIM | 2 x 13.13 x 13.13 um | code 0 half way inside its window |
 | cap_bank | bit 0 | MIM 3.92 x 3.92 um, switch W 7.28 um ng 4 | step 1 LSB |
 | cap_bank | bit 1 | MIM 5.44 x 5.44 um, switch W 14.56 um ng 8 | step 2 LSB |
 | cap_bank | bit 2 | MIM 7.63 x 7.63 um, switch W 29.12 um ng 16 | step 4 LSB |
@@ -56,10 +56,10 @@ Codes are those nearest the target at the nominal supply. The DAC's current is (
 
 | corner | bank code | f0 at code | Rp | Q0 | Q = 30 code | tail | Q at code | Q step | Q = 80 code | unit | Gm0 Rp at top, Iref -20% | Gm0 Rp at 0, Iref +20% |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14 | 2.4414 GHz | 541.4 ohm | 14.07 | 23 | 131 uA | 29.8 | 1.06 | 48 | 4.84 uA | 1.37 | 0.14 |
-| ss_hot | 6 | 2.4424 GHz | 463.9 ohm | 12.03 | 40 | 211 uA | 30.2 | 0.85 | 69 | 4.79 uA | 1.10 | 0.11 |
-| ss_cold | 6 | 2.4467 GHz | 691.4 ohm | 17.96 | 7 | 52 uA | 30.4 | 1.54 | 24 | 4.71 uA | 1.93 | 0.22 |
-| ff_cold | 24 | 2.4430 GHz | 667.1 ohm | 17.35 | 9 | 63 uA | 29.9 | 1.54 | 28 | 4.88 uA | 1.84 | 0.20 |
+| tt | 14 | 2.4415 GHz | 541.4 ohm | 14.07 | 23 | 131 uA | 29.8 | 1.06 | 48 | 4.84 uA | 1.37 | 0.14 |
+| ss_hot | 6 | 2.4428 GHz | 464.0 ohm | 12.03 | 40 | 211 uA | 30.2 | 0.85 | 69 | 4.79 uA | 1.10 | 0.11 |
+| ss_cold | 6 | 2.4471 GHz | 691.4 ohm | 17.95 | 7 | 52 uA | 30.4 | 1.54 | 24 | 4.71 uA | 1.93 | 0.22 |
+| ff_cold | 24 | 2.4428 GHz | 667.1 ohm | 17.35 | 9 | 63 uA | 29.9 | 1.54 | 28 | 4.88 uA | 1.84 | 0.20 |
 
 | tail current at tt | code 0 | Q = 30 code | code 64 | code 127 |
 |---|---|---|---|---|
@@ -69,11 +69,11 @@ Codes are those nearest the target at the nominal supply. The DAC's current is (
 
 | code | f0 | capacitance | loss |
 |---|---|---|---|
-| 0 | 2.6175 GHz | 1474.0 fF | 65.7 uS |
-| 6 | 2.5375 GHz | 1568.4 fF | 72.9 uS |
-| 14 | 2.4414 GHz | 1694.4 fF | 101.0 uS |
-| 24 | 2.3353 GHz | 1851.8 fF | 162.6 uS |
-| 31 | 2.2688 GHz | 1962.0 fF | 164.7 uS |
+| 0 | 2.6177 GHz | 1473.8 fF | 65.7 uS |
+| 6 | 2.5376 GHz | 1568.3 fF | 72.9 uS |
+| 14 | 2.4415 GHz | 1694.2 fF | 101.0 uS |
+| 24 | 2.3354 GHz | 1851.7 fF | 162.6 uS |
+| 31 | 2.2689 GHz | 1961.9 fF | 164.7 uS |
 
 ## Linearity at tt
 
@@ -88,7 +88,7 @@ The pair sets IM3: its third-order current sees the enhanced tank, Gp (1 - Gm0 R
 | lever | change | IIP3 |
 |---|---|---|
 | pair at lower gm/ID: the narrowest the range and the headroom allow, with the DAC step the Q step allows (1 unit) | gm/ID 17.1 to 16.2 | +0.4 dB |
-| split tails with a source resistor | not used: it costs width or current for the same Gm0 and splits the DAC in two matched halves, with C_par at 428 of its 450 fF | 0 dB |
+| split tails with a source resistor | not used: it costs width or current for the same Gm0 and splits the DAC in two matched halves, with C_par at 431 of its 450 fF | 0 dB |
 | less gm_in (hand-sized, gm_in block bench) | 4.92 to 3.21 mS | +3.7 dB |
 | all | | +4.1 dB, to -24.8 dBm against -20 dBm |
 
@@ -96,15 +96,15 @@ Each pair length and DAC step tried, at the narrowest width that the Q code's ra
 
 | DAC step | L | W | gm/ID at Q = 30 | C_par | worst Q step | tail at Q = 30 | IIP3 | outcome |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.13 um | 16.56 um | 16.2 | 428 fF | 1.54 | 131 uA | -24.8 dBm | chosen |
-| 1 | 0.18 um | 20.04 um | 17.5 | 442 fF | 1.90 | 121 uA | -25.2 dBm | accepted |
-| 1 | 0.25 um | 24.48 um | 18.4 | 464 fF | 2.25 | 116 uA | -25.6 dBm | refused: Q step |
-| 2 | 0.13 um | 12 um | 14.0 | 417 fF | 2.73 | 150 uA | -23.6 dBm | refused: Q step |
-| 2 | 0.18 um | 8 um | 11.4 | 411 fF | 2.31 | 184 uA | -21.8 dBm | refused: Q step |
-| 2 | 0.25 um | 8.96 um | 11.5 | 420 fF | 2.50 | 179 uA | -21.8 dBm | refused: Q step |
-| 3 | 0.13 um | 12 um | 13.9 | 417 fF | 4.39 | 155 uA | -23.9 dBm | refused: Q step |
-| 3 | 0.18 um | 8.48 um | 11.6 | 412 fF | 3.62 | 184 uA | -22.3 dBm | refused: Q step |
-| 3 | 0.25 um | 7 um | 10.1 | 413 fF | 3.33 | 203 uA | -20.6 dBm | refused: Q step |
+| 1 | 0.13 um | 16.56 um | 16.2 | 431 fF | 1.54 | 131 uA | -24.8 dBm | chosen |
+| 1 | 0.18 um | 20.04 um | 17.5 | 445 fF | 1.90 | 121 uA | -25.2 dBm | accepted |
+| 1 | 0.25 um | 24.48 um | 18.4 | 465 fF | 2.25 | 116 uA | -25.6 dBm | refused: Q step |
+| 2 | 0.13 um | 12 um | 14.0 | 420 fF | 2.73 | 150 uA | -23.6 dBm | refused: Q step |
+| 2 | 0.18 um | 8 um | 11.4 | 414 fF | 2.31 | 184 uA | -21.8 dBm | refused: Q step |
+| 2 | 0.25 um | 8.96 um | 11.5 | 423 fF | 2.50 | 179 uA | -21.8 dBm | refused: Q step |
+| 3 | 0.13 um | 12 um | 13.9 | 420 fF | 4.39 | 155 uA | -23.9 dBm | refused: Q step |
+| 3 | 0.18 um | 8.48 um | 11.6 | 415 fF | 3.62 | 184 uA | -22.3 dBm | refused: Q step |
+| 3 | 0.25 um | 7 um | 10.1 | 416 fF | 3.33 | 203 uA | -20.6 dBm | refused: Q step |
 
 ## Checks
 
@@ -116,7 +116,7 @@ Each pair length and DAC step tried, at the narrowest width that the Q code's ra
 | spare bank codes at the corners | 6 below, 7 above | >= 4 each end | met |
 | bank loss at the f0 code, worst corner | 8.6% of the tank's | <= 10% | met |
 | bank loss, worst code at tt | 8.9% of the tank's | <= 10% | met |
-| C_par a side, with the drawn core | 428 fF | <= 450 fF | met |
+| C_par a side, with the drawn core | 431 fF | <= 450 fF | met |
 | drawn core over the marked loads it replaced, a side | 29.0 fF | <= 40 fF | met |
 | Q0 with every load at tt | 14.07 | >= 12 | met |
 | Gm0 Rp at the top code, Iref -20%, worst corner | 1.10 | > 1.0 | met |
