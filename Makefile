@@ -19,7 +19,7 @@ BENCHES    := ac noise step ripple power function q80 iip3
 RECORDS        := codes levels noise_band q80_model
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings plots records clean
+.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings headroom plots records clean
 
 all: setup tables sizing layout sim results
 
@@ -80,6 +80,12 @@ crossings: tools layout
 	@for b in ac bias tail; do \
 	    $(SIGNOFF) sim docs/records/crossings.toml $$b --corner $(CROSSINGS) --at vdd=1.14,1.2,1.26 \
 	        --out build/crossings/$$b || exit 1; done
+
+# every current source's headroom at the Q = 30 and Q = 80 codes, 1.14 V, at the slow corners and
+# the crossings, once, outside CI (docs/records/headroom.md); on the schematic, which it probes
+headroom: tools
+	$(SIGNOFF) sim docs/records/crossings.toml headroom --corner ss_cold,ss_hot,$(CROSSINGS) --at vdd=1.14 \
+	    --schematic -j 2 --out build/headroom
 
 # the records too long for CI, once, outside it: each at the four corners on 4 cores, then
 # benches/records/gather.py writes docs/records/{codes,levels,noise,q80}.md and docs/plots/;
