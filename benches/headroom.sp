@@ -1,6 +1,6 @@
 * qbpf headroom: every current source's drain-source voltage over its Vdsat at the trimmed codes
-* Vdsat is 2 ID/gm, never under 0.1 V, as the sizing procedure takes it; the figures are the
-* margin in mV, against the architecture's 50 mV rule. DC only, so the schematic's operating point
+* Vdsat is the model's own saturation voltage (vdss), as the bias record takes it; the figures
+* are the margin in mV, against the architecture's 50 mV rule. DC only, so the schematic's operating point
 * is the extraction's (a capacitance extraction adds no DC path); run with --schematic.
 
 .include fixture.sp
@@ -8,8 +8,7 @@ vin src 0 dc 0 ac 1
 
 .control
 save v(outp) v(outn) v(inp) v(inn)
-define vsat(ids, gm) (2*abs(ids)/abs(gm))*((2*abs(ids)/abs(gm)) gt 0.1) + 0.1*((2*abs(ids)/abs(gm)) le 0.1)
-define margin(vds, ids, gm) 1e3*(abs(vds) - vsat(ids, gm))
+define margin(vds, vdss) 1e3*(abs(vds) - abs(vdss))
 
 * Q = 30 codes, then Q = 80; each trim ends with the supply at vdd
 let pass = 0
@@ -23,22 +22,22 @@ repeat 2
   op
 
   * gm_in: current sinks, input pair, cascodes
-  let gm_sink = margin(@n.xdut.xgm.xm3.nsg13_lv_nmos[vds], @n.xdut.xgm.xm3.nsg13_lv_nmos[ids], @n.xdut.xgm.xm3.nsg13_lv_nmos[gm])
-  let gm_pair = margin(@n.xdut.xgm.xm1.nsg13_lv_nmos[vds], @n.xdut.xgm.xm1.nsg13_lv_nmos[ids], @n.xdut.xgm.xm1.nsg13_lv_nmos[gm])
-  let gm_casc = margin(@n.xdut.xgm.xm5.nsg13_lv_nmos[vds], @n.xdut.xgm.xm5.nsg13_lv_nmos[ids], @n.xdut.xgm.xm5.nsg13_lv_nmos[gm])
+  let gm_sink = margin(@n.xdut.xgm.xm3.nsg13_lv_nmos[vds], @n.xdut.xgm.xm3.nsg13_lv_nmos[vdss])
+  let gm_pair = margin(@n.xdut.xgm.xm1.nsg13_lv_nmos[vds], @n.xdut.xgm.xm1.nsg13_lv_nmos[vdss])
+  let gm_casc = margin(@n.xdut.xgm.xm5.nsg13_lv_nmos[vds], @n.xdut.xgm.xm5.nsg13_lv_nmos[vdss])
 
   * tail_dac: the base stack, which every set bit repeats
-  let dac_mirror = margin(@n.xdut.xdac.xmb.nsg13_lv_nmos[vds], @n.xdut.xdac.xmb.nsg13_lv_nmos[ids], @n.xdut.xdac.xmb.nsg13_lv_nmos[gm])
-  let dac_casc = margin(@n.xdut.xdac.xcb.nsg13_lv_nmos[vds], @n.xdut.xdac.xcb.nsg13_lv_nmos[ids], @n.xdut.xdac.xcb.nsg13_lv_nmos[gm])
+  let dac_mirror = margin(@n.xdut.xdac.xmb.nsg13_lv_nmos[vds], @n.xdut.xdac.xmb.nsg13_lv_nmos[vdss])
+  let dac_casc = margin(@n.xdut.xdac.xcb.nsg13_lv_nmos[vds], @n.xdut.xdac.xcb.nsg13_lv_nmos[vdss])
 
   * bias: PMOS outputs and the reference's cascode
-  let bias_ngm = margin(@n.xdut.xbias.xmp1.nsg13_lv_pmos[vds], @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids], @n.xdut.xbias.xmp1.nsg13_lv_pmos[gm])
-  let bias_vcmi = margin(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds], @n.xdut.xbias.xmp2.nsg13_lv_pmos[ids], @n.xdut.xbias.xmp2.nsg13_lv_pmos[gm])
-  let bias_nbuf = margin(@n.xdut.xbias.xmp3.nsg13_lv_pmos[vds], @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids], @n.xdut.xbias.xmp3.nsg13_lv_pmos[gm])
-  let bias_mirror = margin(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vds], @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids], @n.xdut.xbias.xmn1.nsg13_lv_nmos[gm])
+  let bias_ngm = margin(@n.xdut.xbias.xmp1.nsg13_lv_pmos[vds], @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss])
+  let bias_vcmi = margin(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds], @n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss])
+  let bias_nbuf = margin(@n.xdut.xbias.xmp3.nsg13_lv_pmos[vds], @n.xdut.xbias.xmp3.nsg13_lv_pmos[vdss])
+  let bias_mirror = margin(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vds], @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss])
 
   * buffer: follower sinks
-  let buf_sink = margin(@n.xdut.xbuf.xm3.nsg13_lv_nmos[vds], @n.xdut.xbuf.xm3.nsg13_lv_nmos[ids], @n.xdut.xbuf.xm3.nsg13_lv_nmos[gm])
+  let buf_sink = margin(@n.xdut.xbuf.xm3.nsg13_lv_nmos[vds], @n.xdut.xbuf.xm3.nsg13_lv_nmos[vdss])
 
   if pass eq 0
     set tag = q30
