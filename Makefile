@@ -19,7 +19,7 @@ BENCHES    := ac noise step ripple power function q80 iip3
 RECORDS        := codes levels noise_band q80_model
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings plots records clean
+.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings plots records record-procedure_q clean
 
 all: setup tables sizing layout sim results
 
@@ -89,6 +89,13 @@ records: setup layout
 	    echo "== records: $$b"; $(SIGNOFF) sim docs/records/records.toml $$b --corner $(RECORD_CORNERS) -j 4 \
 	        --out build/records/$$b || status=1; done; \
 	$(PYTHON) benches/records/gather.py || status=1; exit $$status
+
+# the transistors and the tank relation at the sizing procedure's own codes, which the sizing
+# record reads (docs/records/procedure_q.csv); then make generate
+record-procedure_q: setup tables layout
+	$(SIGNOFF) sim docs/records/procedure_q.toml procedure_q --corner $(RECORD_CORNERS) -j 2 \
+	    --out build/records/procedure_q
+	$(PYTHON) benches/records/procedure_q.py --gather build/records/procedure_q
 
 # one record: make record-codes (levels, noise_band, q80_model)
 record-%: setup layout

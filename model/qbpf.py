@@ -1,5 +1,6 @@
-"""qbpf's model: the Q-enhanced tank of "A Q-Enhanced LC Bandpass Filter using CAIRO+"
-(sections II and III), summed from each block's differential admittance at one corner.
+"""qbpf's model on the admittance grid: the Q-enhanced tank of "A Q-Enhanced LC Bandpass Filter
+using CAIRO+" (sections II and III), summed from each block's differential admittance at one
+corner. It serves the records; model_q gates on the tank relation (model/relation.py).
 
 Every quantity is differential, between tp and tn (see model/tank.py on the two views):
 

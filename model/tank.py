@@ -15,6 +15,8 @@ def angular(frequency):
 
 def series_rl_to_parallel(resistance, inductance, frequency):
     """Series R-L as parallel (Rp, Lp): Q = w L / R, Rp = R (1 + Q^2), Lp = L (1 + Q^2) / Q^2."""
+    if resistance == 0.0:
+        return math.inf, inductance
     q = angular(frequency) * inductance / resistance
     return resistance * (1.0 + q * q), inductance * (1.0 + q * q) / (q * q)
 
@@ -23,6 +25,8 @@ def series_rc_to_parallel(resistance, capacitance, frequency):
     """Series R-C as parallel (Rp, Cp): Q = 1 / (w R C), Rp = R (1 + Q^2), Cp = C Q^2 / (1 + Q^2)."""
     if resistance == 0.0:
         return math.inf, capacitance
+    if capacitance == 0.0:
+        return math.inf, 0.0
     q = 1.0 / (angular(frequency) * resistance * capacitance)
     return resistance * (1.0 + q * q), capacitance * q * q / (1.0 + q * q)
 
@@ -48,9 +52,14 @@ def pi_to_parallel(ls, rs, csub, rsub, frequency):
     rpl, lp = series_rl_to_parallel(rs, ls, frequency)
     rpc, cp = series_rc_to_parallel(rsub, csub, frequency)
     return ParallelInductor(
-        qrl=angular(frequency) * ls / rs,
-        qrc=1.0 / (angular(frequency) * rsub * csub),
+        qrl=angular(frequency) * ls / rs if rs else math.inf,
+        qrc=1.0 / (angular(frequency) * rsub * csub) if rsub and csub else math.inf,
         rpl=rpl, rpc=rpc, lp=lp, cp=cp)
+
+
+def resistance_at(resistance, tc1, celsius, tnom=27.0):
+    """A resistor at a temperature, first order about ngspice's tnom (the inductor's Rs)."""
+    return resistance * (1.0 + tc1 * (celsius - tnom))
 
 
 # differential to per side
@@ -72,7 +81,24 @@ def side_capacitance(differential):
     return 2.0 * differential
 
 
+def side_admittance(differential):
+    """A block's differential admittance (current into one side per volt between tp and tn)
+    seen from one side; its real part is a conductance, its imaginary part w C."""
+    return 2.0 * differential
+
+
 def side_conductance(differential):
+    return side_admittance(differential)
+
+
+def side_transconductance(differential):
+    """Current into one side per volt between the pins, seen from one side's half input."""
+    return 2.0 * differential
+
+
+def side_noise(differential):
+    """A short-circuit noise current density between tp and tn, A^2/Hz, as one side's: the
+    differential current (i_p - i_n)/2 carries half of each side's own density."""
     return 2.0 * differential
 
 
@@ -81,6 +107,15 @@ def differential_resistance(side):
 
 
 # per side
+
+def loss_resistance(conductance):
+    """A block's loss from the real part of its admittance (a negative one adds Q)."""
+    return math.inf if conductance == 0.0 else 1.0 / conductance
+
+
+def capacitance_of(susceptance, frequency):
+    return susceptance / angular(frequency)
+
 
 def parallel_resistance(*resistances):
     """Rp: the parallel of every loss on the tank (Rpl, Rpc, bank, gm_in output, buffer input)."""
@@ -127,6 +162,16 @@ def q_enh(q_unloaded, gm0_value, rp):
     return q_unloaded / (1.0 - gm0_value * rp)
 
 
+def enhanced_resistance(rp, gm0_value):
+    """R_enh = Rp / (1 - Gm0 Rp): the tank's resistance at f0 with the pair."""
+    return rp / (1.0 - gm0_value * rp)
+
+
+def gain(gm_in, r_enh, a_buf):
+    """Voltage gain at f0, pins to outputs: Gm_in R_enh A_buf (one side's Gm_in and R_enh)."""
+    return gm_in * r_enh * a_buf
+
+
 def gm0_rp_for(q_unloaded, q_target):
     """Gm0 Rp that eq. 3 needs for the target Q."""
     return 1.0 - q_unloaded / q_target
@@ -151,6 +196,14 @@ def resistor_noise(rp, celsius=27.0):
 def mos_noise(gm, gamma=2.0 / 3.0, celsius=27.0):
     """Drain thermal noise current density of one transistor, A^2/Hz."""
     return 4.0 * BOLTZMANN * kelvin(celsius) * gamma * gm
+
+
+def input_noise(current_side, r_enh, gm_in, a_buf, pins, buffer_noise):
+    """Input-referred noise density at f0 against the source's open-circuit voltage, V^2/Hz:
+    one side's noise current current_side (A^2/Hz, eq. 7 and the transistors') on R_enh, both
+    sides uncorrelated between outp and outn, with the buffer's own output noise added."""
+    output = 2.0 * current_side * (r_enh * a_buf) ** 2 + buffer_noise
+    return output / (pins * gain(gm_in, r_enh, a_buf)) ** 2
 
 
 def impedance(frequency, rp, lp, capacitance, gm0_value=0.0):

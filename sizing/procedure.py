@@ -126,7 +126,7 @@ class Tank:
 
 
 def inductor_at(inductor, celsius):
-    rs = inductor["rs"] * (1.0 + inductor["tc1"] * (celsius - 27.0))
+    rs = tank.resistance_at(inductor["rs"], inductor["tc1"], celsius)
     return tank.pi_to_parallel(inductor["ls"], rs, inductor["csub"], inductor["rsub"], F0)
 
 
@@ -669,7 +669,7 @@ def predict(candidate, tables, units, dac_width, dac_ron, trials):
     worst_step = max(steps.values())
     for corner in CORNERS:
         op = candidate.ops[corner.name]
-        code, q_code, tail, _, _ = code_for_q(candidate, tables, corner.name, Q_TARGET)
+        code, q_code, tail, x30, point30 = code_for_q(candidate, tables, corner.name, Q_TARGET)
         code80 = code_for_q(candidate, tables, corner.name, Q_STRETCH)[0]
         x_top = x_at(candidate.tanks[corner.name], op, tables[corner.name], candidate.length, candidate.width,
                      candidate.tail(corner.name, TOP_CODE, IREF_LOW))[0]
@@ -677,7 +677,7 @@ def predict(candidate, tables, units, dac_width, dac_ron, trials):
                       candidate.tail(corner.name, 0, IREF_HIGH))[0]
         rows.append({"name": corner.name, "bank": op.code, "f0": op.frequency, "rp": op.rp, "q0": op.q0,
                      "code30": code, "tail30": tail, "q30": q_code, "step": steps[corner.name], "code80": code80,
-                     "x_top": x_top, "x_zero": x_zero})
+                     "x_top": x_top, "x_zero": x_zero, "x30": x30, "gm0_30": point30.gm0})
 
     tank_tt = candidate.tanks["tt"]
     bank = candidate.bank

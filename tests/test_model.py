@@ -1,6 +1,7 @@
-"""The model (model/qbpf.py) and the model bench's reading (benches/model.py) against known
-answers: an ideal RLC tank with a known negative conductance, a known cubic, a known noise,
-the inductor deck on the inductor model, and missing or garbled outputs."""
+"""The tank relation (model/relation.py), the admittance grid (model/qbpf.py) and the model
+bench's reading (benches/model.py) against known answers: an ideal RLC tank with a known
+negative conductance, a known cubic, a known noise, the inductor deck on the inductor model,
+and missing or garbled outputs."""
 
 import dataclasses
 import importlib.util
@@ -17,7 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from model import qbpf, tank  # noqa: E402
+from model import qbpf, relation, tank  # noqa: E402
+from sizing import tables  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(_spec)
@@ -113,6 +115,124 @@ def test_short_grid_or_bad_value_fails():
         ideal(bank=np.zeros(10))
     with pytest.raises(qbpf.ModelError):
         ideal(gm=np.full(GRID.shape, np.nan + 0j))
+
+
+# --- the tank relation -------------------------------------------------------------
+# The same ideal tank with its loss on the bank and a lossless inductor, since the relation
+# takes the inductor from its pi-model's elements: per side Rp 575 ohm, Lp 2.5 nH, C 1.7 pF,
+# Q0 = 15.0.
+
+LOSSLESS = {"ls": L, "rs": 0.0, "tc1": 0.0, "csub": 0.0, "rsub": 0.0}
+W = 2 * math.pi * GRID
+RP_SIDE = 1 / (2 * G_LOSS)
+Q0 = RP_SIDE / (2 * math.pi * F0 * L / 2)
+
+
+def relation_tank(g_pair=G_PAIR, **changes):
+    parts = {"inductor": 1 / (1j * W * L), "bank": G_LOSS + 1j * W * C, **changes}
+    return ideal(g_pair, **parts)
+
+
+def q_err(model, tran):
+    return 100 * (model / tran - 1)
+
+
+def test_relation_of_an_ideal_tank():
+    terms = relation.solve(relation_tank(), LOSSLESS)
+    assert terms.f0 == pytest.approx(F0, rel=1e-6)
+    assert terms.rp == pytest.approx(RP_SIDE, rel=1e-9)
+    assert terms.lp == pytest.approx(L / 2, rel=1e-12)
+    assert terms.c_pc + terms.c_par == pytest.approx(2 * C, rel=1e-9)
+    assert terms.gm0 == pytest.approx(2 * G_PAIR, rel=1e-9)
+    assert terms.q0 == pytest.approx(Q0, rel=1e-6)
+    assert terms.gm0_rp == pytest.approx(0.6, rel=1e-9)
+    assert terms.q == pytest.approx(Q, rel=0.01)
+    assert 20 * math.log10(terms.gain) == pytest.approx(20 * math.log10(GM / (G_LOSS - G_PAIR)), abs=0.01)
+
+
+def test_relation_noise_of_the_loss_alone():
+    # as the grid's: en = sqrt(4kT G) / Gm, differential G and Gm
+    terms = relation.solve(relation_tank(), LOSSLESS)
+    assert terms.noise == pytest.approx(math.sqrt(4 * tank.BOLTZMANN * KELVIN * G_LOSS) / GM, rel=1e-6)
+
+
+def test_relation_finds_its_own_f0_from_either_side():
+    for start in (2.25e9, 2.65e9):
+        assert relation.solve(relation_tank(), LOSSLESS, start).f0 == pytest.approx(F0, rel=1e-6)
+
+
+def test_relation_and_grid_on_the_inductor_model():
+    # the pi-model's own admittance on the grid, the bank's C retuned to f0 and no other loss:
+    # the closed form at f0 and the grid's peak agree within 1%
+    inductor = tables.read_inductor(ROOT / "devices" / "ind5n_ct.sp", "ind5n_ct")
+    y_ind = 1 / (inductor["rs"] + 1j * W * inductor["ls"]) + 1 / (inductor["rsub"] + 1 / (1j * W * inductor["csub"]))
+    blocks = ideal(0.5 / 1150.0, inductor=y_ind, bank=1j * W * 0.81e-12)
+    terms = relation.solve(blocks, inductor)
+    grid = qbpf.peak(GRID, qbpf.response(blocks))
+    assert terms.q == pytest.approx(grid.q, rel=0.01)
+    assert terms.f0 == pytest.approx(grid.f0, rel=1e-3)
+
+
+def test_inductor_series_resistance_follows_its_tempco():
+    inductor = dict(LOSSLESS, rs=4.383, tc1=3.8e-3)
+    hot = relation.terms_at(dataclasses.replace(relation_tank(), celsius=85.0), inductor, F0)
+    rs = 4.383 * (1 + 3.8e-3 * 58)
+    q = 2 * math.pi * F0 * L / rs
+    assert hot.rpl == pytest.approx(rs * (1 + q * q) / 2, rel=1e-9)
+
+
+# Q 30 from Q0 15: Gm0 Rp = 0.5, and the transistors' Q is the same tank's peak on the grid
+G_PAIR30 = 0.5 * G_LOSS
+
+
+def q_tran30():
+    return qbpf.peak(GRID, qbpf.response(relation_tank(G_PAIR30))).q
+
+
+def test_q30_tank_reads_no_error():
+    assert q_err(relation.solve(relation_tank(G_PAIR30), LOSSLESS).q, q_tran30()) == pytest.approx(0, abs=0.5)
+
+
+def test_gm0_by_1_1_moves_q_err_by_eq_3():
+    # Q0 / (1 - 0.55) against Q0 / (1 - 0.5): +11.11%
+    expected = 100 * ((1 - 0.5) / (1 - 0.55) - 1)
+    terms = relation.solve(relation_tank(1.1 * G_PAIR30), LOSSLESS)
+    assert terms.gm0_rp == pytest.approx(0.55, rel=1e-9)
+    assert q_err(terms.q, q_tran30()) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_gm0_by_2_or_half_takes_q_err_out_of_10_percent(scale):
+    # twice Gm0 passes Gm0 Rp = 1 from the Q 37.5 tank (Q turns negative), half drops Q to 20.8
+    tran = qbpf.peak(GRID, qbpf.response(relation_tank())).q
+    assert abs(q_err(relation.solve(relation_tank(scale * G_PAIR), LOSSLESS).q, tran)) > 10
+
+
+def test_swapped_sign_of_gm0_caught():
+    # the pair read as a loss: Q0 / (1 + 0.5) = 10 against 30
+    terms = relation.solve(relation_tank(-G_PAIR30), LOSSLESS)
+    assert terms.gm0 < 0
+    assert q_err(terms.q, q_tran30()) == pytest.approx(100 * (0.5 / 1.5 - 1), abs=0.5)
+
+
+def test_gm0_rp_of_one_has_no_q():
+    blocks = relation_tank(G_LOSS)
+    with pytest.raises(qbpf.ModelError):
+        relation.terms_at(blocks, LOSSLESS, F0)
+
+
+def test_q_with_moves_one_term():
+    base = relation.solve(relation_tank(G_PAIR30), LOSSLESS)
+    assert relation.q_with(base) == pytest.approx(base.q, rel=1e-12)
+    # Gm0 Rp from 0.5 to 0.55, the rest held
+    assert relation.q_with(base, gm0=1.1 * base.gm0) == pytest.approx(base.q0 / 0.45, rel=1e-9)
+    # the bank holds the only loss: 20% less of it is Rp 1.25 times, Gm0 Rp 0.625
+    rp = 1.25 * base.rp
+    expected = tank.q_enh(tank.q0(rp, base.lp, base.f0), base.gm0, rp)
+    assert relation.q_with(base, r_bank=1.25 * base.r_bank) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(1.25 * base.q0 / 0.375, rel=1e-9)
+    with pytest.raises(qbpf.ModelError):
+        relation.q_with(base, r_bank=2 * base.r_bank)
 
 
 # --- large signal ----------------------------------------------------------------
@@ -329,3 +449,102 @@ def test_failed_deck_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(bench.BenchError, match="inductor"):
         bench.run("inductor", tmp_path)
+
+
+# --- the bench's supply points, the pair's transistor, its runs ------------------------
+
+HEADER = "* tt vdd=1.2\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n.param vnom=1.2\n"
+
+
+def test_header_supply_moves_and_vnom_stays():
+    assert bench.header_vdd(HEADER) == 1.2
+    moved = bench.header_at(HEADER, 1.14)
+    assert bench.header_vdd(moved) == pytest.approx(1.14)
+    assert ".param vnom=1.2" in moved and ".temp 27" in moved
+
+
+@pytest.mark.parametrize("text", ["* tt\n.param vnom=1.2\n", HEADER + ".param vdd=1.3\n"])
+def test_header_without_one_supply_fails(text):
+    with pytest.raises(bench.BenchError, match="vdd"):
+        bench.header_at(text, 1.14)
+
+
+def test_pair_fingers_of_the_transistor_on_tp():
+    # X0 and X19 are the transistor on tn, X3 a dummy; the other cells' devices are not neg_gm's
+    assert bench.pair_fingers(CASES / "neg_gm_cells.spice") == ["x7", "x9"]
+
+
+def test_pair_fingers_of_the_schematic_and_of_the_fault(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt neg_gm tp tn tail vss\nxm1 tp tn tail vss sg13_lv_nmos w=16.56u l=0.13u ng=12\n"
+                     "xm2 tn tp tail vss sg13_lv_nmos w=16.56u l=0.13u ng=12\n.ends neg_gm\n")
+    assert bench.pair_fingers(cells) == ["xm1"]
+    cells.write_text(".subckt neg_gm tp tn tail vss\nxm1 tp tp tail vss sg13_lv_nmos w=16.56u l=0.13u ng=12\n"
+                     "xm2 tn tn tail vss sg13_lv_nmos w=16.56u l=0.13u ng=12\n.ends neg_gm\n")
+    assert bench.pair_fingers(cells) == ["xm1"]
+
+
+def test_pair_fingers_missing_fail(tmp_path):
+    cells = tmp_path / "cells.spice"
+    with pytest.raises(bench.BenchError, match="no cells netlist"):
+        bench.pair_fingers(cells)
+    cells.write_text(".subckt cap_bank tp tn\n.ends\n")
+    with pytest.raises(bench.BenchError, match="no neg_gm"):
+        bench.pair_fingers(cells)
+    cells.write_text(".subckt neg_gm tp tn tail vss\nX3 vss vss vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(bench.BenchError, match="between tp and tail"):
+        bench.pair_fingers(cells)
+
+
+def test_pair_deck_sums_each_finger():
+    text = bench.with_fingers(bench.inline(bench.BLOCKS / "pair.sp"), ["x7", "x9"])
+    assert text.count("let gm_one = gm_one + @n.xneg.x7.nsg13_lv_nmos[gm]") == 1
+    assert text.count("let gds_one = gds_one + @n.xneg.x9.nsg13_lv_nmos[gds]") == 1
+    with pytest.raises(bench.BenchError, match="gds_one"):
+        bench.with_fingers("* deck\nop\n.end\n", ["x7"])
+
+
+@pytest.mark.parametrize("text", ["tail_ua = 138\ngm_one = 1.1e-3\n", "tail_ua = 138\ngm_one = 1.1e-3\ngds_one = x\n"])
+def test_pair_operating_point_missing_or_garbled_fails(tmp_path, text):
+    (tmp_path / "pair_op.txt").write_text(text)
+    with pytest.raises(bench.BenchError, match="gds_one"):
+        bench.read_facts(tmp_path / "pair_op.txt", ["tail_ua", "gm_one", "gds_one"])
+
+
+def ideal_run(blocks, vdd=1.2, fc=14, qc=24):
+    terms = relation.solve(blocks, LOSSLESS)
+    grid = qbpf.peak(GRID, qbpf.response(blocks))
+    return bench.Run(vdd=vdd, fc=fc, qc=qc, f0_tran=grid.f0, q_tran=grid.q, gain_tran=grid.gain_db, noise_tran=1.0,
+                     blocks=blocks, terms=terms, grid=grid, gm=1.1e-3, gds=0.09e-3, tail=138.0)
+
+
+def test_summary_prints_every_term():
+    values = bench.summary(ideal_run(relation_tank(G_PAIR30)))
+    for name in ("rp_ohm", "lp_nh", "cp_ff", "c_pc_ff", "c_par_ff", "gm0_ms", "gds_ms", "gm_ms", "q0", "gm0_rp",
+                 "f0_model_mhz", "gain_model_db", "noise_model_nv", "q_model", "q_tran", "q_err_pct", "q_grid"):
+        assert math.isfinite(values[name]), name
+    assert values["gm_gds_ms"] == pytest.approx(1.01, rel=1e-9)
+    assert values["q_err_pct"] == pytest.approx(q_err(values["q_model"], values["q_tran"]), rel=1e-12)
+
+
+def test_supply_summary_names_the_moving_term():
+    nominal = ideal_run(relation_tank(G_PAIR30))
+    # only the bank's loss moves at 1.14 V: its shift is the whole of the relation's
+    low = ideal_run(relation_tank(G_PAIR30, bank=1.02 * G_LOSS + 1j * W * C), vdd=1.14)
+    values = bench.supply_summary(nominal, low)
+    assert values["q_shift_r_bank_pct_1v14"] == pytest.approx(values["q_supply_model_pct_1v14"], rel=1e-6)
+    assert values["q_shift_r_bank_pct_1v14"] < -1
+    assert values["q_shift_gm0_pct_1v14"] == pytest.approx(0, abs=1e-9)
+    with pytest.raises(bench.BenchError, match="other codes"):
+        bench.supply_summary(nominal, ideal_run(relation_tank(G_PAIR30), vdd=1.14, qc=25))
+
+
+def test_bench_with_supply_disagreeing_fails(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    assert bench.main() == 1
+    assert "disagree" in capsys.readouterr().out

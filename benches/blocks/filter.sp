@@ -11,10 +11,12 @@ let q_target = 30
 
 let f0_trim = f0_sup
 let q_trim = q_sup
+let gain_trim = gain_sup
 print fc_code > filter_facts.txt
 print qc_code >> filter_facts.txt
 print f0_trim >> filter_facts.txt
 print q_trim >> filter_facts.txt
+print gain_trim >> filter_facts.txt
 
 ac lin 901 2.0e9 2.9e9
 let h = (v(outp) - v(outn))/(v(inp) - v(inn))

@@ -49,8 +49,14 @@ itail 0 tailt dc 0 ac 1
 op
 let tail_ua = (i(vap) + i(van))*1e6
 let tail_v = v(tail)
+* gm and gds of xneg's transistor on tp, summed over its fingers: benches/model.py adds a line
+* for each finger that the cells' neg_gm holds after these
+let gm_one = 0
+let gds_one = 0
 print tail_ua > pair_op.txt
 print tail_v >> pair_op.txt
+print gm_one >> pair_op.txt
+print gds_one >> pair_op.txt
 alter vtailh dc = $&tail_v
 ac dec 20 1e6 1e10
 let ytail = 1/v(tailt)

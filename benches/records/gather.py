@@ -350,7 +350,7 @@ def levels_record(run, docs, plots):
          "model (the tables below)."],
         [("iip3_level.png", "IIP3 and the two tones' gain change against the level of a tone")], source)
     text += ["## Summary", "",
-             "Small-signal IIP3 is qbpf.intercept (the model bench's iip3_model_dbm); the two-tone one at "
+             "Small-signal IIP3 is qbpf.intercept (the model bench's iip3_grid_dbm); the two-tone one at "
              "2 mV is the describing functions' at the iip3 bench's level. The model's levels stop at the "
              "last (three a factor of 2 from 0.5 mV) whose two tones keep the tank's and gm_in's gates' "
              "peak swing within the DC sweeps (+/-0.3 V): past their ends the sweeps hold their end values "

@@ -240,7 +240,7 @@ def figures(corner):
         raise common.BenchError(f"at P1dB the tank swings {swing:.3g} V, past the pair's DC sweep")
     figures = {
         "fc_code": fc, "qc_code": qc,
-        "iip3_small_model_dbm": summary["iip3_model_dbm"],
+        "iip3_small_model_dbm": summary["iip3_grid_dbm"],
         "iip3_2mv_model_dbm": model.figures(2e-3)[0],
         "p1db_model_dbm": p1db,
         "p1db_tank_mv": 1e3 * swing,

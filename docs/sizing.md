@@ -127,6 +127,28 @@ Each pair length and DAC step tried, at the narrowest width that the Q code's ra
 | cascode drain over Vdsat, ss_cold, 1.14 V, Q = 80 code | 73 mV | >= 50 mV | met |
 | tail node, ss_cold, 1.14 V, Q = 30 code | 0.559 V |  | reported |
 
+## Q at the procedure's codes on the transistors
+
+At each corner the whole filter runs at the procedure's own bank code and Q = 30 code, its Q read off its AC response as the codes record reads it, and each block alone at the same codes gives the tank relation's terms at f0 (those of the model bench). The figures come from docs/records/procedure_q.csv, written by `make record-procedure_q` (signoff sim of docs/records/procedure_q.toml, the drawn core extracted, 1.2 V).
+
+| corner | bank code | Q = 30 code | predicted Q | transistors' Q | predicted against transistors | relation's Q | relation against transistors |
+|---|---|---|---|---|---|---|---|
+| tt | 14 | 23 | 29.8 | 29.5 | +1.1% | 29.5 | +0.1% |
+| ss_hot | 6 | 40 | 30.2 | 26.6 | +13.4% | 26.6 | +0.1% |
+| ss_cold | 6 | 7 | 30.4 | 28.5 | +6.4% | 28.6 | +0.2% |
+| ff_cold | 24 | 9 | 29.9 | 32.0 | -6.4% | 32.0 | +0.2% |
+
+Term by term, per side, the procedure's prediction from the tables against the relation's from the block simulations, and the tables read again at the tail current that the DAC block draws:
+
+| corner | tail, predicted and DAC block | Gm0, predicted and pair block | Gm0 from the tables at the block's tail | Rp, predicted and blocks | Q0, predicted and blocks | Gm0 Rp, predicted and blocks | Q from the tables at the block's tail |
+|---|---|---|---|---|---|---|---|
+| tt | 130.8, 133.1 uA | 0.975, 0.982 mS | 0.987 mS | 541.4, 536.8 ohm | 14.07, 13.97 | 0.528, 0.527 | 30.2 |
+| ss_hot | 210.7, 189.4 uA | 1.296, 1.197 mS | 1.208 mS | 463.9, 460.6 ohm | 12.03, 11.96 | 0.601, 0.551 | 27.4 |
+| ss_cold | 51.8, 44.7 uA | 0.592, 0.538 mS | 0.538 mS | 691.4, 691.3 ohm | 17.96, 17.96 | 0.409, 0.372 | 28.6 |
+| ff_cold | 63.4, 74.0 uA | 0.630, 0.702 mS | 0.706 mS | 667.1, 659.6 ohm | 17.35, 17.21 | 0.420, 0.463 | 32.8 |
+
+The term that departs is the tail current. The procedure takes each corner's DAC unit from the tables at the nominal reference current, but the bias block's reference current, from vref over rppd, moves with the corner, so the DAC block draws up to 17% away from the predicted tail at the same code (less at the slow corners, more at ff_cold). Gm0 follows the tail, and eq. 10 magnifies its error by Q/Q0 - 1. Read at the tail current that the DAC block draws, the tables' Gm0 lies within 0.9% of the pair block's and the predicted Rp and Q0 within 1.1% and 0.8% of the blocks', and the tables' Q comes within 2.8% of the transistors'. The trim absorbs the difference, since it chooses the Q code on the transistors; the procedure's range checks already hold the DAC for a reference current 20% low and 20% high.
+
 ## Changes from the paper's form
 
 | item | paper (130 nm, 0.9 V) | here | reason |
