@@ -18,8 +18,11 @@ KIT_INIT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 BENCHES    := ac noise step ripple power function q80 iip3
 RECORDS        := codes levels noise_band q80_model
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold
+# the temperature record's corners: process and passives, the temperature set in the run
+TEMPERATURE_CORNERS := tt_typ,ss_wcs,ff_bcs
 
-.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings plots records clean
+.PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings plots records \
+	record-temperature clean
 
 all: setup tables sizing layout sim results
 
@@ -95,6 +98,17 @@ record-%: setup layout
 	@status=0; $(SIGNOFF) sim docs/records/records.toml $* --corner $(RECORD_CORNERS) -j 4 \
 	    --out build/records/$* || status=1; \
 	$(PYTHON) benches/records/gather.py $* || status=1; exit $$status
+
+# Q and the onset code over temperature with the codes held, at three processes, and the onset
+# codes at the sign-off corners, on 2 cores; gather.py writes docs/records/temperature.md and
+# docs/plots/temperature.png, and a failed corner fails the target
+record-temperature: setup layout
+	@status=0; \
+	$(SIGNOFF) sim docs/records/records.toml temperature --corner $(TEMPERATURE_CORNERS) -j 2 \
+	    --out build/records/temperature || status=1; \
+	$(SIGNOFF) sim docs/records/records.toml onset --corner $(RECORD_CORNERS) -j 2 \
+	    --out build/records/onset || status=1; \
+	$(PYTHON) benches/records/gather.py temperature || status=1; exit $$status
 
 # the datasheet's plots: the model bench at every corner and the drawn core, then the figures
 plots: setup layout

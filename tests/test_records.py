@@ -443,3 +443,350 @@ def test_records_configuration_names_the_gathered_benches():
     for name, command in benches.items():
         script = command.split()[-1]
         assert command.startswith("python3 ") and (ROOT / script).is_file(), name
+
+
+# --- the temperature and onset records ---------------------------------------------------------
+
+import temperature  # noqa: E402
+import onset  # noqa: E402
+
+KIT = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+# the stand-in's tank loss with a temperature coefficient: Q0 and the onset code move with it
+STANDIN_TC = 3e-3
+STANDIN = {"r0": 920.6, "l": 5e-9, "c0": 0.742e-12, "cunit": 7.74e-15, "xcode": 1.45 / 64}
+
+
+def standin_g(celsius, qc):
+    """The stand-in tank's net conductance: its loss at the temperature less the pair's x/r0."""
+    return 1 / (STANDIN["r0"] * (1 + STANDIN_TC * (celsius - 27))) - STANDIN["xcode"] * qc / STANDIN["r0"]
+
+
+def standin_q(celsius, fc, qc):
+    c = STANDIN["c0"] + STANDIN["cunit"] * fc
+    return math.sqrt(c / STANDIN["l"]) / standin_g(celsius, qc)
+
+
+def standin_f0(fc):
+    return 1 / (2 * math.pi * math.sqrt(STANDIN["l"] * (STANDIN["c0"] + STANDIN["cunit"] * fc)))
+
+
+def standin_trim(celsius):
+    fc = min(range(32), key=lambda code: abs(standin_f0(code) - 2.442e9))
+    stable = [code for code in range(128) if standin_g(celsius, code) > 0]
+    return fc, min(stable, key=lambda code: abs(standin_q(celsius, fc, code) - 30))
+
+
+def standin_onset(celsius):
+    return next((code for code in range(128) if standin_g(celsius, code) <= 0), temperature.NO_ONSET)
+
+
+def without_top(path):
+    """A record's deck with its includes read in, as benches/model.py's inline reads them, but
+    ip/qbpf.sp left out: the stand-in stands for it."""
+    lines = []
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            if words[1] != "ip/qbpf.sp":
+                beside = Path(path).parent / words[1]
+                lines.append(without_top(beside if beside.is_file() else ROOT / words[1]).rstrip("\n").removesuffix(".end"))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+@pytest.fixture
+def standin_corner(tmp_path, monkeypatch):
+    """The RLC stand-in of tests/cases/ as the corner's cells, its tank loss given STANDIN_TC, at tt 27 C."""
+    assert shutil.which("ngspice"), "ngspice is missing"
+    assert KIT.is_dir(), f"the kit's ngspice folder is missing: {KIT}"
+    text, count = __import__("re").subn(r"(?m)^rtank t vss \{rlc_r0\}$", f"rtank t vss {{rlc_r0}} tc1={STANDIN_TC}",
+                                        (ROOT / "tests" / "cases" / "rlc_standin.sp").read_text())
+    assert count == 1
+    # and its reference load one, so that Iref moves as the record checks
+    text, count = __import__("re").subn(r"(?m)^rref vref vss 1k noisy=0$", "rref vref vss 1k tc1=1e-3 noisy=0", text)
+    assert count == 1
+    (tmp_path / "cells.spice").write_text(text)
+    (tmp_path / "header.spice").write_text(f".lib {KIT}/models/cornerMOSlv.lib mos_tt\n.option seed=1\n.temp 27\n"
+                                           ".param vdd=1.2\n.param vnom=1.2\n")
+    osdi = "".join(f"osdi {path}\n" for path in sorted((KIT / "osdi").glob("*.osdi")))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + osdi)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return tmp_path
+
+
+def test_trial_is_the_trims_own():
+    trial = (ROOT / "benches" / "records" / "trial.ctl").read_text()
+    body = trial[trial.index("* coarse sweep"):].rstrip("\n")
+    trim = "\n".join(line[4:] if line.startswith("    ") else line
+                     for line in (ROOT / "benches" / "trim.ctl").read_text().split("\n"))
+    assert body in trim
+
+
+def test_temperature_record_of_the_standin(standin_corner):
+    text = without_top(temperature.DECK)
+    temperatures = temperature.deck_temperatures(text)
+    trims, holds, onsets = temperatures
+    assert trims == [27, -40, 85] and holds[0] == -40 and holds[-1] == 85 and 27 in holds
+    folder = standin_corner / "run"
+    common.run_text("temperature", text, folder)
+    figures = temperature.gathered(folder, temperature.rows_text(folder / temperature.ROWS), *temperatures)
+    table = common.read_table(folder / "temperature.csv", temperature.COLUMNS)
+
+    # each trim's codes: the bank code nearest 2.442 GHz, the stable Q code nearest 30
+    for trim, name in ((27, "p27"), (-40, "m40"), (85, "p85")):
+        fc, qc = standin_trim(trim)
+        assert (figures[f"fc_{name}"], figures[f"qc_{name}"]) == (fc, qc), trim
+        assert figures[f"q_{name}"] == pytest.approx(standin_q(trim, fc, qc), rel=0.02)
+    assert (figures["qc_m40"], figures["qc_p27"], figures["qc_p85"]) == (38, 26, 20)
+
+    # Q of the held codes, their stability, the onset code and whether the row holds
+    checked = 0
+    for i in range(len(table["trim_c"])):
+        trim, hold, qc = table["trim_c"][i], table["hold_c"][i], int(table["qc"][i])
+        fc, expected_qc = standin_trim(trim)
+        assert qc == expected_qc
+        g = standin_g(hold, qc)
+        assert table["stable"][i] == (g > 0), (trim, hold)
+        q = standin_q(hold, fc, qc)
+        if g > 0 and q < 100:
+            assert table["q"][i] == pytest.approx(q, rel=0.02), (trim, hold)
+            if not (26.5 < q < 27.5 or 32.5 < q < 33.5):
+                assert table["held"][i] == (27 <= q <= 33), (trim, hold)
+                checked += 1
+        if hold in onsets:
+            assert table["onset"][i] == standin_onset(hold), hold
+            assert table["margin"][i] == standin_onset(hold) - qc
+        else:
+            assert math.isnan(table["onset"][i])
+    assert checked > 40
+    assert [standin_onset(t) for t in (-40, 27, 85)] == [56, 45, 38]
+
+    # held at -40 C, then hot: the Q = 30 code of -40 C oscillates at 85 C
+    hot = [i for i in range(len(table["trim_c"])) if table["trim_c"][i] == -40 and table["hold_c"][i] == 85]
+    assert table["stable"][hot[0]] == 0 and table["margin"][hot[0]] <= 0
+    assert figures["unmeasured"] == 0
+
+
+def held_rows(trim, heldness):
+    """Synthetic judged rows: trim temperature and {hold temperature: held}."""
+    return [{"trim_c": trim, "hold_c": hold, "held": held} for hold, held in heldness.items()]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_steps_stop_at_the_first_failure_each_way(reverse):
+    rows = held_rows(27, {-40: 1, -15: 0, 10: 1, 20: 1, 27: 1, 30: 1, 40: 0, 50: 1, 85: 1})
+    if reverse:
+        rows = rows[::-1]
+    got = temperature.steps(rows, 27)
+    assert got == {"cooling": (17, 42), "heating": (3, 13)}
+
+
+@pytest.mark.parametrize("way", ["cooling", "heating"])
+def test_edge_step_is_linear_between_the_held_and_the_failed(way):
+    # Q falls 0.5 a degree from 30 at 27 C: it leaves 27 to 33 6 C away either way
+    sign = -1 if way == "cooling" else 1
+    rows = [temperature.judge({"trim_c": 27, "hold_c": hold, "qc": 24, "stable": 1, "q": 30 - 0.5 * (hold - 27),
+                               "onset": None}) for hold in (17, 20, 25, 27, 30, 35, 40)]
+    assert temperature.steps(rows, 27)[way] == ((3, 8) if way == "heating" else (2, 7))
+    assert temperature.edge_step(rows, 27, way) == pytest.approx(6.0, abs=1e-9)
+    # a first failure that oscillates has no Q to interpolate to
+    broken = [dict(row, stable=0, q=-500.0, held=0) if sign * (row["hold_c"] - 27) > 3 else row for row in rows]
+    assert temperature.edge_step(broken, 27, way) is None
+    assert temperature.edge_step([row for row in rows if row["held"]], 27, way) is None
+
+
+def test_steps_of_an_end_trim_go_one_way():
+    got = temperature.steps(held_rows(-40, {-40: 1, -35: 1, -30: 1}), -40)
+    assert got == {"cooling": (None, None), "heating": (10, None)}
+    assert temperature.steps(held_rows(85, {85: 1, 80: 0}), 85)["cooling"] == (0.0, 5)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_retrim_rule_takes_the_least_either_order(reverse):
+    limits = {("tt_typ", 27, "cooling"): (7, 12), ("ss_wcs", 85, "cooling"): (5, 10),
+              ("ff_bcs", -40, "heating"): (20, None), ("tt_typ", 27, "heating"): (8, 13)}
+    if reverse:
+        limits = dict(reversed(list(limits.items())))
+    assert temperature.retrim_rule(limits) == (5, 10, ("ss_wcs", 85, "cooling"))
+    assert temperature.retrim_rule({("tt_typ", 27, "heating"): (58, None)}) == (None, None, None)
+
+
+def test_judge_needs_a_stable_tank_in_the_window():
+    row = {"trim_c": 27, "hold_c": 50, "qc": 24, "stable": 1, "q": 30.0, "onset": 74}
+    assert temperature.judge(row)["held"] == 1 and temperature.judge(row)["margin"] == 50
+    assert temperature.judge(dict(row, q=26.9))["held"] == 0
+    assert temperature.judge(dict(row, q=33.1))["held"] == 0
+    assert temperature.judge(dict(row, q=-30.0, stable=0, onset=20))["held"] == 0
+    assert temperature.judge(dict(row, onset=None))["margin"] is None
+    with pytest.raises(common.BenchError, match="disagree"):
+        temperature.judge(dict(row, onset=20))
+
+
+TEMPERATURE_LOG = """header_iref 2.03095E-05
+trimmed 27 fc 14 qc 24 f0 2.43952E+09 q 30.3331
+held 27 -40 fc 14 qc 24 valid 1 stable 1 f0 2.43994E+09 q 63.2625 iref 2.00954E-05 onset 41 trials 6 unmeasured 0
+held 27 27 fc 14 qc 24 valid 1 stable 1 f0 2.43952E+09 q 30.3331 iref 2.03094E-05 onset 64 trials 6 unmeasured 0
+held 27 85 fc 14 qc 24 valid 1 stable 1 f0 2.43403E+09 q 20.5 iref 2.04578E-05 onset -1 trials 0 unmeasured 0
+"""
+
+
+def test_temperature_log_reads_and_refuses(tmp_path):
+    got = temperature.gathered(tmp_path, TEMPERATURE_LOG, [27], [-40, 27, 85], [-40, 27])
+    assert got["fc_p27"] == 14 and got["qc_p27"] == 24 and got["iref_header_ua"] == pytest.approx(20.3095)
+    assert got["cooling_held_p27"] == 0 and got["cooling_failed_p27"] == 67
+    assert got["heating_held_p27"] == 0 and got["heating_failed_p27"] == 58
+    table = common.read_table(tmp_path / "temperature.csv", temperature.COLUMNS)
+    assert list(table["margin"][:2]) == [17, 40] and math.isnan(table["margin"][2])
+    for broken, match in ((TEMPERATURE_LOG.replace("q 63.2625", "q sixty"), "not a number"),
+                          (TEMPERATURE_LOG.replace("held 27 85", "held 27 80"), "held rows"),
+                          ("\n".join(TEMPERATURE_LOG.split("\n")[:3]), "held rows"),
+                          (TEMPERATURE_LOG.replace("header_iref 2.03095E-05\n", ""), "header_iref"),
+                          (TEMPERATURE_LOG.replace("onset 41", "onset -1"), "onset"),
+                          (TEMPERATURE_LOG.replace("2.04578E-05", "2.03094E-05").replace("2.00954E-05", "2.03094E-05"),
+                           "does not move"),
+                          (TEMPERATURE_LOG.replace("2.03094E-05", "2.0E-05"), "header's 27 C"),
+                          (TEMPERATURE_LOG.replace("qc 24 valid 1 stable 1 f0 2.43952E+09 q 30.3331", "qc 24 valid 1 "
+                                                   "stable 1 f0 2.43952E+09 q 31.2"), "trim's"),
+                          ("", "header_iref")):
+        with pytest.raises(common.BenchError, match=match):
+            temperature.gathered(tmp_path, broken, [27], [-40, 27, 85], [-40, 27])
+
+
+def test_missing_rows_fail(tmp_path):
+    with pytest.raises(common.BenchError, match="no such output"):
+        temperature.rows_text(tmp_path / temperature.ROWS)
+
+
+def test_temperature_deck_lists_refuse_an_onset_off_the_holds():
+    text = "foreach trim_temp 27\nforeach hold_temp -40 27\nforeach onset_temp 10\n"
+    with pytest.raises(common.BenchError, match="no hold temperature"):
+        temperature.deck_temperatures(text)
+    with pytest.raises(common.BenchError, match="not one foreach"):
+        temperature.deck_temperatures("foreach trim_temp 27\n")
+
+
+def test_onset_record_of_the_standin(standin_corner):
+    folder = standin_corner / "run"
+    common.run_text("onset", without_top(onset.DECK), folder)
+    got = onset.read_log(temperature.rows_text(folder / onset.ROWS))
+    fc, qc = standin_trim(27)
+    assert (got[30]["fc"], got[30]["qc"]) == (fc, qc)
+    assert got[30]["q_reset"] == pytest.approx(standin_q(27, fc, 0), rel=0.02)
+    assert got[30]["onset"] == got[80]["onset"] == 45
+    assert got[30]["margin"] == 45 - qc and got[80]["margin"] == 45 - got[80]["qc"] > 0
+    assert got[80]["q"] == pytest.approx(80, rel=0.15)
+
+
+ONSET_LOG = """trimmed 30 fc 14 qc 24 f0 2.43952E+09 q 30.3331
+reset 30 fc 14 valid 1 stable 1 f0 2.44258E+09 q 15.9261
+onset 30 fc 14 onset 64 trials 6 unmeasured 0
+trimmed 80 fc 14 qc 48 f0 2.43764E+09 q 80.2779
+reset 80 fc 14 valid 1 stable 1 f0 2.44258E+09 q 15.9261
+onset 80 fc 14 onset 64 trials 6 unmeasured 0
+"""
+
+
+def test_onset_log_reads_and_refuses():
+    got = onset.read_log(ONSET_LOG)
+    assert (got[30]["margin"], got[80]["margin"], got[30]["q_reset"]) == (40, 16, pytest.approx(15.9261))
+    for broken, match in ((ONSET_LOG.replace("onset 80 fc 14 onset 64", "onset 80 fc 14 onset 40"), "at or below"),
+                          (ONSET_LOG.replace("reset 30 fc 14 valid 1 stable 1", "reset 30 fc 14 valid 1 stable 0"),
+                           "no stable tank"),
+                          (ONSET_LOG.replace("onset 30 fc 14", "onset 30 fc 15"), "another bank code"),
+                          (ONSET_LOG + ONSET_LOG.split("\n")[0] + "\n", "two trimmed"),
+                          (ONSET_LOG.replace("q 15.9261\nonset 30", "q nan\nonset 30"), "not"),
+                          ("", "trimmed lines")):
+        with pytest.raises(common.BenchError, match=match):
+            onset.read_log(broken)
+
+
+def fake_temperature_runs(runs, failing=None):
+    """Synthetic temperature runs: Q falls 0.8% a degree from 30 at each trim temperature, so a
+    step of 12 C holds and one of 15 C fails, and the onset code is 40 + T / 5."""
+    holds = [-40, -30, -25, 10, 15, 20, 27, 35, 42, 50, 73, 75, 85]
+    for corner in gather.TEMPERATURE_CORNERS:
+        folder = runs / "temperature" / "spec" / "temperature" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(CELLS)
+        if corner == failing:
+            (folder / "command.log").write_text("Error: temperature: ngspice exit 1; see temperature.log\n")
+            continue
+        figures = {"iref_header_ua": 20.3, "unmeasured": 0, "run_minutes": 4.0}
+        rows = []
+        for trim, name, qc in ((27, "p27", 24), (-40, "m40", 8), (85, "p85", 43)):
+            figures |= {f"fc_{name}": 14, f"qc_{name}": qc, f"q_{name}": 30.0}
+            for hold in holds:
+                q = 30.0 * (1 - 0.008 * (hold - trim))
+                onset_code = 40 + hold // 5 if hold in (-40, 10, 27, 50, 85) else ""
+                stable = int(onset_code == "" or onset_code > qc)
+                row = temperature.judge({"trim_c": trim, "hold_c": hold, "fc": 14, "qc": qc, "f0_mhz": 2440.0,
+                                         "q": q if stable else -q, "stable": stable, "iref_ua": 20.3,
+                                         "onset": onset_code if onset_code != "" else None})
+                rows.append(["" if row[k] is None else row[k] for k in temperature.COLUMNS])
+        (folder / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
+        common.write_table(folder / "temperature.csv", temperature.COLUMNS, rows, "tests/test_records.py")
+    for corner in gather.CORNERS:
+        folder = runs / "onset" / "spec" / "onset" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(CELLS)
+        figures = {"run_minutes": 0.7}
+        for target, qc in ((30, 24), (80, 48)):
+            figures |= {f"fc_q{target}": 14, f"qc_q{target}": qc, f"q_q{target}": float(target), f"q_reset_q{target}": 15.9,
+                        f"onset_q{target}": 64, f"margin_q{target}": 64 - qc, f"unmeasured_q{target}": 0}
+        (folder / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
+
+
+def test_gather_writes_the_temperature_record(tmp_path):
+    fake_temperature_runs(tmp_path / "runs")
+    assert gather.main(["--runs", str(tmp_path / "runs"), "--docs", str(tmp_path / "docs"),
+                        "--plots", str(tmp_path / "plots"), "temperature"]) == 0
+    text = (tmp_path / "docs" / "temperature.md").read_text()
+    assert gather.command("temperature") in text and gather.command("onset") in text
+    assert "--corner tt_typ,ss_wcs,ff_bcs -j 2" in text
+    assert "Re-trim after a temperature step of more than 8 C" in text
+    assert "first step that did not was 15 C (ff_bcs trimmed at -40 C, heating)" in text
+    assert "| tt_typ | 85 C | 14 / 43 | 30.00 | cooling | 12 C | 35 C | 12.5 C |" in text
+    assert "| tt_typ | 27 C | 14 / 24 | 30.00 | cooling | 12 C | 17 C | 12.5 C |" in text
+    assert "Q leaves 27 to 33 first after a step of 12.5 C" in text
+    assert "| tt | 15.90 | 14 / 24 | 30.00 | 64 | 40 | 14 / 48 | 80.00 | 64 | 16 |" in text
+    plot = tmp_path / "plots" / "temperature.png"
+    assert plot.is_file() and plot.stat().st_size < 60_000
+
+
+def test_gather_records_a_failed_temperature_corner_and_fails(tmp_path):
+    fake_temperature_runs(tmp_path / "runs", failing="ss_wcs")
+    assert gather.main(["--runs", str(tmp_path / "runs"), "--docs", str(tmp_path / "docs"),
+                        "--plots", str(tmp_path / "plots"), "temperature"]) == 1
+    text = (tmp_path / "docs" / "temperature.md").read_text()
+    assert "- temperature ss_wcs: Error: temperature: ngspice exit 1" in text
+    assert "No rule: not every process ran" in text
+
+
+# --- the response plot's printed figure ------------------------------------------------------
+
+def plot_response():
+    spec = __import__("importlib.util").util.spec_from_file_location("plot_response", ROOT / "docs" / "plots" / "plot_response.py")
+    module = __import__("importlib.util").util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_response_plot_takes_the_largest_gap_either_sign(order, sign):
+    # the model a factor of 2 off at one point (6.02 dB) and 0.05 dB off the other way at another
+    plot = plot_response()
+    tran = np.array([1.0, 2.0, 4.0j])
+    model = np.array([1.0, 2.0 * 2.0 ** sign, 4.0j * 10 ** (-sign * 0.05 / 20)])
+    assert plot.largest_difference_db(tran[::order], model[::order]) == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert plot.largest_difference_db(tran[2:], model[2:]) == pytest.approx(0.05, abs=1e-9)
+
+
+def test_response_plot_refuses_a_broken_response():
+    plot = plot_response()
+    for tran, model in (([1.0, 2.0], [1.0]), ([], []), ([1.0, np.nan], [1.0, 1.0]), ([1.0, 0.0], [1.0, 1.0])):
+        with pytest.raises(plot.PlotError):
+            plot.largest_difference_db(np.array(tran), np.array(model))

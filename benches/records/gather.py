@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Gather the records' runs (`make records`: signoff sim docs/records/records.toml BENCH --out
 build/records/BENCH) into docs/records/{codes,levels,noise,q80}.md and docs/plots/{f0_code,
-q_code,iip3_level,noise,q80}.png.
+q_code,iip3_level,noise,q80}.png, and those of `make record-temperature` (the temperature and
+onset runs) into docs/records/temperature.md and docs/plots/temperature.png.
 
 Each corner's figures come from its command.log (`name = number`), its tables from the CSVs the
 record wrote, the netlist's source from its cells.spice. A corner that failed, or whose output
@@ -24,6 +25,8 @@ from PIL import Image  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import common  # noqa: E402
+import onset  # noqa: E402
+import temperature  # noqa: E402
 
 ROOT = common.ROOT
 SCRIPT = "benches/records/gather.py"
@@ -38,6 +41,11 @@ LEVELS = ["tone_mv", "pin_dbm", "iip3_model_dbm", "gain_change_model_db", "compr
           "iip3_tran_dbm", "gain_change_tran_db"]
 NOISE = ["frequency_mhz", "noise_model_nv", "noise_tran_nv", "err_pct"]
 Q80 = ["qc", "q_model", "f0_model_mhz", "q_tran", "f0_tran_mhz", "q_err_pct"]
+TEMPERATURE = temperature.COLUMNS
+ONSET_FIGURES = ["fc", "qc", "q", "q_reset", "onset", "margin", "unmeasured"]
+# the temperature record's own corners, process and passives as the sign-off pairs them
+TEMPERATURE_CORNERS = ("tt_typ", "ss_wcs", "ff_bcs")
+TEMPERATURE_COLOURS = {"tt_typ": "black", "ss_wcs": "tab:blue", "ff_bcs": "tab:green"}
 # each bench's figures that the records use
 NEEDS = {
     "codes": ["fc_code", "qc_code", "f0_code0_mhz", "f0_code31_mhz", "bank_f0_err_mhz", "bank_q_err_pct",
@@ -48,6 +56,8 @@ NEEDS = {
                    "noise_err_worst_pct", "noise_min_model_nv"],
     "q80_model": ["fc_code", "qc_code", "q_model", "q_tran", "q_err_pct", "q_trim", "f0_model_mhz", "f0_tran_mhz",
                   "gain_model_db", "gain_tran_db"],
+    "temperature": ["iref_header_ua", "unmeasured"] + [f"{n}_{t}" for t in ("p27", "m40", "p85") for n in ("fc", "qc", "q")],
+    "onset": [f"{n}_q{t}" for t in onset.TARGETS for n in ONSET_FIGURES],
 }
 # each bench's tables: key, file, columns
 TABLES = {
@@ -55,7 +65,13 @@ TABLES = {
     "levels": {"levels": ("levels.csv", LEVELS)},
     "noise_band": {"noise": ("noise.csv", NOISE)},
     "q80_model": {"q80": ("q80.csv", Q80)},
+    "temperature": {"temperature": ("temperature.csv", TEMPERATURE)},
+    "onset": {},
 }
+# the records that run at other corners than the sign-off's, or on fewer cores
+BENCH_CORNERS = {"temperature": TEMPERATURE_CORNERS}
+JOBS = {"temperature": 2, "onset": 2}
+TARGETS = {"temperature": "make record-temperature", "onset": "make record-temperature"}
 
 
 class GatherError(Exception):
@@ -64,8 +80,13 @@ class GatherError(Exception):
 
 # --- reading a run -------------------------------------------------------------------------
 
+def corners_of(bench):
+    return BENCH_CORNERS.get(bench, CORNERS)
+
+
 def command(bench):
-    return f"signoff sim {CONFIG} {bench} --corner {','.join(CORNERS)} -j 4 --out build/records/{bench}"
+    return (f"signoff sim {CONFIG} {bench} --corner {','.join(corners_of(bench))} -j {JOBS.get(bench, 4)} "
+            f"--out build/records/{bench}")
 
 
 def corner_folder(runs, bench, corner):
@@ -133,7 +154,7 @@ class Run:
     def __init__(self, runs, bench):
         self.bench = bench
         self.figures, self.tables, self.failures, self.sources = {}, {}, {}, set()
-        for corner in CORNERS:
+        for corner in corners_of(bench):
             try:
                 folder = corner_folder(runs, bench, corner)
                 figures = read_figures(folder, NEEDS[bench])
@@ -146,7 +167,7 @@ class Run:
 
     @property
     def corners(self):
-        return [corner for corner in CORNERS if corner in self.tables]
+        return [corner for corner in corners_of(self.bench) if corner in self.tables]
 
     def source(self):
         if not self.sources:
@@ -513,7 +534,201 @@ def q80_record(run, docs, plots):
     save(figure, plots / "q80.png", footer(run.bench, "core extracted"))
 
 
-WRITERS = {"codes": codes_record, "levels": levels_record, "noise_band": noise_record, "q80_model": q80_record}
+# --- temperature and onset -------------------------------------------------------------------
+
+WAYS = ("cooling", "heating")
+
+
+def temperature_rows(table):
+    """The temperature table's rows as the record's judge sees them (held as 0 or 1)."""
+    return [{name: table[name][i] for name in TEMPERATURE} for i in range(len(table["trim_c"]))]
+
+
+def limits_of(run):
+    """Each (corner, trim temperature, way)'s (held_to, failed_at, edge) from the tables, the
+    edge being the step where Q leaves the window, interpolated (None where it cannot be)."""
+    limits = {}
+    for corner in run.corners:
+        rows = temperature_rows(run.tables[corner]["temperature"])
+        for trim in sorted(set(row["trim_c"] for row in rows)):
+            for way, value in temperature.steps(rows, trim).items():
+                if value[0] is not None:
+                    limits[(corner, trim, way)] = value + (temperature.edge_step(rows, trim, way),)
+    return limits
+
+
+def degrees(value):
+    return "" if value is None or not np.isfinite(value) else f"{value:g} C"
+
+
+def rule_words(run):
+    """The re-trim rule in words, from the tables of every corner that ran."""
+    if set(run.corners) != set(TEMPERATURE_CORNERS):
+        return "No rule: not every process ran (see Failures)."
+    limits = limits_of(run)
+    held, failed, key = temperature.retrim_rule({k: v[:2] for k, v in limits.items()})
+    if failed is None:
+        return ("Every held code kept Q within 27 to 33 on a stable tank at every process, trim temperature and "
+                "hold temperature: no step within -40 to 85 C needs a re-trim.")
+    corner, trim, way = key
+    words = (f"Re-trim after a temperature step of more than {held:g} C: every step up to {held:g} C kept Q within "
+             f"27 to 33 on a stable tank at every process and trim temperature, and the first step that did not "
+             f"was {failed:g} C ({corner} trimmed at {trim:g} C, {way}).")
+    edges = {k: v[2] for k, v in limits.items() if v[2] is not None}
+    if edges:
+        nearest = min(edges, key=lambda k: (edges[k], k))
+        words += (f" Linear in Q between the hold temperatures either side, Q leaves 27 to 33 first after a step "
+                  f"of {edges[nearest]:.1f} C ({nearest[0]} trimmed at {nearest[1]:g} C, {nearest[2]}).")
+    return words
+
+
+def onset_rows(run):
+    rows = []
+    for corner in run.corners:
+        f = run.figures[corner]
+        rows.append([corner, fixed(f["q_reset_q30"], 2)]
+                    + [cell for target in onset.TARGETS for cell in (
+                        f"{f[f'fc_q{target}']:.0f} / {f[f'qc_q{target}']:.0f}", fixed(f[f"q_q{target}"], 2),
+                        ">127" if f[f"onset_q{target}"] >= temperature.NO_ONSET else f"{f[f'onset_q{target}']:.0f}",
+                        f"{f[f'margin_q{target}']:.0f}")])
+    return rows
+
+
+ONSET_HEADER = ["corner", "Q at qc 0 (Q = 30 fc)", "Q = 30: fc / qc", "Q", "onset code", "margin (codes)",
+                "Q = 80: fc / qc", "Q", "onset code", "margin (codes)"]
+
+
+def temperature_record(run, onset_run, docs, plots):
+    source = "Transistors: the whole filter's AC, as the trim measures it."
+    text = [f"# Q and the onset code over temperature, the codes held", "",
+            f"Written by `{SCRIPT}` from the runs of `make record-temperature`; do not edit by hand.", "",
+            "At each process the whole filter is trimmed to Q = 30 by the benches' trim (benches/trim.ctl) at "
+            "27, -40 and 85 C, and each trim's codes are held while the temperature moves from -40 to 85 C in "
+            "5 C steps, with 27 C added (benches/records/temperature.sp). At each hold temperature the record "
+            "reads the held codes as one trial of the trim (benches/records/trial.ctl, the trim's own lines: "
+            "f0 at the peak, Q as f0 over the half-power width, and the tank stable where the output's phase "
+            "falls through f0) and Iref. At -40, -15, 10, 27, 50 and 85 C it also finds the onset code at the "
+            "held bank code: the lowest Q code whose tank oscillates (phase rising through f0), by bisection "
+            "between the held code and the ends of the Q code's range in at most 8 trials "
+            "(benches/records/onset.ctl); a trial without half-power points would count as oscillating. The "
+            "margin is the onset code less the held code. A row holds where Q is within 27 to 33 on a stable "
+            "tank.", "",
+            "The corners pair process and passives as the sign-off does: tt with typical passives (tt_typ), "
+            "ss with wcs (ss_wcs), ff with bcs (ff_bcs), at 1.2 V. Their header sets 27 C and the deck moves "
+            "the temperature itself with `option temp` before each trim and each hold. The record fails unless "
+            "Iref at option temp 27 C equals Iref at the header's 27 C (within 1e-4) and moves between -40 and "
+            "85 C, and unless the held Q at a trim's own temperature equals the trim's. Run once at tt against "
+            "a header at 85 C, option temp 85 gave the same Iref (20.4578 uA) and the same response peak to 6 "
+            "digits as the header.", "",
+            "The onset table below comes from a second run at the four sign-off corners with their own "
+            "temperatures (benches/records/onset.sp): the trim to Q = 30 and to Q = 80, Q at the reset code "
+            "qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code.", "",
+            f"Commands: `{command(run.bench)}` and `{command(onset_run.bench)}`. docs/records/records.toml "
+            "includes signoff/qbpf.toml, so the cells and extraction are the sign-off's. " + source
+            + " The netlist: " + run.source() + ".", "",
+            f"Minutes a corner, as the records timed themselves: temperature {run.minutes()}; onset "
+            f"{onset_run.minutes()}.", "",
+            "![Q and the onset margin against temperature, codes held](../plots/temperature.png)", "",
+            "*Q and the onset margin against temperature, codes held: the commands above. " + source + "*", "",
+            "## Failures", ""]
+    failures = [f"- temperature {corner}: {message}" for corner, message in run.failures.items()]
+    failures += [f"- onset {corner}: {message}" for corner, message in onset_run.failures.items()]
+    text += failures or ["None: every corner ran and wrote its tables."]
+    text += ["", "## Re-trim rule", "", rule_words(run), ""]
+    rows = []
+    order = {corner: number for number, corner in enumerate(TEMPERATURE_CORNERS)}
+    for (corner, trim, way), (held_to, failed_at, edge) in sorted(
+            limits_of(run).items(), key=lambda item: (order[item[0][0]], item[0][1] != 27, item[0][1], item[0][2])):
+        f = run.figures[corner]
+        name = f"{trim:+.0f}".replace("+", "p").replace("-", "m")
+        rows.append([corner, f"{trim:g} C", f"{f[f'fc_{name}']:.0f} / {f[f'qc_{name}']:.0f}", fixed(f[f"q_{name}"], 2),
+                     way, degrees(held_to), degrees(failed_at) or "none failed",
+                     "" if edge is None else f"{edge:.1f} C"])
+    text += markdown_table(["corner", "trimmed at", "fc / qc", "Q at trim", "step", "held up to",
+                            "first step that failed", "Q leaves 27 to 33, interpolated"], rows) + [""]
+    text += ["## Onset code at the sign-off corners", "",
+             "Trimmed at each corner's own temperature, 1.2 V. The margin is the onset code less the trimmed "
+             "Q code: that many codes up, the tank oscillates.", ""]
+    text += markdown_table(ONSET_HEADER, onset_rows(onset_run)) + [""]
+    text += ["## Onset code over temperature", "",
+             "The onset code at each trim's held bank code and the held code's margin below it.", ""]
+    rows = []
+    for corner in run.corners:
+        records = temperature_rows(run.tables[corner]["temperature"])
+        trims = sorted(set(row["trim_c"] for row in records), key=lambda t: (t != 27, t))
+        for hold in sorted(set(row["hold_c"] for row in records if np.isfinite(row["onset"]))):
+            row = [corner, f"{hold:g}"]
+            for trim in trims:
+                r = next(x for x in records if x["trim_c"] == trim and x["hold_c"] == hold)
+                onset_code = ">127" if r["onset"] >= temperature.NO_ONSET else f"{r['onset']:.0f}"
+                row += [f"{r['fc']:.0f} / {r['qc']:.0f}", onset_code, f"{r['margin']:+.0f}"]
+            rows.append(row)
+    header = ["corner", "temperature (C)"]
+    for trim in (27, -40, 85):
+        header += [f"trim {trim} C: fc / qc", "onset", "margin"]
+    text += markdown_table(header, rows) + [""]
+    text += ["## Q over temperature", "",
+             "Q of the held codes (negative: the tank oscillates there), and whether the row holds.", ""]
+    rows = []
+    for corner in run.corners:
+        records = temperature_rows(run.tables[corner]["temperature"])
+        for hold in sorted(set(row["hold_c"] for row in records)):
+            row = [corner, f"{hold:g}"]
+            for trim in (27, -40, 85):
+                r = next(x for x in records if x["trim_c"] == trim and x["hold_c"] == hold)
+                row += [fixed(r["q"], 2), fixed(r["f0_mhz"], 1), "yes" if r["held"] else "no"]
+            row.append(fixed(next(x for x in records if x["hold_c"] == hold)["iref_ua"], 3))
+            rows.append(row)
+    header = ["corner", "temperature (C)"]
+    for trim in (27, -40, 85):
+        header += [f"trim {trim} C: Q", "f0 (MHz)", "holds"]
+    text += markdown_table(header + ["Iref (uA)"], rows) + [""]
+    (docs / "temperature.md").write_text("\n".join(text))
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 4.0), dpi=100)
+    styles = {27.0: "-", -40.0: (0, (4, 2)), 85.0: (0, (1, 1.5))}
+    for corner in run.corners:
+        records = temperature_rows(run.tables[corner]["temperature"])
+        colour = TEMPERATURE_COLOURS[corner]
+        for trim, style in styles.items():
+            mine = [r for r in records if r["trim_c"] == trim]
+            if not mine:
+                continue
+            hold = np.array([r["hold_c"] for r in mine])
+            q = np.array([r["q"] if r["stable"] else np.nan for r in mine])
+            left.plot(hold, q, color=colour, ls=style, lw=1.0)
+            wild = [r["hold_c"] for r in mine if not r["stable"]]
+            left.plot(wild, [58] * len(wild), color=colour, ls="", marker="x", ms=4)
+            found = [r for r in mine if np.isfinite(r["onset"])]
+            right.plot([r["hold_c"] for r in found], [r["margin"] for r in found], color=colour, ls=style, lw=1.0,
+                       marker="o", mfc="none", ms=4)
+    left.axhspan(27, 33, color="grey", alpha=0.15, lw=0)
+    left.set_ylim(0, 60)
+    left.set_xlabel("temperature (C)")
+    left.set_ylabel("Q, codes held (x: oscillates)")
+    left.set_title("Q", fontsize=9)
+    right.axhline(0, color="grey", lw=0.6)
+    right.set_xlabel("temperature (C)")
+    right.set_ylabel("onset code less held code")
+    right.set_title("margin to the onset code", fontsize=9)
+    for axes in (left, right):
+        axes.grid(True, lw=0.4, alpha=0.5)
+        axes.tick_params(labelsize=7)
+    kept = left.legend([Line2D([], [], color=TEMPERATURE_COLOURS[c]) for c in run.corners], run.corners,
+                       fontsize=6.5, loc="lower left", frameon=False)
+    left.add_artist(kept)
+    right.legend([Line2D([], [], color="grey", ls=style) for style in styles.values()],
+                 [f"trimmed at {trim:g} C" for trim in styles], fontsize=6.5, loc="upper left", frameon=False)
+    save(figure, plots / "temperature.png",
+         f"make record-temperature: signoff sim {CONFIG} temperature, 1.2 V; transistors, core extracted")
+
+
+WRITERS = {"codes": codes_record, "levels": levels_record, "noise_band": noise_record, "q80_model": q80_record,
+           "temperature": temperature_record}
+# the runs that a record gathers, where more than its own
+RUNS_OF = {"temperature": ("temperature", "onset")}
+# what `make records` gathers; `make record-temperature` gathers temperature
+DEFAULT = ("codes", "levels", "noise_band", "q80_model")
 
 
 def main(argv=None):
@@ -521,7 +736,8 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "records", help="the folder of the --out folders")
     parser.add_argument("--docs", type=Path, default=ROOT / "docs" / "records")
     parser.add_argument("--plots", type=Path, default=ROOT / "docs" / "plots")
-    parser.add_argument("benches", nargs="*", default=list(WRITERS), help="the records to gather (default: all)")
+    parser.add_argument("benches", nargs="*", default=list(DEFAULT),
+                        help=f"the records to gather (default: {', '.join(DEFAULT)})")
     args = parser.parse_args(argv)
     unknown = [name for name in args.benches if name not in WRITERS]
     if unknown:
@@ -529,12 +745,13 @@ def main(argv=None):
     args.docs.mkdir(parents=True, exist_ok=True)
     failed = False
     for name in args.benches:
-        run = Run(args.runs, name)
-        WRITERS[name](run, args.docs, args.plots)
-        for corner, message in run.failures.items():
-            print(f"{name} {corner}: {message}", file=sys.stderr)
-        failed |= bool(run.failures)
-        print(f"gathered {name}: {', '.join(run.corners) or 'no corner'}")
+        runs = [Run(args.runs, bench) for bench in RUNS_OF.get(name, (name,))]
+        WRITERS[name](*runs, args.docs, args.plots)
+        for run in runs:
+            for corner, message in run.failures.items():
+                print(f"{run.bench} {corner}: {message}", file=sys.stderr)
+            failed |= bool(run.failures)
+            print(f"gathered {run.bench}: {', '.join(run.corners) or 'no corner'}")
     return 1 if failed else 0
 
 
