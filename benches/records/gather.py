@@ -622,7 +622,14 @@ def temperature_record(run, onset_run, docs, plots):
             "digits as the header.", "",
             "The onset table below comes from a second run at the four sign-off corners with their own "
             "temperatures (benches/records/onset.sp): the trim to Q = 30 and to Q = 80, Q at the reset code "
-            "qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code.", "",
+            "qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code. At "
+            "the temperatures of the sign-off corners the temperature run's onset codes equal these.", "",
+            "Failures met: the first deck echoed each held row after the onset search, whose trials had "
+            "overwritten the held trial's results (at tt the codes trimmed at 27 C read Q -2235 at 27 C). "
+            "Fix: the held trial's results are kept before the search, and the record fails unless the held "
+            "Q at a trim's own temperature equals the trim's. The rows first went to the deck's log, where "
+            "ngspice's notes on stderr broke some of them. Fix: they are echoed into temperature_rows.txt and "
+            "onset_rows.txt.", "",
             f"Commands: `{command(run.bench)}` and `{command(onset_run.bench)}`. docs/records/records.toml "
             "includes signoff/qbpf.toml, so the cells and extraction are the sign-off's. " + source
             + " The netlist: " + run.source() + ".", "",

@@ -26,7 +26,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 COMMAND = "signoff sim signoff/qbpf.toml model"
 SPAN = (2.2e9, 2.7e9)
-# the two lie within 0.02 dB, so the model is drawn thin over a broad, pale transistor line
+# the two lie close, so the model is drawn thin over a broad, pale transistor line
 TRANSISTORS = {"lw": 3.0, "alpha": 0.4}
 MODEL = {"lw": 1.0, "ls": (0, (4, 2))}
 
@@ -64,8 +64,20 @@ def corner(bench, folder):
     return f, h, qbpf.response(blocks), int(round(fc)), int(round(qc))
 
 
+def largest_difference_db(tran, model):
+    """The largest gap in dB between the model's response and the transistors', either sign."""
+    tran, model = np.asarray(tran), np.asarray(model)
+    if tran.shape != model.shape or not tran.size:
+        raise PlotError("the model's response and the transistors' differ in length or are empty")
+    if not np.all(np.isfinite(tran)) or not np.all(np.isfinite(model)) or np.any(tran == 0) or np.any(model == 0):
+        raise PlotError("a response holds a zero or a value that is not finite")
+    return float(np.max(np.abs(20 * np.log10(np.abs(model) / np.abs(tran)))))
+
+
 def plot(bench, run, out):
+    """Draw the plot; returns the largest model-against-transistor gap over the span, in dB."""
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    worst = 0.0
     for name in CORNERS:
         folder = run / f"{name}_vdd_1.2"
         f, tran, model, fc, qc = corner(bench, folder)
@@ -74,6 +86,7 @@ def plot(bench, run, out):
                             f"not over {SPAN[0] / 1e9:g} to {SPAN[1] / 1e9:g} GHz")
         inside = (f >= SPAN[0]) & (f <= SPAN[1])
         f, tran, model = f[inside] / 1e9, tran[inside], model[inside]
+        worst = max(worst, largest_difference_db(tran, model))
         colour = COLOURS[name]
         axes.plot(f, 20 * np.log10(np.abs(tran)), color=colour, **TRANSISTORS, label=f"{name}, fc {fc}, qc {qc}")
         axes.plot(f, 20 * np.log10(np.abs(model)), color=colour, **MODEL)
@@ -90,11 +103,14 @@ def plot(bench, run, out):
     axes.set_title("qbpf response at the trim codes, 1.2 V", fontsize=10)
     axes.grid(True, lw=0.4, alpha=0.5)
     figure.text(0.99, 0.01, COMMAND, ha="right", va="bottom", fontsize=6.5, color="grey")
+    figure.text(0.01, 0.01, f"model within {worst:.3f} dB of the transistors, {SPAN[0] / 1e9:g} to "
+                f"{SPAN[1] / 1e9:g} GHz, every corner", ha="left", va="bottom", fontsize=6.5, color="grey")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=100)
     plt.close(figure)
     Image.open(out).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(out, optimize=True)
+    return worst
 
 
 def main():
@@ -104,11 +120,12 @@ def main():
     args = parser.parse_args()
     bench = model_bench()
     try:
-        plot(bench, args.run, args.out)
+        worst = plot(bench, args.run, args.out)
     except (PlotError, bench.BenchError, qbpf.ModelError, ValueError, OSError) as error:
         print(f"plot_response: {error}\n  the plot needs a complete run of `{COMMAND}`", file=sys.stderr)
         return 1
-    print(f"wrote {args.out}")
+    print(f"wrote {args.out}: the model within {worst:.3f} dB of the transistors, "
+          f"{SPAN[0] / 1e9:g} to {SPAN[1] / 1e9:g} GHz, every corner")
     return 0
 
 

@@ -2,7 +2,7 @@
 
 qbpf is a hard IP block for the receive path of a 2.4 GHz ISM radio on IHP SG13G2 at 1.2 V
 (1.14 to 1.26 V, -40 to 85 C). It sits between the LNA and the mixer and narrows the band
-with a centre-tapped 5 nH LC tank whose Q0 of about 12 is lifted to an enhanced Q of 30 by a
+with a centre-tapped 5 nH LC tank whose own Q is lifted to an enhanced Q of 30 by a
 cross-coupled negative-resistance pair. A bank code (fc, 5 bits) sets f0 and a Q code (qc, 7
 bits) sets the pair's tail current, both chosen at the nominal supply. The tank, the pair and
 the tail DAC are sized without simulation by the procedure of "A Q-Enhanced LC Bandpass Filter
@@ -71,7 +71,8 @@ its extracted layout:
 Trim codes chosen at 1.2 V: fc 14 and qc 24 at tt, fc 6 and qc 8 at ss_cold, fc 6 and qc 46 at
 ss_hot, fc 24 and qc 7 at ff_cold. The crossings of the specification's ranges (fast and hot at
 low supply, passives against transistors) are recorded in `docs/records/crossings.md`
-(`make crossings`): every row held there.
+(`make crossings`): only the ac bench and the bias and tail records ran there, at 1.14, 1.2 and
+1.26 V, and f0 error, Q, Q and f0 drift over the supply and gain held their limits.
 
 ## Use
 

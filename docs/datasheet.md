@@ -3,7 +3,7 @@
 qbpf is a 2.442 GHz Q-enhanced LC bandpass filter for the receive path of a 2.4 GHz ISM radio
 on IHP SG13G2, placed between the LNA and the mixer on the 1.2 V domain. A degenerated,
 cascoded input pair drives a centre-tapped 5 nH tank, a cross-coupled NMOS pair lifts the
-tank's Q0 of about 12 to an enhanced Q of 30, and source followers drive the mixer's gates.
+tank's own Q to an enhanced Q of 30, and source followers drive the mixer's gates.
 Two static codes trim it at the nominal supply: a 5-bit bank code (fc) sets f0 with switched
 MIM capacitors, and a 7-bit Q code (qc) sets the pair's tail current. The pair, the tail DAC
 and the capacitor bank are drawn and pass the kit's DRC and LVS. The input pair, the buffer
@@ -69,34 +69,50 @@ that name supply points (q_supply, step_decay, f0_supply, gain and noise):
 
 The ripple row adds 20 fixed-seed mismatch samples at each corner. Four crossings that these
 corners leave out (ff at 85 C with bcs passives, ss at -40 C and at 85 C with bcs passives, ff at
--40 C with wcs passives) were run once outside CI with the ac bench at 1.14, 1.2 and 1.26 V, and
-every row that bench measures held there (docs/records/crossings.md).
+-40 C with wcs passives) were run once outside CI at 1.14, 1.2 and 1.26 V with the ac bench and
+the bias and tail records only (docs/records/crossings.md, `make crossings`). There f0 error,
+Q, Q and f0 drift over the supply and gain held their limits, and Iref lay within -4.0 to
++15.9% of tt. Noise, step, ripple, power, function, q80, iip3 and the model were not run at the
+crossings.
 
 ## Trimming
 
 Both codes are chosen at the nominal supply of 1.2 V, at the temperature of use. The IP has no
 detector and no tuning loop, so the radio that integrates it must measure f0 and Q of its
-response and write the codes. The benches do this with benches/trim.ctl, whose search is the
-reference procedure:
+response and write the codes. On silicon that measurement needs a stable tank: a tank that
+oscillates shows no small-signal phase or bandwidth to read, and its ring spoils the next
+measurement until it has died away. The Q codes from the onset code (table below) up read an
+unstable tank in the codes record, and the top code does so at every corner, so the Q code has
+no safe top end. The search therefore starts from the reset code and approaches the target Q
+from below.
 
-1. With qc at 32, fc is found by successive approximation from its MSB. A bit is kept while f0
-   stays above 2.442 GHz, since each bit adds capacitance. The final code is whichever of the
-   last kept code and the next one up lies nearer to 2.442 GHz.
-2. qc is found the same way over its 7 bits. A bit is kept while the tank is stable and Q is
-   below 30, and the final code is whichever of the two neighbours lies nearer to 30.
-3. fc is searched again at that qc.
+1. Reset. qc = 0 is the reset code, where only the pair's fixed 20 uA base tail runs. It reads Q
+   13.12 to 21.87 at the four corners (run O), far below every onset code.
+2. fc at the reset code. fc is found by successive approximation from its MSB with qc = 0. A
+   bit is kept while f0 stays above 2.442 GHz, since each bit adds capacitance, and the final
+   code is whichever of the last kept code and the next one up lies nearer to 2.442 GHz.
+3. qc from below. qc is found the same way over its 7 bits, each trial adding one bit to the
+   codes kept so far. A bit is kept while the tank is stable and Q is below 30 (80 for the Q = 80
+   setting). A trial whose tank oscillates, or whose Q cannot be measured, counts as too high.
+   After such a trial the code returns to the kept one, and the next measurement waits until
+   the ring has died. At the kept code the ring decays by a factor e every Q/(pi f0) or
+   faster: 3.9 ns at Q = 30, so 100 dB takes about 45 ns, and 120 ns at Q = 80 (from the tank
+   relation, not a run). The final code is whichever of the last kept code and the next one up
+   lies nearer to the target, the latter only if its tank is stable.
+4. fc again at that qc. The pair's capacitance grows with its tail current, so f0 at the Q = 30
+   code lies 1.2 to 4.9 MHz below f0 at the reset code on the same bank code (run O).
 
 Each trial measures f0 at the peak of the differential response and Q as f0 over the
-half-power bandwidth, 17 measurements in all. The Q code has no safe top end. Past a corner's
-stable range Gm0 Rp exceeds 1 and the tank oscillates, and an AC measurement shows a peak of the
-same |Q| there. The search tells the two apart by the phase of the output, which falls through
-f0 on a stable tank and rises on an unstable one, and never keeps a code on the unstable side.
+half-power bandwidth. The benches in simulation use benches/trim.ctl, the small-signal
+reference search. It differs from the procedure above only in step 2, which it runs at
+qc = 32: an AC analysis reads an oscillating tank as a peak of the same |Q| whose phase rises
+through f0, so the bench search can start there and tells the two branches apart by the phase.
+On silicon qc = 32 is not safe, since ff_cold reads Q 270 there (docs/records/codes.md), and
+the first Q trial of either search, qc = 64, oscillates at tt, ss_cold and ff_cold. The
+procedure above was not run end to end on the transistors; its reset Q, onset codes and
+margins are.
 
-With the codes held, the supply may move over 1.14 to 1.26 V: rows q_supply, f0_supply and
-step_decay in the results table give the drift of Q and f0 and show that the ring after a step
-still decays. No run holds the codes across temperature, and the corners need very different Q
-codes (qc 8 at ss_cold, 46 at ss_hot), so a part trimmed at one temperature must be trimmed
-again when its temperature moves.
+### Trimmed codes
 
 Codes and figures at 1.2 V, transistors against the model, from run M (below). Transistor
 figures are the whole filter with the drawn core extracted. The last column is the Q = 80 code
@@ -111,6 +127,45 @@ that the q80 bench finds, from run S.
 
 Each pair of figures reads transistors / model.
 
+### Onset codes
+
+The onset code is the lowest Q code whose tank oscillates at the trimmed bank code, found by
+bisection on the AC trial of the trim (the output's phase rising through f0). The margin is the
+onset code less the trimmed Q code. From run O, the whole filter with the core extracted at each
+sign-off corner, 1.2 V.
+
+| corner | Q at qc 0 | Q = 30: fc, qc | Q | onset code | margin | Q = 80: fc, qc | Q | onset code | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.93 | 14, 24 | 30.33 | 64 | 40 | 14, 48 | 80.28 | 64 | 16 |
+| ss_cold | 21.69 | 6, 8 | 29.61 | 44 | 36 | 6, 29 | 78.50 | 44 | 15 |
+| ss_hot | 13.12 | 6, 46 | 29.93 | 100 | 54 | 6, 79 | 81.78 | 100 | 21 |
+| ff_cold | 21.29 | 24, 7 | 29.26 | 36 | 29 | 23, 23 | 80.74 | 35 | 12 |
+
+Q at qc 0 is at the Q = 30 bank code; at ff_cold's Q = 80 bank code (23) it is 21.87.
+
+### Temperature and re-trimming
+
+With the codes held, the supply may move over 1.14 to 1.26 V: rows q_supply, f0_supply and
+step_decay in the results table give the drift of Q and f0 and show that the ring after a step
+still decays. Temperature moves Q much further. Run T trims the filter to Q = 30 at 27, -40 and
+85 C at tt, ss and ff (passives typical, wcs and bcs as the sign-off corners pair them), holds
+each trim's codes while the temperature moves from -40 to 85 C in 5 C steps, and reads Q at
+every step and the onset code at -40, -15, 10, 27, 50 and 85 C
+(docs/records/temperature.md).
+
+Q rises as the part cools, by about 1% a degree near Q = 30. At tt the codes trimmed at 27 C
+read Q 63.26 at -40 C and 20.56 at 85 C. The onset code falls as the part cools (at tt, 92 at
+85 C and 41 at -40 C), so codes trimmed hot oscillate when the part cools: the Q = 30 codes of
+85 C oscillate at -35 C and below at tt and ss, and at -30 C and below at ff. Codes trimmed at
+27 C or colder stay stable over the whole range, with at least 15 codes of margin.
+
+**Re-trim rule.** Re-trim after the temperature has moved by more than 5 C from the temperature
+of the last trim. In run T every step up to 5 C kept Q within 27 to 33 on a stable tank at every
+process and trim temperature, and the first step that did not was 10 C (ff trimmed at 85 C,
+cooling, Q 33.03 at 75 C). Linear in Q between the 5 C points, the least step at which Q leaves
+27 to 33 is 9.9 C, at the same trim. A re-trim follows the procedure above from the reset code,
+since a code held from a warmer trim may oscillate.
+
 ## Results
 
 The runs behind the figures:
@@ -121,6 +176,8 @@ The runs behind the figures:
 | B | `make signoff`, which runs `signoff run` on signoff/neg_gm.toml, signoff/tail_dac.toml and signoff/cap_bank.toml | each drawn block alone, extracted, at tt, ss_hot and ff_cold, with the kit's DRC and LVS |
 | M | `signoff sim signoff/qbpf.toml model` | the filter trimmed at each corner at 1.2 V, each block alone at those codes, and the Python model built from them |
 | L | `make layout` | the drawn core in build/gds |
+| T | `make record-temperature`, which runs `signoff sim docs/records/records.toml temperature --corner tt_typ,ss_wcs,ff_bcs -j 2` | the whole filter at tt, ss and ff with the sign-off's passives, core extracted, 1.2 V, trimmed at 27, -40 and 85 C and held over -40 to 85 C (docs/records/temperature.md) |
+| O | `make record-temperature`, which also runs `signoff sim docs/records/records.toml onset --corner tt,ss_cold,ss_hot,ff_cold -j 2` | the whole filter at the four sign-off corners, core extracted, 1.2 V: trims to Q = 30 and 80, Q at qc 0, onset codes |
 
 Sources: "schematic, core extracted" is the whole filter in ngspice with neg_gm, tail_dac and
 cap_bank as their extraction (capacitance only), gm_in, buffer and bias as schematics with
@@ -159,11 +216,14 @@ and SIGNOFF PASS for each drawn block, with DRC clean and LVS matched on all thr
   tone level is in docs/records/levels.md.
 - Iref is 15.9% above tt at ff, 85 C with bcs passives, a crossing outside the sign-off corners,
   against the architecture's +/-15% budget. The DAC and gm_in are sized for +/-20%, and every
-  row held there.
+  row of the ac bench held there; no other bench ran at that crossing.
 
 Not shown by any run:
 
-- Codes held across temperature (see Trimming).
+- The safe trimming procedure from the reset code, end to end on the transistors, and the ring
+  after an oscillating trial (see Trimming). The benches trim with benches/trim.ctl in AC.
+- Codes held across temperature at the crossings' pairs of process and passives, and between
+  the 5 C points of run T.
 - gm_in, buffer and bias as layout, and the inductor as a drawn device. Their wire loads are
   estimates in ip/qbpf.sp, and the inductor must meet the pi-model in devices/ind5n_ct.sp
   (5 nH differential, centre-tapped, Q0 of 15 at 2.442 GHz and 27 C).
@@ -176,8 +236,9 @@ Not shown by any run:
 
 `plots/response.png` shows the gain from inp-inn to outp-outn from 2.2 to 2.7 GHz at each
 corner's 1.2 V codes, transistors (schematic, core extracted) as a broad pale line and the model
-dashed over it, within 0.02 dB of each other. It is made by docs/plots/plot_response.py from
-run M (`make plots`).
+dashed over it. It is made by docs/plots/plot_response.py from run M (`make plots`), which also
+computes the largest difference between the two over 2.2 to 2.7 GHz at every corner and prints
+it at the plot's foot: 0.019 dB in run M at this commit.
 
 ![neg_gm](plots/layout_neg_gm.png) ![tail_dac](plots/layout_tail_dac.png) ![cap_bank](plots/layout_cap_bank.png)
 
@@ -208,6 +269,13 @@ gain change against tone level, with the two-tone transients at tt (docs/records
 
 `plots/q80.png`: Q at the codes that the trim aimed at Q = 80 finds, model against transistors
 (docs/records/q80.md).
+
+![Q and the onset margin against temperature, codes held](plots/temperature.png)
+
+`plots/temperature.png`: from run T (`make record-temperature`, transistors, core extracted),
+Q of the codes trimmed at 27 C (solid), -40 C (dashed) and 85 C (dotted) at tt, ss and ff as the
+temperature moves with the codes held, the window 27 to 33 shaded and oscillating points marked
+x, and the onset code less the held code at six temperatures (docs/records/temperature.md).
 
 ## Drawn core
 

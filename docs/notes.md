@@ -83,6 +83,28 @@ point taken once before the tones. `signoff sim signoff/qbpf.toml function --cor
 reject_db 13.84 dB at tt and 13.72 dB at ss_hot, where the false starts had read 13.27 and
 12.98 dB.
 
+## Trim and temperature
+
+**Published trim unsafe on silicon (design review DR15).** The datasheet gave the benches'
+search as the trim: the bank search at qc 32, where ff_cold reads Q 270, and the Q search from
+its MSB at qc 64, which oscillates at tt, ss_cold and ff_cold. It also told integrators nothing
+about temperature, and codes trimmed hot oscillate when the part cools (ss, qc 46 trimmed at
+85 C, oscillates at -35 C and below). Cause: in AC an oscillating tank still reads a peak, and
+the search judges it by its phase, which silicon cannot show. Fix: the datasheet's procedure
+starts from the reset code qc = 0 (Q 13.1 to 21.9), finds fc there and raises Q from below, an
+oscillating trial counting as too high; the onset codes and the re-trim rule (5 C) come from
+`make record-temperature`, and benches/trim.ctl stays as the small-signal reference.
+
+**Held row echoed the onset search's last trial.** The first temperature deck printed the held
+codes' row after the onset search, whose trials had overwritten the trial's results, so at tt
+the codes trimmed at 27 C read Q -2235 at 27 C. Fix: the held trial's results are copied before
+the search, and the record fails unless the held Q at a trim's own temperature equals the
+trim's.
+
+**Rows broken by ngspice's notes.** The deck's echoed rows went to its log, where ngspice's
+"Starting dynamic gmin stepping" notes, written to stderr, landed in the middle of some rows,
+and the record refused the run. Fix: the rows are echoed into a file of their own.
+
 ## Linearity
 
 **Which block sets IM3.** The pair's third-order current lands in the band and sees the enhanced

@@ -6,7 +6,9 @@ At each process the whole filter is trimmed to Q = 30 by the benches' trim (benc
 
 The corners pair process and passives as the sign-off does: tt with typical passives (tt_typ), ss with wcs (ss_wcs), ff with bcs (ff_bcs), at 1.2 V. Their header sets 27 C and the deck moves the temperature itself with `option temp` before each trim and each hold. The record fails unless Iref at option temp 27 C equals Iref at the header's 27 C (within 1e-4) and moves between -40 and 85 C, and unless the held Q at a trim's own temperature equals the trim's. Run once at tt against a header at 85 C, option temp 85 gave the same Iref (20.4578 uA) and the same response peak to 6 digits as the header.
 
-The onset table below comes from a second run at the four sign-off corners with their own temperatures (benches/records/onset.sp): the trim to Q = 30 and to Q = 80, Q at the reset code qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code.
+The onset table below comes from a second run at the four sign-off corners with their own temperatures (benches/records/onset.sp): the trim to Q = 30 and to Q = 80, Q at the reset code qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code. At the temperatures of the sign-off corners the temperature run's onset codes equal these.
+
+Failures met: the first deck echoed each held row after the onset search, whose trials had overwritten the held trial's results (at tt the codes trimmed at 27 C read Q -2235 at 27 C). Fix: the held trial's results are kept before the search, and the record fails unless the held Q at a trim's own temperature equals the trim's. The rows first went to the deck's log, where ngspice's notes on stderr broke some of them. Fix: they are echoed into temperature_rows.txt and onset_rows.txt.
 
 Commands: `signoff sim docs/records/records.toml temperature --corner tt_typ,ss_wcs,ff_bcs -j 2 --out build/records/temperature` and `signoff sim docs/records/records.toml onset --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/records/onset`. docs/records/records.toml includes signoff/qbpf.toml, so the cells and extraction are the sign-off's. Transistors: the whole filter's AC, as the trim measures it. The netlist: extracted layout (capacitance only) of cap_bank, neg_gm, tail_dac; schematic of gm_in, buffer, bias, with the top level's marked wire loads.
 
