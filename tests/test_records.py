@@ -678,26 +678,34 @@ def test_onset_record_of_the_standin(standin_corner):
     assert got[30]["onset"] == got[80]["onset"] == 45
     assert got[30]["margin"] == 45 - qc and got[80]["margin"] == 45 - got[80]["qc"] > 0
     assert got[80]["q"] == pytest.approx(80, rel=0.15)
+    # the bank search from the reset code lands on the same codes on the stand-in
+    for target in onset.TARGETS:
+        assert (got[target]["fc_from_reset"], got[target]["qc_from_reset"]) == (got[target]["fc"], got[target]["qc"])
 
 
 ONSET_LOG = """trimmed 30 fc 14 qc 24 f0 2.43952E+09 q 30.3331
 reset 30 fc 14 valid 1 stable 1 f0 2.44258E+09 q 15.9261
 onset 30 fc 14 onset 64 trials 6 unmeasured 0
+from_reset 30 fc 14 qc 24 f0 2.43952E+09 q 30.3331
 trimmed 80 fc 14 qc 48 f0 2.43764E+09 q 80.2779
 reset 80 fc 14 valid 1 stable 1 f0 2.44258E+09 q 15.9261
 onset 80 fc 14 onset 64 trials 6 unmeasured 0
+from_reset 80 fc 13 qc 47 f0 2.45E+09 q 79.5
 """
 
 
 def test_onset_log_reads_and_refuses():
     got = onset.read_log(ONSET_LOG)
     assert (got[30]["margin"], got[80]["margin"], got[30]["q_reset"]) == (40, 16, pytest.approx(15.9261))
+    assert (got[80]["fc_from_reset"], got[80]["qc_from_reset"], got[80]["q_from_reset"]) == (13, 47, 79.5)
     for broken, match in ((ONSET_LOG.replace("onset 80 fc 14 onset 64", "onset 80 fc 14 onset 40"), "at or below"),
                           (ONSET_LOG.replace("reset 30 fc 14 valid 1 stable 1", "reset 30 fc 14 valid 1 stable 0"),
                            "no stable tank"),
                           (ONSET_LOG.replace("onset 30 fc 14", "onset 30 fc 15"), "another bank code"),
                           (ONSET_LOG + ONSET_LOG.split("\n")[0] + "\n", "two trimmed"),
                           (ONSET_LOG.replace("q 15.9261\nonset 30", "q nan\nonset 30"), "not"),
+                          (ONSET_LOG.replace("from_reset 80 fc 13 qc 47", "from_reset 80 fc 13 qc 147"), "qc"),
+                          (ONSET_LOG.replace("from_reset 30", "from_reset 80"), "two from_reset"),
                           ("", "trimmed lines")):
         with pytest.raises(common.BenchError, match=match):
             onset.read_log(broken)
@@ -735,7 +743,9 @@ def fake_temperature_runs(runs, failing=None):
         figures = {"run_minutes": 0.7}
         for target, qc in ((30, 24), (80, 48)):
             figures |= {f"fc_q{target}": 14, f"qc_q{target}": qc, f"q_q{target}": float(target), f"q_reset_q{target}": 15.9,
-                        f"onset_q{target}": 64, f"margin_q{target}": 64 - qc, f"unmeasured_q{target}": 0}
+                        f"onset_q{target}": 64, f"margin_q{target}": 64 - qc, f"unmeasured_q{target}": 0,
+                        f"fc_from_reset_q{target}": 14, f"qc_from_reset_q{target}": qc + (target == 80),
+                        f"q_from_reset_q{target}": float(target)}
         (folder / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
 
 
@@ -752,6 +762,8 @@ def test_gather_writes_the_temperature_record(tmp_path):
     assert "| tt_typ | 27 C | 14 / 24 | 30.00 | cooling | 12 C | 17 C | 12.5 C |" in text
     assert "Q leaves 27 to 33 first after a step of 12.5 C" in text
     assert "| tt | 15.90 | 14 / 24 | 30.00 | 64 | 40 | 14 / 48 | 80.00 | 64 | 16 |" in text
+    assert "| ss_hot | 30 | 14 / 24 | 30.00 | 14 / 24 | 30.00 | yes |" in text
+    assert "| ss_hot | 80 | 14 / 48 | 80.00 | 14 / 49 | 80.00 | no |" in text
     plot = tmp_path / "plots" / "temperature.png"
     assert plot.is_file() and plot.stat().st_size < 60_000
 

@@ -42,7 +42,8 @@ LEVELS = ["tone_mv", "pin_dbm", "iip3_model_dbm", "gain_change_model_db", "compr
 NOISE = ["frequency_mhz", "noise_model_nv", "noise_tran_nv", "err_pct"]
 Q80 = ["qc", "q_model", "f0_model_mhz", "q_tran", "f0_tran_mhz", "q_err_pct"]
 TEMPERATURE = temperature.COLUMNS
-ONSET_FIGURES = ["fc", "qc", "q", "q_reset", "onset", "margin", "unmeasured"]
+ONSET_FIGURES = ["fc", "qc", "q", "q_reset", "onset", "margin", "unmeasured", "fc_from_reset", "qc_from_reset",
+                 "q_from_reset"]
 # the temperature record's own corners, process and passives as the sign-off pairs them
 TEMPERATURE_CORNERS = ("tt_typ", "ss_wcs", "ff_bcs")
 TEMPERATURE_COLOURS = {"tt_typ": "black", "ss_wcs": "tab:blue", "ff_bcs": "tab:green"}
@@ -657,6 +658,21 @@ def temperature_record(run, onset_run, docs, plots):
              "Trimmed at each corner's own temperature, 1.2 V. The margin is the onset code less the trimmed "
              "Q code: that many codes up, the tank oscillates.", ""]
     text += markdown_table(ONSET_HEADER, onset_rows(onset_run)) + [""]
+    text += ["## Trim from the reset code", "",
+             "The same trims with the bank search at the reset code qc = 0 (trim.ctl with trim_from_reset set), "
+             "as the datasheet's procedure for silicon runs it, against the benches' search at qc = 32. In AC "
+             "an oscillating trial leaves no ring, so the wait after one is not part of this run.", ""]
+    rows = []
+    for corner in onset_run.corners:
+        f = onset_run.figures[corner]
+        for target in onset.TARGETS:
+            same = (f[f"fc_q{target}"], f[f"qc_q{target}"]) == (f[f"fc_from_reset_q{target}"], f[f"qc_from_reset_q{target}"])
+            rows.append([corner, f"{target}", f"{f[f'fc_q{target}']:.0f} / {f[f'qc_q{target}']:.0f}",
+                         fixed(f[f"q_q{target}"], 2),
+                         f"{f[f'fc_from_reset_q{target}']:.0f} / {f[f'qc_from_reset_q{target}']:.0f}",
+                         fixed(f[f"q_from_reset_q{target}"], 2), "yes" if same else "no"])
+    text += markdown_table(["corner", "target Q", "bench search: fc / qc", "Q", "from the reset code: fc / qc", "Q",
+                            "same codes"], rows) + [""]
     text += ["## Onset code over temperature", "",
              "The onset code at each trim's held bank code and the held code's margin below it.", ""]
     rows = []

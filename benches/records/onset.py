@@ -4,7 +4,8 @@
 At the corner the whole filter is trimmed to Q = 30 and to Q = 80 by trim.ctl (onset.sp). At
 each trim's bank code the record reads Q at the reset code qc = 0 and the onset code (the lowest
 Q code whose tank oscillates, onset.ctl, searched above the trimmed code), and prints the
-margin of the trimmed code below it.
+margin of the trimmed code below it. Each trim runs again with its bank search at the reset
+code (trim_from_reset), and the record prints those codes and Q beside.
 """
 
 import re
@@ -22,6 +23,7 @@ TARGETS = (30, 80)
 TRIMMED = re.compile(r"^trimmed (\S+) fc (\S+) qc (\S+) f0 (\S+) q (\S+)\s*$", re.M)
 RESET = re.compile(r"^reset (\S+) fc (\S+) valid (\S+) stable (\S+) f0 (\S+) q (\S+)\s*$", re.M)
 ONSET = re.compile(r"^onset (\S+) fc (\S+) onset (\S+) trials (\S+) unmeasured (\S+)\s*$", re.M)
+FROM_RESET = re.compile(r"^from_reset (\S+) fc (\S+) qc (\S+) f0 (\S+) q (\S+)\s*$", re.M)
 
 
 def one_each(pattern, text, what):
@@ -39,7 +41,8 @@ def one_each(pattern, text, what):
 
 def read_log(text):
     """From the rows that the deck echoed, each target's codes, trimmed Q, Q at the reset code and onset code."""
-    trimmed, reset, onset = (one_each(p, text, w) for p, w in ((TRIMMED, "trimmed"), (RESET, "reset"), (ONSET, "onset")))
+    trimmed, reset, onset, from_reset = (one_each(p, text, w) for p, w in (
+        (TRIMMED, "trimmed"), (RESET, "reset"), (ONSET, "onset"), (FROM_RESET, "from_reset")))
     out = {}
     for target in TARGETS:
         fc = common.whole(number(trimmed[target][0], "fc"), "fc", 0, 31)
@@ -55,7 +58,10 @@ def read_log(text):
         out[target] = {"fc": fc, "qc": qc, "f0_mhz": number(trimmed[target][2], "f0") / 1e6,
                        "q": number(trimmed[target][3], "Q"), "q_reset": number(reset[target][4], "Q at reset"),
                        "f0_reset_mhz": number(reset[target][3], "f0 at reset") / 1e6, "onset": code,
-                       "margin": code - qc, "unmeasured": number(onset[target][3], "unmeasured")}
+                       "margin": code - qc, "unmeasured": number(onset[target][3], "unmeasured"),
+                       "fc_from_reset": common.whole(number(from_reset[target][0], "fc"), "fc", 0, 31),
+                       "qc_from_reset": common.whole(number(from_reset[target][1], "qc"), "qc", 0, 127),
+                       "q_from_reset": number(from_reset[target][3], "Q from reset")}
     return out
 
 

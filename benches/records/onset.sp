@@ -1,5 +1,5 @@
-* records: the onset code at the Q = 30 and Q = 80 trims, and Q at the reset code, into
-* onset_rows.txt
+* records: the onset code at the Q = 30 and Q = 80 trims, Q at the reset code, and the trims
+* again with the bank search at the reset code, into onset_rows.txt
 * benches/records/onset_codes.py puts the corner's models and the cells in front
 
 .include ../fixture.sp
@@ -47,6 +47,12 @@ foreach target 30 80
   let onset_hi = 128
   .include onset.ctl
   echo "onset $target fc $&trim_fc onset $&onset_hi trials $&onset_trials unmeasured $&onset_unmeasured" >> onset_rows.txt
+
+  * the same trim with its bank search at the reset code
+  set trim_from_reset
+  .include ../trim.ctl
+  unset trim_from_reset
+  echo "from_reset $target fc $&fc_code qc $&qc_code f0 $&f0_sup q $&q_sup" >> onset_rows.txt
 end
 .endc
 
