@@ -5,11 +5,11 @@ let f0_target = 2.442e9
 
 * bank code adds capacitance, so f0 falls as the code rises
 let fc_code = 0
-* a low-mid Q code for the first bank search; a deck that sets trim_from_reset starts it
-* at the reset code, as the datasheet's procedure for silicon does
+* a low-mid Q code for the first bank search; a deck that sets trim_from_code starts it at
+* its own stable code trim_start_qc instead, as the datasheet's procedure for silicon does
 let qc_code = 32
-if $?trim_from_reset
-  let qc_code = 0
+if $?trim_from_code
+  let qc_code = trim_start_qc
 end
 
 * one AC measurement

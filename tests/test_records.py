@@ -678,19 +678,27 @@ def test_onset_record_of_the_standin(standin_corner):
     assert got[30]["onset"] == got[80]["onset"] == 45
     assert got[30]["margin"] == 45 - qc and got[80]["margin"] == 45 - got[80]["qc"] > 0
     assert got[80]["q"] == pytest.approx(80, rel=0.15)
-    # the bank search from the reset code lands on the same codes on the stand-in
+    # the bank search from the reset code, and the second pass, land on the same codes on the stand-in
     for target in onset.TARGETS:
         assert (got[target]["fc_from_reset"], got[target]["qc_from_reset"]) == (got[target]["fc"], got[target]["qc"])
+        assert (got[target]["fc_second"], got[target]["qc_second"]) == (got[target]["fc"], got[target]["qc"])
+    # the first bank search runs at qc 32 in the benches' search, at the reset code and then at the
+    # code found in the two passes for silicon
+    log = (folder / "onset.log").read_text()
+    first = __import__("re").findall(r"(?m)^trim phase 1 fc 16 qc (\d+) ", log)
+    assert first == ["32", "0", str(got[30]["qc_from_reset"]), "32", "0", str(got[80]["qc_from_reset"])]
 
 
 ONSET_LOG = """trimmed 30 fc 14 qc 24 f0 2.43952E+09 q 30.3331
 reset 30 fc 14 valid 1 stable 1 f0 2.44258E+09 q 15.9261
 onset 30 fc 14 onset 64 trials 6 unmeasured 0
 from_reset 30 fc 14 qc 24 f0 2.43952E+09 q 30.3331
+second_pass 30 fc 14 qc 24 f0 2.43952E+09 q 30.3331
 trimmed 80 fc 14 qc 48 f0 2.43764E+09 q 80.2779
 reset 80 fc 14 valid 1 stable 1 f0 2.44258E+09 q 15.9261
 onset 80 fc 14 onset 64 trials 6 unmeasured 0
 from_reset 80 fc 13 qc 47 f0 2.45E+09 q 79.5
+second_pass 80 fc 14 qc 48 f0 2.43764E+09 q 80.2779
 """
 
 
@@ -698,6 +706,7 @@ def test_onset_log_reads_and_refuses():
     got = onset.read_log(ONSET_LOG)
     assert (got[30]["margin"], got[80]["margin"], got[30]["q_reset"]) == (40, 16, pytest.approx(15.9261))
     assert (got[80]["fc_from_reset"], got[80]["qc_from_reset"], got[80]["q_from_reset"]) == (13, 47, 79.5)
+    assert (got[80]["fc_second"], got[80]["qc_second"], got[80]["q_second"]) == (14, 48, 80.2779)
     for broken, match in ((ONSET_LOG.replace("onset 80 fc 14 onset 64", "onset 80 fc 14 onset 40"), "at or below"),
                           (ONSET_LOG.replace("reset 30 fc 14 valid 1 stable 1", "reset 30 fc 14 valid 1 stable 0"),
                            "no stable tank"),
@@ -706,12 +715,14 @@ def test_onset_log_reads_and_refuses():
                           (ONSET_LOG.replace("q 15.9261\nonset 30", "q nan\nonset 30"), "not"),
                           (ONSET_LOG.replace("from_reset 80 fc 13 qc 47", "from_reset 80 fc 13 qc 147"), "qc"),
                           (ONSET_LOG.replace("from_reset 30", "from_reset 80"), "two from_reset"),
+                          (ONSET_LOG.replace("second_pass 30 fc 14 qc 24 f0 2.43952E+09 q 30.3331\n", ""),
+                           "second_pass lines"),
                           ("", "trimmed lines")):
         with pytest.raises(common.BenchError, match=match):
             onset.read_log(broken)
 
 
-def fake_temperature_runs(runs, failing=None):
+def fake_temperature_runs(runs, failing=None, differing=None):
     """Synthetic temperature runs: Q falls 0.8% a degree from 30 at each trim temperature, so a
     step of 12 C holds and one of 15 C fails, and the onset code is 40 + T / 5."""
     holds = [-40, -30, -25, 10, 15, 20, 27, 35, 42, 50, 73, 75, 85]
@@ -741,11 +752,18 @@ def fake_temperature_runs(runs, failing=None):
         folder.mkdir(parents=True)
         (folder / "cells.spice").write_text(CELLS)
         figures = {"run_minutes": 0.7}
-        for target, qc in ((30, 24), (80, 48)):
+        # the Q = 30 trim as the temperature run's at this corner's temperature
+        trim = gather.SIGNOFF_AT[corner][1]
+        q30 = {27: (24, 45), -40: (8, 32), 85: (43, 57)}[trim]
+        if corner == differing:
+            q30 = (q30[0] + 1, q30[1])
+        for target, (qc, onset_code) in ((30, q30), (80, (48, 64))):
             figures |= {f"fc_q{target}": 14, f"qc_q{target}": qc, f"q_q{target}": float(target), f"q_reset_q{target}": 15.9,
-                        f"onset_q{target}": 64, f"margin_q{target}": 64 - qc, f"unmeasured_q{target}": 0,
+                        f"onset_q{target}": onset_code, f"margin_q{target}": onset_code - qc, f"unmeasured_q{target}": 0,
                         f"fc_from_reset_q{target}": 14, f"qc_from_reset_q{target}": qc + (target == 80),
-                        f"q_from_reset_q{target}": float(target)}
+                        f"q_from_reset_q{target}": float(target), f"fc_second_q{target}": 14,
+                        f"qc_second_q{target}": qc + (target == 80 and corner == "ss_hot"),
+                        f"q_second_q{target}": float(target)}
         (folder / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
 
 
@@ -761,11 +779,22 @@ def test_gather_writes_the_temperature_record(tmp_path):
     assert "| tt_typ | 85 C | 14 / 43 | 30.00 | cooling | 12 C | 35 C | 12.5 C |" in text
     assert "| tt_typ | 27 C | 14 / 24 | 30.00 | cooling | 12 C | 17 C | 12.5 C |" in text
     assert "Q leaves 27 to 33 first after a step of 12.5 C" in text
-    assert "| tt | 15.90 | 14 / 24 | 30.00 | 64 | 40 | 14 / 48 | 80.00 | 64 | 16 |" in text
-    assert "| ss_hot | 30 | 14 / 24 | 30.00 | 14 / 24 | 30.00 | yes |" in text
-    assert "| ss_hot | 80 | 14 / 48 | 80.00 | 14 / 49 | 80.00 | no |" in text
+    assert "| tt | 15.90 | 14 / 24 | 30.00 | 45 | 21 | 14 / 48 | 80.00 | 64 | 16 |" in text
+    assert "| ss_hot | ss_wcs at 85 C | 14 / 43 | 14 / 43 | 30.0000 | 30.0000 | 57 | 57 | yes |" in text
+    assert "| ss_hot | 30 | 14 / 43 | 30.00 | 14 / 43 | 30.00 | 14 / 43 | 30.00 | yes |" in text
+    assert "| ss_hot | 80 | 14 / 48 | 80.00 | 14 / 49 | 80.00 | 14 / 49 | 80.00 | no |" in text
+    assert "| tt | 80 | 14 / 48 | 80.00 | 14 / 49 | 80.00 | 14 / 48 | 80.00 | yes |" in text
     plot = tmp_path / "plots" / "temperature.png"
     assert plot.is_file() and plot.stat().st_size < 60_000
+
+
+def test_gather_fails_where_option_temp_and_the_header_disagree(tmp_path):
+    fake_temperature_runs(tmp_path / "runs", differing="ff_cold")
+    assert gather.main(["--runs", str(tmp_path / "runs"), "--docs", str(tmp_path / "docs"),
+                        "--plots", str(tmp_path / "plots"), "temperature"]) == 1
+    text = (tmp_path / "docs" / "temperature.md").read_text()
+    assert "- onset ff_cold: the temperature run's trim at this corner's temperature differs" in text
+    assert "| ff_cold | ff_bcs at -40 C | 14 / 8 | 14 / 9 |" in text and text.count("| no |") >= 1
 
 
 def test_gather_records_a_failed_temperature_corner_and_fails(tmp_path):

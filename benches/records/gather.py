@@ -43,7 +43,7 @@ NOISE = ["frequency_mhz", "noise_model_nv", "noise_tran_nv", "err_pct"]
 Q80 = ["qc", "q_model", "f0_model_mhz", "q_tran", "f0_tran_mhz", "q_err_pct"]
 TEMPERATURE = temperature.COLUMNS
 ONSET_FIGURES = ["fc", "qc", "q", "q_reset", "onset", "margin", "unmeasured", "fc_from_reset", "qc_from_reset",
-                 "q_from_reset"]
+                 "q_from_reset", "fc_second", "qc_second", "q_second"]
 # the temperature record's own corners, process and passives as the sign-off pairs them
 TEMPERATURE_CORNERS = ("tt_typ", "ss_wcs", "ff_bcs")
 TEMPERATURE_COLOURS = {"tt_typ": "black", "ss_wcs": "tab:blue", "ff_bcs": "tab:green"}
@@ -599,8 +599,39 @@ ONSET_HEADER = ["corner", "Q at qc 0 (Q = 30 fc)", "Q = 30: fc / qc", "Q", "onse
                 "Q = 80: fc / qc", "Q", "onset code", "margin (codes)"]
 
 
+# each sign-off corner as the temperature record's corner and trim temperature
+SIGNOFF_AT = {"tt": ("tt_typ", 27.0), "ss_cold": ("ss_wcs", -40.0), "ss_hot": ("ss_wcs", 85.0),
+              "ff_cold": ("ff_bcs", -40.0)}
+
+
+def cross_check(run, onset_run):
+    """The temperature run's trim at each sign-off corner's temperature against the onset run's
+    at that corner, whose header sets the temperature: codes, Q (within 1e-4) and onset code.
+    Returns the table's rows and the corners where they differ."""
+    rows, differ = [], []
+    for corner, (where, trim) in SIGNOFF_AT.items():
+        if corner not in onset_run.figures or where not in run.figures:
+            continue
+        name = f"{trim:+.0f}".replace("+", "p").replace("-", "m")
+        f, g = run.figures[where], onset_run.figures[corner]
+        table = run.tables[where]["temperature"]
+        own = [i for i in range(len(table["trim_c"])) if table["trim_c"][i] == trim and table["hold_c"][i] == trim]
+        onset_here = table["onset"][own[0]] if own else np.nan
+        same = ((f[f"fc_{name}"], f[f"qc_{name}"]) == (g["fc_q30"], g["qc_q30"])
+                and abs(f[f"q_{name}"] / g["q_q30"] - 1) <= temperature.SAME and onset_here == g["onset_q30"])
+        if not same:
+            differ.append(corner)
+        rows.append([corner, f"{where} at {trim:g} C", f"{f[f'fc_{name}']:.0f} / {f[f'qc_{name}']:.0f}",
+                     f"{g['fc_q30']:.0f} / {g['qc_q30']:.0f}", fixed(f[f"q_{name}"], 4), fixed(g["q_q30"], 4),
+                     fixed(onset_here, 0), f"{g['onset_q30']:.0f}", "yes" if same else "no"])
+    return rows, differ
+
+
 def temperature_record(run, onset_run, docs, plots):
     source = "Transistors: the whole filter's AC, as the trim measures it."
+    checked, differ = cross_check(run, onset_run)
+    for corner in differ:
+        onset_run.failures[corner] = "the temperature run's trim at this corner's temperature differs from this run's"
     text = [f"# Q and the onset code over temperature, the codes held", "",
             f"Written by `{SCRIPT}` from the runs of `make record-temperature`; do not edit by hand.", "",
             "At each process the whole filter is trimmed to Q = 30 by the benches' trim (benches/trim.ctl) at "
@@ -618,13 +649,12 @@ def temperature_record(run, onset_run, docs, plots):
             "ss with wcs (ss_wcs), ff with bcs (ff_bcs), at 1.2 V. Their header sets 27 C and the deck moves "
             "the temperature itself with `option temp` before each trim and each hold. The record fails unless "
             "Iref at option temp 27 C equals Iref at the header's 27 C (within 1e-4) and moves between -40 and "
-            "85 C, and unless the held Q at a trim's own temperature equals the trim's. Run once at tt against "
-            "a header at 85 C, option temp 85 gave the same Iref (20.4578 uA) and the same response peak to 6 "
-            "digits as the header.", "",
+            "85 C, and unless the held Q at a trim's own temperature equals the trim's. The cross-check below "
+            "holds the trims that option temp makes at -40, 27 and 85 C to those of the onset run, whose "
+            "header sets the sign-off corner's temperature; a difference fails the record.", "",
             "The onset table below comes from a second run at the four sign-off corners with their own "
             "temperatures (benches/records/onset.sp): the trim to Q = 30 and to Q = 80, Q at the reset code "
-            "qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code. At "
-            "the temperatures of the sign-off corners the temperature run's onset codes equal these.", "",
+            "qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code.", "",
             "Failures met: the first deck echoed each held row after the onset search, whose trials had "
             "overwritten the held trial's results (at tt the codes trimmed at 27 C read Q -2235 at 27 C). "
             "Fix: the held trial's results are kept before the search, and the record fails unless the held "
@@ -659,20 +689,30 @@ def temperature_record(run, onset_run, docs, plots):
              "Q code: that many codes up, the tank oscillates.", ""]
     text += markdown_table(ONSET_HEADER, onset_rows(onset_run)) + [""]
     text += ["## Trim from the reset code", "",
-             "The same trims with the bank search at the reset code qc = 0 (trim.ctl with trim_from_reset set), "
-             "as the datasheet's procedure for silicon runs it, against the benches' search at qc = 32. In AC "
-             "an oscillating trial leaves no ring, so the wait after one is not part of this run.", ""]
+             "The same trims as the datasheet's procedure for silicon runs them: trim.ctl with trim_from_code "
+             "set, its first bank search at the reset code qc = 0, then once more with the first bank search at "
+             "the Q code that the first pass found. Beside them, the benches' search, whose first bank search "
+             "runs at qc = 32. In AC an oscillating trial leaves no ring, so the wait after one is not part of "
+             "this run.", ""]
     rows = []
     for corner in onset_run.corners:
         f = onset_run.figures[corner]
         for target in onset.TARGETS:
-            same = (f[f"fc_q{target}"], f[f"qc_q{target}"]) == (f[f"fc_from_reset_q{target}"], f[f"qc_from_reset_q{target}"])
+            same = (f[f"fc_q{target}"], f[f"qc_q{target}"]) == (f[f"fc_second_q{target}"], f[f"qc_second_q{target}"])
             rows.append([corner, f"{target}", f"{f[f'fc_q{target}']:.0f} / {f[f'qc_q{target}']:.0f}",
                          fixed(f[f"q_q{target}"], 2),
                          f"{f[f'fc_from_reset_q{target}']:.0f} / {f[f'qc_from_reset_q{target}']:.0f}",
-                         fixed(f[f"q_from_reset_q{target}"], 2), "yes" if same else "no"])
-    text += markdown_table(["corner", "target Q", "bench search: fc / qc", "Q", "from the reset code: fc / qc", "Q",
-                            "same codes"], rows) + [""]
+                         fixed(f[f"q_from_reset_q{target}"], 2),
+                         f"{f[f'fc_second_q{target}']:.0f} / {f[f'qc_second_q{target}']:.0f}",
+                         fixed(f[f"q_second_q{target}"], 2), "yes" if same else "no"])
+    text += markdown_table(["corner", "target Q", "bench search: fc / qc", "Q", "first pass from qc 0: fc / qc", "Q",
+                            "second pass: fc / qc", "Q", "second pass on the bench's codes"], rows) + [""]
+    text += ["## Cross-check of the temperature", "",
+             "The Q = 30 trim at each sign-off corner's temperature: option temp in the temperature run against "
+             "the corner's header in the onset run.", ""]
+    text += markdown_table(["sign-off corner", "temperature run", "fc / qc, option temp", "fc / qc, header",
+                            "Q, option temp", "Q, header", "onset, option temp", "onset, header", "agree"],
+                           checked) + [""]
     text += ["## Onset code over temperature", "",
              "The onset code at each trim's held bank code and the held code's margin below it.", ""]
     rows = []

@@ -4,8 +4,9 @@
 At the corner the whole filter is trimmed to Q = 30 and to Q = 80 by trim.ctl (onset.sp). At
 each trim's bank code the record reads Q at the reset code qc = 0 and the onset code (the lowest
 Q code whose tank oscillates, onset.ctl, searched above the trimmed code), and prints the
-margin of the trimmed code below it. Each trim runs again with its bank search at the reset
-code (trim_from_reset), and the record prints those codes and Q beside.
+margin of the trimmed code below it. Each trim runs again as on silicon, its first bank search
+at the reset code (trim_from_code, trim_start_qc = 0) and then once more from the Q code found,
+and the record prints the codes and Q of both passes beside.
 """
 
 import re
@@ -24,6 +25,7 @@ TRIMMED = re.compile(r"^trimmed (\S+) fc (\S+) qc (\S+) f0 (\S+) q (\S+)\s*$", r
 RESET = re.compile(r"^reset (\S+) fc (\S+) valid (\S+) stable (\S+) f0 (\S+) q (\S+)\s*$", re.M)
 ONSET = re.compile(r"^onset (\S+) fc (\S+) onset (\S+) trials (\S+) unmeasured (\S+)\s*$", re.M)
 FROM_RESET = re.compile(r"^from_reset (\S+) fc (\S+) qc (\S+) f0 (\S+) q (\S+)\s*$", re.M)
+SECOND_PASS = re.compile(r"^second_pass (\S+) fc (\S+) qc (\S+) f0 (\S+) q (\S+)\s*$", re.M)
 
 
 def one_each(pattern, text, what):
@@ -41,8 +43,9 @@ def one_each(pattern, text, what):
 
 def read_log(text):
     """From the rows that the deck echoed, each target's codes, trimmed Q, Q at the reset code and onset code."""
-    trimmed, reset, onset, from_reset = (one_each(p, text, w) for p, w in (
-        (TRIMMED, "trimmed"), (RESET, "reset"), (ONSET, "onset"), (FROM_RESET, "from_reset")))
+    trimmed, reset, onset, from_reset, second = (one_each(p, text, w) for p, w in (
+        (TRIMMED, "trimmed"), (RESET, "reset"), (ONSET, "onset"), (FROM_RESET, "from_reset"),
+        (SECOND_PASS, "second_pass")))
     out = {}
     for target in TARGETS:
         fc = common.whole(number(trimmed[target][0], "fc"), "fc", 0, 31)
@@ -61,7 +64,10 @@ def read_log(text):
                        "margin": code - qc, "unmeasured": number(onset[target][3], "unmeasured"),
                        "fc_from_reset": common.whole(number(from_reset[target][0], "fc"), "fc", 0, 31),
                        "qc_from_reset": common.whole(number(from_reset[target][1], "qc"), "qc", 0, 127),
-                       "q_from_reset": number(from_reset[target][3], "Q from reset")}
+                       "q_from_reset": number(from_reset[target][3], "Q from reset"),
+                       "fc_second": common.whole(number(second[target][0], "fc"), "fc", 0, 31),
+                       "qc_second": common.whole(number(second[target][1], "qc"), "qc", 0, 127),
+                       "q_second": number(second[target][3], "Q of the second pass")}
     return out
 
 

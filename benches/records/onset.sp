@@ -1,5 +1,6 @@
 * records: the onset code at the Q = 30 and Q = 80 trims, Q at the reset code, and the trims
-* again with the bank search at the reset code, into onset_rows.txt
+* again as on silicon (the bank search at the reset code, then at the code found), into
+* onset_rows.txt
 * benches/records/onset_codes.py puts the corner's models and the cells in front
 
 .include ../fixture.sp
@@ -26,6 +27,7 @@ let onset_trials = 0
 let onset_unmeasured = 0
 let trim_fc = 0
 let trim_qc = 0
+let trim_start_qc = 0
 
 echo "* onset.sp" > onset_rows.txt
 foreach target 30 80
@@ -48,11 +50,15 @@ foreach target 30 80
   .include onset.ctl
   echo "onset $target fc $&trim_fc onset $&onset_hi trials $&onset_trials unmeasured $&onset_unmeasured" >> onset_rows.txt
 
-  * the same trim with its bank search at the reset code
-  set trim_from_reset
+  * the trim for silicon: the bank search at the reset code, then once more at the code found
+  set trim_from_code
+  let trim_start_qc = 0
   .include ../trim.ctl
-  unset trim_from_reset
   echo "from_reset $target fc $&fc_code qc $&qc_code f0 $&f0_sup q $&q_sup" >> onset_rows.txt
+  let trim_start_qc = qc_code
+  .include ../trim.ctl
+  unset trim_from_code
+  echo "second_pass $target fc $&fc_code qc $&qc_code f0 $&f0_sup q $&q_sup" >> onset_rows.txt
 end
 .endc
 

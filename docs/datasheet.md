@@ -101,16 +101,24 @@ from below.
    lies nearer to the target, the latter only if its tank is stable.
 4. fc again at that qc. The pair's capacitance grows with its tail current, so f0 at the Q = 30
    code lies 1.2 to 4.9 MHz below f0 at the reset code on the same bank code (run O).
+5. Steps 2 to 4 once more, with qc held at the code found in step 3 instead of the reset code.
+   Where step 4 moves fc, the Q code of step 3 belongs to the other bank code: at ff_cold the
+   first pass for Q = 80 ends on fc 23 with qc 24, Q 89.03, and the second on fc 23 with qc 23,
+   Q 80.74 (run O).
 
 Each trial measures f0 at the peak of the differential response and Q as f0 over the
 half-power bandwidth. The benches in simulation use benches/trim.ctl, the small-signal
-reference search. It differs from the procedure above only in step 2, which it runs at
-qc = 32: an AC analysis reads an oscillating tank as a peak of the same |Q| whose phase rises
-through f0, so the bench search can start there and tells the two branches apart by the phase.
-On silicon qc = 32 is not safe, since ff_cold reads Q 270 there (docs/records/codes.md), and
-the first Q trial of either search, qc = 64, oscillates at tt, ss_cold and ff_cold. The
-procedure above was not run end to end on the transistors; its reset Q, onset codes and
-margins are.
+reference search. It runs step 2 at qc = 32 and no step 5: an AC analysis reads an oscillating
+tank as a peak of the same |Q| whose phase rises through f0, so the bench search can start
+there and tells the two branches apart by the phase. On silicon qc = 32 is not safe, since
+ff_cold reads Q 270 there (docs/records/codes.md), and the first Q trial of either search,
+qc = 64, oscillates at tt, ss_cold and ff_cold.
+
+Run O also runs steps 1 to 5 in AC on the transistors at each sign-off corner (trim.ctl with
+its first bank search at qc 0, then at the code found; docs/records/temperature.md). They land
+on the bench search's codes at every corner and target but one: for Q = 30 at ff_cold they end
+on fc 24 with qc 8, Q 30.58, where the bench search ends on qc 7, Q 29.26. In AC an oscillating
+trial leaves no ring, so the wait in step 3 was not run.
 
 ### Trimmed codes
 
@@ -177,7 +185,7 @@ The runs behind the figures:
 | M | `signoff sim signoff/qbpf.toml model` | the filter trimmed at each corner at 1.2 V, each block alone at those codes, and the Python model built from them |
 | L | `make layout` | the drawn core in build/gds |
 | T | `make record-temperature`, which runs `signoff sim docs/records/records.toml temperature --corner tt_typ,ss_wcs,ff_bcs -j 2` | the whole filter at tt, ss and ff with the sign-off's passives, core extracted, 1.2 V, trimmed at 27, -40 and 85 C and held over -40 to 85 C (docs/records/temperature.md) |
-| O | `make record-temperature`, which also runs `signoff sim docs/records/records.toml onset --corner tt,ss_cold,ss_hot,ff_cold -j 2` | the whole filter at the four sign-off corners, core extracted, 1.2 V: trims to Q = 30 and 80, Q at qc 0, onset codes |
+| O | `make record-temperature`, which also runs `signoff sim docs/records/records.toml onset --corner tt,ss_cold,ss_hot,ff_cold -j 2` | the whole filter at the four sign-off corners, core extracted, 1.2 V: trims to Q = 30 and 80 by the bench search and from the reset code, Q at qc 0, onset codes |
 
 Sources: "schematic, core extracted" is the whole filter in ngspice with neg_gm, tail_dac and
 cap_bank as their extraction (capacitance only), gm_in, buffer and bias as schematics with
@@ -220,8 +228,8 @@ and SIGNOFF PASS for each drawn block, with DRC clean and LVS matched on all thr
 
 Not shown by any run:
 
-- The safe trimming procedure from the reset code, end to end on the transistors, and the ring
-  after an oscillating trial (see Trimming). The benches trim with benches/trim.ctl in AC.
+- The ring after an oscillating trial and the wait for it (see Trimming). The procedure from
+  the reset code ran in AC only (run O), and the benches trim with benches/trim.ctl.
 - Codes held across temperature at the crossings' pairs of process and passives, and between
   the 5 C points of run T.
 - gm_in, buffer and bias as layout, and the inductor as a drawn device. Their wire loads are

@@ -95,6 +95,13 @@ starts from the reset code qc = 0 (Q 13.1 to 21.9), finds fc there and raises Q 
 oscillating trial counting as too high; the onset codes and the re-trim rule (5 C) come from
 `make record-temperature`, and benches/trim.ctl stays as the small-signal reference.
 
+**Bank code found at the reset code one step off.** Run in AC from the reset code, the search
+for Q = 80 at ff_cold found fc 24 at qc 0, the Q code 24 there, and then fc 23 at qc 24, where
+that Q code reads Q 89.03. Cause: the pair's capacitance moves f0 with the Q code, so the bank
+code nearest 2.442 GHz at qc 0 is not the final one, and Q at a fixed code moves by about 12%
+a bank step at Q 80 there. Fix: the procedure runs the bank and Q searches a second time from
+the Q code found (qc 23, Q 80.74).
+
 **Held row echoed the onset search's last trial.** The first temperature deck printed the held
 codes' row after the onset search, whose trials had overwritten the trial's results, so at tt
 the codes trimmed at 27 C read Q -2235 at 27 C. Fix: the held trial's results are copied before

@@ -4,15 +4,15 @@ Written by `benches/records/gather.py` from the runs of `make record-temperature
 
 At each process the whole filter is trimmed to Q = 30 by the benches' trim (benches/trim.ctl) at 27, -40 and 85 C, and each trim's codes are held while the temperature moves from -40 to 85 C in 5 C steps, with 27 C added (benches/records/temperature.sp). At each hold temperature the record reads the held codes as one trial of the trim (benches/records/trial.ctl, the trim's own lines: f0 at the peak, Q as f0 over the half-power width, and the tank stable where the output's phase falls through f0) and Iref. At -40, -15, 10, 27, 50 and 85 C it also finds the onset code at the held bank code: the lowest Q code whose tank oscillates (phase rising through f0), by bisection between the held code and the ends of the Q code's range in at most 8 trials (benches/records/onset.ctl); a trial without half-power points would count as oscillating. The margin is the onset code less the held code. A row holds where Q is within 27 to 33 on a stable tank.
 
-The corners pair process and passives as the sign-off does: tt with typical passives (tt_typ), ss with wcs (ss_wcs), ff with bcs (ff_bcs), at 1.2 V. Their header sets 27 C and the deck moves the temperature itself with `option temp` before each trim and each hold. The record fails unless Iref at option temp 27 C equals Iref at the header's 27 C (within 1e-4) and moves between -40 and 85 C, and unless the held Q at a trim's own temperature equals the trim's. Run once at tt against a header at 85 C, option temp 85 gave the same Iref (20.4578 uA) and the same response peak to 6 digits as the header.
+The corners pair process and passives as the sign-off does: tt with typical passives (tt_typ), ss with wcs (ss_wcs), ff with bcs (ff_bcs), at 1.2 V. Their header sets 27 C and the deck moves the temperature itself with `option temp` before each trim and each hold. The record fails unless Iref at option temp 27 C equals Iref at the header's 27 C (within 1e-4) and moves between -40 and 85 C, and unless the held Q at a trim's own temperature equals the trim's. The cross-check below holds the trims that option temp makes at -40, 27 and 85 C to those of the onset run, whose header sets the sign-off corner's temperature; a difference fails the record.
 
-The onset table below comes from a second run at the four sign-off corners with their own temperatures (benches/records/onset.sp): the trim to Q = 30 and to Q = 80, Q at the reset code qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code. At the temperatures of the sign-off corners the temperature run's onset codes equal these.
+The onset table below comes from a second run at the four sign-off corners with their own temperatures (benches/records/onset.sp): the trim to Q = 30 and to Q = 80, Q at the reset code qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code.
 
 Failures met: the first deck echoed each held row after the onset search, whose trials had overwritten the held trial's results (at tt the codes trimmed at 27 C read Q -2235 at 27 C). Fix: the held trial's results are kept before the search, and the record fails unless the held Q at a trim's own temperature equals the trim's. The rows first went to the deck's log, where ngspice's notes on stderr broke some of them. Fix: they are echoed into temperature_rows.txt and onset_rows.txt.
 
 Commands: `signoff sim docs/records/records.toml temperature --corner tt_typ,ss_wcs,ff_bcs -j 2 --out build/records/temperature` and `signoff sim docs/records/records.toml onset --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/records/onset`. docs/records/records.toml includes signoff/qbpf.toml, so the cells and extraction are the sign-off's. Transistors: the whole filter's AC, as the trim measures it. The netlist: extracted layout (capacitance only) of cap_bank, neg_gm, tail_dac; schematic of gm_in, buffer, bias, with the top level's marked wire loads.
 
-Minutes a corner, as the records timed themselves: temperature tt_typ 4.8, ss_wcs 4.7, ff_bcs 4.5; onset tt 0.7, ss_cold 0.7, ss_hot 0.5, ff_cold 1.0.
+Minutes a corner, as the records timed themselves: temperature tt_typ 4.5, ss_wcs 4.8, ff_bcs 4.7; onset tt 1.7, ss_cold 1.7, ss_hot 1.4, ff_cold 2.3.
 
 ![Q and the onset margin against temperature, codes held](../plots/temperature.png)
 
@@ -51,6 +51,32 @@ Trimmed at each corner's own temperature, 1.2 V. The margin is the onset code le
 | ss_cold | 21.69 | 6 / 8 | 29.61 | 44 | 36 | 6 / 29 | 78.50 | 44 | 15 |
 | ss_hot | 13.12 | 6 / 46 | 29.93 | 100 | 54 | 6 / 79 | 81.78 | 100 | 21 |
 | ff_cold | 21.29 | 24 / 7 | 29.26 | 36 | 29 | 23 / 23 | 80.74 | 35 | 12 |
+
+## Trim from the reset code
+
+The same trims as the datasheet's procedure for silicon runs them: trim.ctl with trim_from_code set, its first bank search at the reset code qc = 0, then once more with the first bank search at the Q code that the first pass found. Beside them, the benches' search, whose first bank search runs at qc = 32. In AC an oscillating trial leaves no ring, so the wait after one is not part of this run.
+
+| corner | target Q | bench search: fc / qc | Q | first pass from qc 0: fc / qc | Q | second pass: fc / qc | Q | second pass on the bench's codes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 30 | 14 / 24 | 30.33 | 14 / 24 | 30.33 | 14 / 24 | 30.33 | yes |
+| tt | 80 | 14 / 48 | 80.28 | 14 / 48 | 80.28 | 14 / 48 | 80.28 | yes |
+| ss_cold | 30 | 6 / 8 | 29.61 | 6 / 8 | 29.61 | 6 / 8 | 29.61 | yes |
+| ss_cold | 80 | 6 / 29 | 78.50 | 6 / 29 | 78.50 | 6 / 29 | 78.50 | yes |
+| ss_hot | 30 | 6 / 46 | 29.93 | 6 / 46 | 29.93 | 6 / 46 | 29.93 | yes |
+| ss_hot | 80 | 6 / 79 | 81.78 | 6 / 79 | 81.78 | 6 / 79 | 81.78 | yes |
+| ff_cold | 30 | 24 / 7 | 29.26 | 24 / 8 | 30.58 | 24 / 8 | 30.58 | no |
+| ff_cold | 80 | 23 / 23 | 80.74 | 23 / 24 | 89.03 | 23 / 23 | 80.74 | yes |
+
+## Cross-check of the temperature
+
+The Q = 30 trim at each sign-off corner's temperature: option temp in the temperature run against the corner's header in the onset run.
+
+| sign-off corner | temperature run | fc / qc, option temp | fc / qc, header | Q, option temp | Q, header | onset, option temp | onset, header | agree |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt_typ at 27 C | 14 / 24 | 14 / 24 | 30.3331 | 30.3331 | 64 | 64 | yes |
+| ss_cold | ss_wcs at -40 C | 6 / 8 | 6 / 8 | 29.6136 | 29.6136 | 44 | 44 | yes |
+| ss_hot | ss_wcs at 85 C | 6 / 46 | 6 / 46 | 29.9252 | 29.9252 | 100 | 100 | yes |
+| ff_cold | ff_bcs at -40 C | 24 / 7 | 24 / 7 | 29.2551 | 29.2551 | 36 | 36 | yes |
 
 ## Onset code over temperature
 
