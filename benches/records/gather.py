@@ -654,7 +654,8 @@ def temperature_record(run, onset_run, docs, plots):
             "header sets the sign-off corner's temperature; a difference fails the record.", "",
             "The onset table below comes from a second run at the four sign-off corners with their own "
             "temperatures (benches/records/onset.sp): the trim to Q = 30 and to Q = 80, Q at the reset code "
-            "qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code.", "",
+            "qc = 0 at the Q = 30 bank code, the onset code above each trimmed code at its bank code, and the "
+            "same trims run from the reset code in two passes as the datasheet's procedure for silicon.", "",
             "Failures met: the first deck echoed each held row after the onset search, whose trials had "
             "overwritten the held trial's results (at tt the codes trimmed at 27 C read Q -2235 at 27 C). "
             "Fix: the held trial's results are kept before the search, and the record fails unless the held "

@@ -6,7 +6,7 @@ At each process the whole filter is trimmed to Q = 30 by the benches' trim (benc
 
 The corners pair process and passives as the sign-off does: tt with typical passives (tt_typ), ss with wcs (ss_wcs), ff with bcs (ff_bcs), at 1.2 V. Their header sets 27 C and the deck moves the temperature itself with `option temp` before each trim and each hold. The record fails unless Iref at option temp 27 C equals Iref at the header's 27 C (within 1e-4) and moves between -40 and 85 C, and unless the held Q at a trim's own temperature equals the trim's. The cross-check below holds the trims that option temp makes at -40, 27 and 85 C to those of the onset run, whose header sets the sign-off corner's temperature; a difference fails the record.
 
-The onset table below comes from a second run at the four sign-off corners with their own temperatures (benches/records/onset.sp): the trim to Q = 30 and to Q = 80, Q at the reset code qc = 0 at the Q = 30 bank code, and the onset code above each trimmed code at its bank code.
+The onset table below comes from a second run at the four sign-off corners with their own temperatures (benches/records/onset.sp): the trim to Q = 30 and to Q = 80, Q at the reset code qc = 0 at the Q = 30 bank code, the onset code above each trimmed code at its bank code, and the same trims run from the reset code in two passes as the datasheet's procedure for silicon.
 
 Failures met: the first deck echoed each held row after the onset search, whose trials had overwritten the held trial's results (at tt the codes trimmed at 27 C read Q -2235 at 27 C). Fix: the held trial's results are kept before the search, and the record fails unless the held Q at a trim's own temperature equals the trim's. The rows first went to the deck's log, where ngspice's notes on stderr broke some of them. Fix: they are echoed into temperature_rows.txt and onset_rows.txt.
 
