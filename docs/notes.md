@@ -92,6 +92,35 @@ ring itself. Fix: each window's ring amplitude comes from a least-squares fit of
 quadratic drift together (tones.ring_amplitude). `signoff sim signoff/qbpf.toml step --corner
 ss_hot --at vdd=1.14`: decay_db 89.52 dB, with q_decay 29.72 from the 10 ns window.
 
+## Trim and temperature
+
+**Published trim unsafe on silicon (design review DR15).** The datasheet gave the benches'
+search as the trim: the bank search at qc 32, where ff_cold reads Q 270, and the Q search from
+its MSB at qc 64, which oscillates at tt, ss_cold and ff_cold. It also told integrators nothing
+about temperature, and codes trimmed hot oscillate when the part cools (ss, qc 46 trimmed at
+85 C, oscillates at -35 C and below). Cause: in AC an oscillating tank still reads a peak, and
+the search judges it by its phase, which silicon cannot show. Fix: the datasheet's procedure
+starts from the reset code qc = 0 (Q 13.1 to 21.9), finds fc there and raises Q from below, an
+oscillating trial counting as too high; the onset codes and the re-trim rule (5 C) come from
+`make record-temperature`, and benches/trim.ctl stays as the small-signal reference.
+
+**Bank code found at the reset code one step off.** Run in AC from the reset code, the search
+for Q = 80 at ff_cold found fc 24 at qc 0, the Q code 24 there, and then fc 23 at qc 24, where
+that Q code reads Q 89.03. Cause: the pair's capacitance moves f0 with the Q code, so the bank
+code nearest 2.442 GHz at qc 0 is not the final one, and Q at a fixed code moves by about 12%
+a bank step at Q 80 there. Fix: the procedure runs the bank and Q searches a second time from
+the Q code found (qc 23, Q 80.74).
+
+**Held row echoed the onset search's last trial.** The first temperature deck printed the held
+codes' row after the onset search, whose trials had overwritten the trial's results, so at tt
+the codes trimmed at 27 C read Q -2235 at 27 C. Fix: the held trial's results are copied before
+the search, and the record fails unless the held Q at a trim's own temperature equals the
+trim's.
+
+**Rows broken by ngspice's notes.** The deck's echoed rows went to its log, where ngspice's
+"Starting dynamic gmin stepping" notes, written to stderr, landed in the middle of some rows,
+and the record refused the run. Fix: the rows are echoed into a file of their own.
+
 ## Linearity
 
 **Which block sets IM3.** The pair's third-order current lands in the band and sees the enhanced
