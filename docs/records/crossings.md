@@ -51,16 +51,17 @@ level the trimmed filter reaches at Q = 30.
 
 ## Findings
 
-No block stopped working and no row missed, so no crossing became a sign-off corner. Two
-budgets of the architecture are passed at a crossing, both with every row still met:
+No block stopped working, and no row of the ac bench missed (the only filter bench run here),
+so no crossing became a sign-off corner. Two budgets of the architecture are passed at a
+crossing:
 
 - Iref is 15.9% high at ff_hot_bcs against the +/-15% budget. The DAC's range and gm_in are
   sized for Iref within +/-20%, and the filter trims to Q 30.15 there. This stands in
   signoff/pending.
 - At ss_hot_bcs the DAC mirror has 40 mV over its Vdsat when its tail is held at 0.41 V. The
-  architecture's 50 mV rule is stated at ss_cold, 1.14 V, where the same record gives 84 mV and
-  the sizing procedure 103 mV at the Q = 80 code; the trimmed filter holds its tail well above
-  0.41 V at Q = 30. It is recorded here, not listed.
+  headroom record (docs/records/headroom.md, `make headroom`) measures it in the trimmed filter
+  at 1.14 V: 42 to 44 mV, with gm_in's sink and the vcmi output further under the 50 mV rule
+  there. These stand in signoff/pending.
 
 The first run of these crossings, on the first-cut filter before the pair was resized for
-linearity and the core drawn, also met every row, with Iref from -2.6% to +18.3% of tt.
+linearity and the core drawn, also met every row of the ac bench, with Iref from -2.6% to +18.3% of tt.
