@@ -13,29 +13,44 @@ TIE_H = 0.5           # tie active height: contacts 0.16 with 0.07 Activ enclosu
 GATE_ZONE = 0.7       # between a switch's halves: poly bar 0.1..0.6 (Gat.d 0.07), contacts
                       # 0.27..0.43 (Cnt.e 0.14), Metal1 pad 0.2..0.5 (M1.b 0.18 to strips)
 SPINE_IN = 1.7        # inner edge of the Metal1 spines: poly bar (to wf/2 + 0.45) and 0.25
-SPINE_W = 0.3         # Metal1 spine: a Via1 0.19 with 0.055 enclosure
-PILLAR_V = SPINE_IN + SPINE_W / 2   # Via1-Via4 of the pillars, on the spine
-PILLAR_TV = 2.4       # TopVia1 of the pillars, out from the spine: the a and b straps 3.5 apart
-PILLAR_PITCH = 2.0    # pillars along a strap; sparse, to keep Metal2-Metal5 off the a and b nodes
-STRAP_W = 1.64        # TopMetal1 strap (TM1.a) over the pillars' TopVia1 (TV1.d 0.42)
+# via bar from each spine to its strap: Via1-Via4 arrays STACK_COLUMNS wide along the whole
+# spine, Metal1-Metal5 over them, STRAP_TV TopVia1 columns under the strap; a side's path comes
+# to 1.7 ohm for bit 0 down to 0.15 ohm for bit 4, 3.9% to 9.8% of Ron for both sides with the
+# bridge (docs/layout.md, cap_bank, Series paths)
+STACK_COLUMNS = 4     # Via1-Via4 columns: the added resistance of a switch path under 10% of Ron
+STACK_CUTS = 0.19 + (STACK_COLUMNS - 1) * 0.48   # width of the cut columns (V1.a 0.19, V1.b1 0.29)
+SPINE_W = STACK_CUTS + 0.12  # Metal1 spine and the bar's metals: 0.055 enclosure each side
+PILLAR_TV = 2.4       # first TopVia1 column, on the bar's Metal5: the a and b straps 3.5 apart
+STRAP_TV = 2          # TopVia1 columns under each strap (TV1.a, TV1.b 0.42)
+STRAP_W = 1.64 + (STRAP_TV - 1) * 0.84   # TopMetal1 strap (TM1.a) over them (TV1.d 0.42)
 STRAP_TRIM = 0.3      # straps stop short of the spine ends: 1.74 apart between bits (TM1.b 1.64)
 PAD_X = 1.45          # half width of the gate pads: 0.25 inside the spines
 TIE_X = 1.3           # half width of the ties between bits
-MIM_IN = 5.5          # MIM inner edge: 2.09 from the straps (TM1.b 1.64, MIM.e 0.6)
+MIM_IN = 6.0          # MIM inner edge: 1.75 from the straps (TM1.b 1.64 to the top plate)
 MIM_GAP = 1.7         # between MIMs one above another: plates 1.66 apart (TM1.b 1.64)
-RAIL_W = 2.0          # tp and tn rails, TopMetal1
+RAIL_TV = 3           # TopVia1 columns from each bit's bottom plate to its TopMetal1 tab
+RAIL_W = 5.0          # tp and tn rails, TopMetal1: their length carries the bits' current to the port
 BRIDGE = 2.0          # TopMetal1 bridge from a top plate to its strap (TM1.a 1.64)
 RAIL_GAP = 1.8        # MIM edge to rail: plate 1.78 from it (TM1.b)
-FIX_GAP = 4.0         # between the fixed MIMs: their crossed tabs and pads fit in it
+FIX_GAP = 8.4         # between the fixed MIMs: their crossed tabs over four TopVia1 columns
+CROSS_TM1 = 3.0       # a crossed pad to the other top plate (TM1.b 1.64): tp to tn coupling
+CROSS_M5 = 1.5        # a crossed tab to the other bottom plate (M5.b 0.21): the same
+FIX_NECK = 3.5        # a fixed top plate's bridge where it crosses its own bottom plate's rim
 ROW = 1.4             # resistor pitch: EXTBlock 0.9 wide, 0.5 apart (EXT.b 0.31)
 RES_IN = 1.8          # resistors start 1.8 from the axis: the Metal2 slots pass between
 VSS_X = 40.0          # half length of the vss bus
 LINE = 0.2            # Metal2 and Metal3 lines (M2.a, M3.a)
 SLOT_PITCH = 0.41     # Metal2 slots over the switches (M2.b 0.21): vss on the axis, gates about it
-SLOT_MAX = 1.3        # outermost slot centre: 0.3 clear of the pillars' Metal2 at 1.705
+SLOT_MAX = 1.3        # outermost slot centre: 0.3 clear of the via bars' Metal2 at 1.7
 # Metal3 channels beside each spine, bit 0 nearest: 1.2 pitch, since Metal3 lines couple
 # 0.15 fF/um at 0.3 apart and 0.04 fF/um at 1.0 (the extraction's sidewall rule)
 CHANNEL0, CHANNEL_PITCH = 2.7, 1.2
+
+# the rc extraction's typical values for this kit (Magic): ohm a cut, ohm a square
+VIA_OHM = 9.0         # Via1 to Via4
+TOPVIA1_OHM = 2.2
+CONT_OHM = 17.0       # diffusion contact, inside the switch PCell
+SHEET_OHM = {"Metal1": 0.110, "Metal5": 0.088, "TopMetal1": 0.018}
 
 
 def slot(name):
@@ -78,15 +93,22 @@ def via(cell, x, y, low, high, h=0.45):
     via_stack(cell, x - 0.095, y - h / 2, x + 0.095, y + h / 2, low, high)
 
 
-def pillar(cell, side, y):
-    """Spine to strap at height y: Via1-Via4 on the spine, a Metal5 step out, TopVia1 under the strap."""
-    xv, xt = side * PILLAR_V, side * PILLAR_TV
-    for cut in kit.CUTS[:4]:
-        rect(cell, cut.layer, xv - 0.095, y - 0.095, xv + 0.095, y + 0.095)
-    for metal in ("Metal2", "Metal3", "Metal4"):       # 0.29 x 0.55: M2-M4.d 0.144 um2
-        rect(cell, metal, xv - 0.145, y - 0.275, xv + 0.145, y + 0.275)
-    rect(cell, "Metal5", xv - side * 0.145, y - 0.31, xt + side * 0.31, y + 0.31)
-    rect(cell, "TopVia1", xt - 0.21, y - 0.21, xt + 0.21, y + 0.21)
+def via_bar(cell, side, y0, y1):
+    """Spine to Metal5 along y0..y1: a Via1-Via4 array at every level; returns the cuts a level."""
+    x0, x1 = sorted((side * (SPINE_IN + 0.055), side * (SPINE_IN + SPINE_W - 0.055)))
+    # the box 1 nm short of a whole row, so that no row count rests on a rounding
+    counts = [kit.cut_array(cell, cut, x0, y0 + 0.055, x1, y1 - 0.056) for cut in kit.CUTS[:4]]
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        rect(cell, metal, x0 - 0.055, y0, x1 + 0.055, y1)
+    # Metal5 out over the strap's TopVia1 columns
+    tv_out = side * (PILLAR_TV + (STRAP_TV - 1) * 0.84 + 0.21 + 0.1)
+    rect(cell, "Metal5", side * SPINE_IN, y0, tv_out, y1)
+    return counts
+
+
+def series(counts, via_ohm):
+    """Resistance of cut arrays in series, each level's cuts in parallel."""
+    return sum(via_ohm / n for n in counts)
 
 
 def devices():
@@ -121,8 +143,10 @@ def devices():
     return bits, fixed[0].params
 
 
-def draw(library):
+def draw(library, paths=None):
+    """The bank's top cell; paths, a dict if given, receives each path's cuts and series resistance."""
     bits, fixed = devices()
+    paths = {} if paths is None else paths
     top = gdstk.Cell("cap_bank")
 
     # the kit's PCells, one per distinct size
@@ -193,12 +217,18 @@ def draw(library):
             rect(top, "Cont", cx - 0.08, y_gz + 0.27, cx + 0.08, y_gz + 0.43)
         rect(top, "Metal1", -PAD_X, y_gz + 0.2, PAD_X, y_gz + 0.5)
         slot_via(top, slot(f"g{k}"), y_gz + 0.35)
-        # spines: Metal1 along the whole switch; pillars up to the strap are added with the MIMs
+        # spines: Metal1 along the whole switch, a via bar up to Metal5 on each
         sp0 = y_h1 + strips[0][0]
         sp1 = y_h0 + strips[-1][2]
         for side in (-1, 1):
             rect(top, "Metal1", side * SPINE_IN, sp0, side * (SPINE_IN + SPINE_W), sp1)
-        column.append({"k": k, "gz": y_gz, "sp0": sp0, "sp1": sp1,
+            bar = via_bar(top, side, sp0, sp1)
+        # a side's strips (a on the left, b on the right) and their contacts, all in parallel
+        n_strips = len(strips)            # each half gives half its strips to a and half to b
+        stub = (SPINE_IN + 0.05 - (half - 0.1)) / (strips[0][2] - strips[0][0])
+        contacts = len(kit.shapes(sw, "Cont")) // len(strips)
+        column.append({"k": k, "gz": y_gz, "sp0": sp0, "sp1": sp1, "bar": bar, "strips": n_strips,
+                       "stub_squares": stub, "contacts": contacts,
                        "strap": (sp0 + STRAP_TRIM, sp1 - STRAP_TRIM)})
         # tie above the bit
         y_tie = y_top + TIE_GAP
@@ -235,22 +265,37 @@ def draw(library):
             # top plate bridged to the strap, 2 um wide at the middle of their overlap
             bm = kit.snap((b0 + b1) / 2)
             rect(top, "TopMetal1", side * (x_in + inset + 0.5), bm - BRIDGE / 2, side * PILLAR_TV, bm + BRIDGE / 2)
-            # bottom plate out to the rail on a short Metal5 tab, one TopVia1 under the rail
-            ym = (y0 + y1) / 2
-            vx = side * (rail_x + RAIL_W / 2)
-            rect(top, "Metal5", side * (x_in + w + 0.5), ym - 0.5, vx + side * 0.31, ym + 0.5)
-            via_stack(top, vx - 0.21, ym - 0.21, vx + 0.21, ym + 0.21, "Metal5", "TopMetal1")
-    # straps, reaching each bridge, and pillars from the spine up to them
+            # bottom plate out on a Metal5 tab as tall as the plate to a TopVia1 array of
+            # RAIL_TV columns 1.64 beyond the top plate (TM1.b), or under the rail where that is
+            # nearer, and a TopMetal1 tab on to the rail; the TopMetal1 tabs stand MIM_GAP apart,
+            # as the MIMs (TM1.b 1.64). Metal5 goes no further than the cuts: it loads tp.
+            ax0 = min(x_in + w - inset + 1.64 + 0.42 + 0.01, rail_x + 0.42)
+            ax1 = min(ax0 + RAIL_TV * 0.84 - 0.42 + 0.01, rail_x + RAIL_W - 0.42)
+            cx0, cx1 = sorted((side * ax0, side * ax1))
+            rect(top, "Metal5", side * (x_in + w + 0.5), y0 - 0.6, side * (ax1 + 0.1), y1 + 0.6)
+            rail_cuts = kit.cut_array(top, kit.CUTS[4], cx0, y0 + 0.42, cx1, y1 - 0.42)
+            rect(top, "TopMetal1", side * (ax0 - 0.42), y0, side * rail_x, y1)
+        # the MIM's series path: Metal5 from the plate's edge to the first cuts, the cuts, the
+        # bridge to the strap; the TopMetal1 tab runs beside the Metal5 one, left out
+        tab = (ax0 + 0.21 - (x_in + w + 0.6)) / (h + 1.2)
+        bridge = (x_in + inset + 0.5 - PILLAR_TV) / BRIDGE
+        paths[f"mim{k}"] = {"rail_cuts": rail_cuts,
+                            "ohm": TOPVIA1_OHM / rail_cuts + SHEET_OHM["Metal5"] * tab + SHEET_OHM["TopMetal1"] * bridge}
+    # straps, reaching each bridge, over a TopVia1 column along the via bar
     for row, (k, y0, y1, b0, b1) in zip(column, mims):
         s0, s1 = min(row["strap"][0], b0), max(row["strap"][1], b1)
-        t0, t1 = max(s0, row["sp0"]) + 0.63, min(s1, row["sp1"]) - 0.63
-        n = int((t1 - t0) // PILLAR_PITCH) + 1
-        ys = [kit.snap((t0 + t1) / 2 + (i - (n - 1) / 2) * PILLAR_PITCH) for i in range(n)]
-        row["pillars"] = ys
+        t0, t1 = max(s0, row["sp0"]) + 0.42, min(s1, row["sp1"]) - 0.421
         for side in (-1, 1):
             rect(top, "TopMetal1", side * (PILLAR_TV - 0.63), s0, side * (PILLAR_TV - 0.63 + STRAP_W), s1)
-            for yp in ys:
-                pillar(top, side, yp)
+            tv0, tv1 = sorted((side * (PILLAR_TV - 0.215), side * (PILLAR_TV + (STRAP_TV - 1) * 0.84 + 0.215)))
+            strap_cuts = kit.cut_array(top, kit.CUTS[4], tv0, t0, tv1, t1)
+        # a side of the switch path, strap to diffusion, every cut and strip in parallel along the
+        # switch; the strap's own spread (TopMetal1, under 0.03 ohm) is left out
+        a_strips = row["strips"]
+        wiring = series(row["bar"], VIA_OHM) + TOPVIA1_OHM / strap_cuts
+        pcell = (SHEET_OHM["Metal1"] * row["stub_squares"] + CONT_OHM / row["contacts"]) / a_strips
+        paths[f"switch{k}"] = {"bar_cuts": row["bar"], "strap_cuts": strap_cuts, "strips": a_strips,
+                               "contacts": row["contacts"], "wiring_ohm": wiring, "pcell_ohm": pcell}
 
     # ---- the fixed pair above the column: xcf1 (top plate tp) left, xcf2 (top plate tn) right ----
     fw, fh, finset = mim_of("cb_fix")
@@ -259,25 +304,40 @@ def draw(library):
     place(top, cells["cb_fix"], -(g + fw), yf)
     place(top, cells["cb_fix"], g, yf)
     for side in (-1, 1):
-        # each top plate to its own rail on a narrow bridge: xcf1 to tp (left), xcf2 to tn (right);
-        # where it crosses its own bottom plate's rim it couples tp to tn
-        rect(top, "TopMetal1", side * (g + fw - finset - 0.5), yf + fh / 2 - 1.0, side * (rail_x + RAIL_W), yf + fh / 2 + 1.0)
+        # each top plate to its own rail on a bridge as tall as the plate: xcf1 to tp (left), xcf2
+        # to tn (right); the whole fixed pair's current runs in it, about 250 uS a side an ohm.
+        # It crosses its own bottom plate's rim (tp to tn) on a neck FIX_NECK tall
+        rect(top, "TopMetal1", side * (g + fw - finset - 0.5), yf + fh / 2 - FIX_NECK / 2,
+             side * (g + fw + 4.0), yf + fh / 2 + FIX_NECK / 2)
+        rect(top, "TopMetal1", side * (g + fw + 4.0), yf + finset, side * (rail_x + RAIL_W), yf + fh - finset)
     # crossed tabs: xcf1's bottom plate (tn) across the gap at the top into xcf2's top plate,
-    # xcf2's bottom plate (tp) across at the bottom into xcf1's; a half turn maps one on the other
+    # xcf2's bottom plate (tp) across at the bottom into xcf1's; a half turn maps one on the other.
+    # Each tab is a half plate tall, over a TopVia1 array under its pad.
     for side in (-1, 1):
-        pad_in = -side * (g - 0.02 - 1.7)           # pad edge 1.7 from the other plate's edge
-        via_in = pad_in + side * 0.42
-        via_out = via_in + side * 0.42
-        yv = yf + fh - 1.2 if side > 0 else yf + 1.2
+        pad_in = -side * (g + finset - CROSS_TM1)
+        tab_out = side * (g - 0.6 - CROSS_M5)
         own_rim = -side * (g - 0.6 + 0.2)           # inside the bottom plate's rim
-        rect(top, "Metal5", own_rim, yv - 0.4, via_out + side * 0.1, yv + 0.4)
-        via_stack(top, min(via_in, via_out), yv - 0.21, max(via_in, via_out), yv + 0.21, "Metal5", "TopMetal1")
-        rect(top, "TopMetal1", pad_in, yv - 0.82, side * (g + finset + 0.5), yv + 0.82)
-    rail_y0 = mims[0][1] + (mims[0][2] - mims[0][1]) / 2 - 1.5
+        # pads 1.64 apart at the middle (TM1.b), inside the plate's height at the ends
+        if side > 0:
+            c0, c1 = yf + fh / 2 + 0.82 + 0.42, yf + fh - 0.42
+        else:
+            c0, c1 = yf + 0.42, yf + fh / 2 - 0.82 - 0.42
+        rect(top, "Metal5", own_rim, c0 - 0.1, tab_out, c1 + 0.1)
+        cx0, cx1 = sorted((pad_in + side * 0.42, tab_out - side * 0.1))
+        cross_cuts = kit.cut_array(top, kit.CUTS[4], cx0, c0, cx1, c1)
+        rect(top, "TopMetal1", pad_in, c0 - 0.42, side * (g + finset + 0.5), c1 + 0.42)
+    # a fixed MIM's series path: its bridge, the crossing's tab and cuts, the other's bridge
+    fix_bridge = (finset + 4.0) / FIX_NECK + (rail_x + RAIL_W / 2 - (g + fw + 4.0)) / (fh - 2 * finset)
+    cross_tab = ((cx0 + cx1) / 2 * side + g - 0.6) / (c1 - c0 + 0.2)   # plate edge to the cuts' centre
+    paths["fixed"] = {"cross_cuts": cross_cuts,
+                      "ohm": TOPVIA1_OHM / cross_cuts + SHEET_OHM["Metal5"] * cross_tab
+                      + 2 * SHEET_OHM["TopMetal1"] * fix_bridge}
+    rail_y0 = mims[0][1] - 1.0
     rail_y1 = yf + fh + 0.6
     for side, name in ((-1, "tp"), (1, "tn")):
         rect(top, "TopMetal1", side * rail_x, rail_y0, side * (rail_x + RAIL_W), rail_y1)
-        label(top, "TopMetal1", name, side * (rail_x + RAIL_W / 2), rail_y1 - 1.0)
+        # the port where the fixed pair's bridge meets the rail: the most current runs there
+        label(top, "TopMetal1", name, side * (rail_x + RAIL_W / 2), yf + fh / 2)
 
     # ---- resistor rows: gate resistors first, then each bias resistor folded in two rows ----
     # A bias resistor is two series rppd of l/2 (LVS merges series resistors) joined at the far
@@ -304,9 +364,9 @@ def draw(library):
     for row in column:
         k = row["k"]
         cx = CHANNEL0 + CHANNEL_PITCH * k
-        jy = row["pillars"][0]
+        jy = row["sp0"] + 0.3
         for side in (-1, 1):
-            hline(top, "Metal3", jy, side * (PILLAR_V - 0.1), side * (cx + LINE / 2))
+            hline(top, "Metal3", jy, side * SPINE_IN, side * (cx + LINE / 2))
             line(top, "Metal3", side * cx, row_of[("bias", k)] - 0.15, jy + 0.15)
     # vss down the axis to the last row
     line(top, "Metal2", slot("vss"), bottom + 0.3, bus_y0 + 0.4)

@@ -71,8 +71,8 @@ PAIR_W_COUNT = 120
 BANK_BITS = 5
 BANK_SPAN = 0.07       # +/- f0 at tt
 BANK_SPAN_MARGIN = 0.02
-BANK_LOSS_TARGET = 0.055  # share of the tank's loss at the f0 code: the worst code stays in the 10%
-                         # budget, and the switches small enough for C_par
+BANK_LOSS_TARGET = 0.068  # share of the tank's loss at the f0 code, the drawn paths counted: the widest
+                         # switches that keep C_par (445 fF) under its 450 fF budget
 BANK_LOSS_BUDGET = 0.10
 BANK_STEP_MAX = 15e6
 SPARE_CODES = 4        # bank codes beyond the corners' f0 codes at each end
@@ -81,6 +81,8 @@ SWITCH_W_STEP = 0.1
 SWITCH_W_COUNT = 200
 R_BIAS = 40e3          # inner node to vss
 R_GATE = 20e3          # switch gate to its code pin
+FIXED_ASPECT = 3.0     # fixed MIMs three times as long as wide: each one's crossed tab runs along
+                       # half a long side, 0.13 ohm extracted against 0.19 for a square
 
 # budgets
 C_PAR_MAX = 0.45e-12
@@ -88,10 +90,29 @@ DRAWN_OVER_MAX = 40e-15  # the drawn core's extraction over the wire loads it re
 
 # the drawn core on tp and tn, a side, from its extraction at tt (signoff run signoff/NAME.toml, pex)
 DRAWN_PAIR_C = 17.9e-15    # neg_gm: straps and drawn drain junctions over the schematic (c_side_ff, 60.8 against 42.9 fF)
-DRAWN_BANK_C = 27.1e-15    # cap_bank: tp and tn rails and plate tabs, 20.8 fF, and 3.17 fF tp to tn counted twice
+DRAWN_BANK_C = 37.4e-15    # cap_bank: tp and tn rails, tabs and fixed bridges, 24.4 fF, and 6.5 fF tp to tn counted twice
 REPLACED_C = 16.0e-15      # the marked loads these replaced: bank rail 10 fF, pair straps 5 fF, crossing 0.5 fF twice
-SWITCH_LAYOUT_C = 0.45e-15  # cap_bank: each inner node's drawn capacitance a um of switch width (strips, spine,
-                            # plate straps), fitted to the extraction's +67, +36 and 0 fF at codes 0, 15 and 31
+SWITCH_LAYOUT_C = 0.51e-15  # cap_bank: each inner node's drawn capacitance a um of switch width (strips, via
+                            # bars, plate straps), fitted to the extraction at code 0 (step bench, tt)
+DRAWN_PLATE_C = (1.0e-15, 1.4e-15, 2.3e-15, 3.0e-15, 5.2e-15)  # cap_bank: tp to each bit's inner node beside
+                            # its MIM (bridge and strap over the plate's rim), extracted at tt
+
+# the drawn bank's series paths (layout/cap_bank.py; docs/layout.md, cap_bank), with the rc
+# extraction's typical resistances for this kit
+VIA_OHM = 9.0           # Via1 to Via4, a cut
+TOPVIA1_OHM = 2.2       # a cut
+CONT_OHM = 17.0         # diffusion contact, a cut
+METAL1_OHM = 0.110      # a square
+FINGER_PITCH = 0.51     # sg13_lv_nmos fingers at L 0.13 um, with 0.30 um of ends a row
+BAR_COLUMNS, STRAP_COLUMNS = 4, 2   # Via1-Via4 and TopVia1 columns along each spine
+STRAP_OHM = 0.13        # a side's bridge, strap and plate spread: the extraction reads 0.12 to 0.19 ohm
+                        # over the cut counts, bit 0 to bit 4
+# each bit MIM's bottom plate to its port (tab, TopVia1 array, the rail up to the port), and
+# each fixed MIM's path between its ports (crossed tab and TopVia1 array, 0.13 ohm, and the
+# bridge that both fixed MIMs' currents share, 0.024 ohm counted twice), from the rc
+# extraction at tt (signoff run signoff/cap_bank.toml, pex)
+DRAWN_MIM_OHM = (0.52, 0.45, 0.36, 0.28, 0.18)
+DRAWN_FIXED_OHM = 0.20
 
 # two-tone test of the iip3 bench: tones f0 -/+ 10 MHz from a 100 ohm differential source
 TONE_OFFSET = 10e6
@@ -189,34 +210,63 @@ class Switch:
     ron: float         # channel, tp side to tn side, gate at vdd
     goff: float
     coff: float        # drain to ground, gate and source grounded, with the drawn inner node
+    path: float = 0.0  # the drawn path's resistance in series, both sides
+
+
+def switch_path_cuts(fingers, width):
+    """The drawing's counts along one side of a bit's switch: Via1-Via4 rows of its bar, TopVia1
+    rows under its strap, its strips and each strip's contacts, and a stub's Metal1 squares."""
+    half = fingers // 2
+    spine = 2.0 * (FINGER_PITCH * half + 0.30) + 0.70 - 0.14
+    finger = width / fingers
+    return {"bar_rows": int((spine - 0.301) / 0.41) + 1,
+            "strap_rows": int((spine - 1.861) / 0.84) + 1,
+            "strips": half + 1,
+            "contacts": int((finger - 0.30) / 0.34 + 1e-6) + 1,   # the PCell's: 0.16 um at 0.34 um or more
+            "stub_squares": (1.75 - (finger / 2.0 - 0.1)) / 0.16}
+
+
+def switch_path(fingers, width):
+    """The drawn path's resistance of a bit, tp side and tn side together (ohm): in series with
+    the channel, each side's Via1-Via4 bar (four levels of BAR_COLUMNS cuts a row), TopVia1
+    columns, and the PCell's strips and contacts, every row and strip in parallel."""
+    cuts = switch_path_cuts(fingers, width)
+    bar = 4 * VIA_OHM / (BAR_COLUMNS * cuts["bar_rows"])
+    strap = TOPVIA1_OHM / (STRAP_COLUMNS * cuts["strap_rows"])
+    pcell = (METAL1_OHM * cuts["stub_squares"] + CONT_OHM / cuts["contacts"]) / cuts["strips"]
+    return 2.0 * (bar + strap + pcell + STRAP_OHM)
 
 
 @functools.lru_cache(maxsize=None)
-def switch_at(table, width):
+def switch_at(table, width, fingers=None):
     return Switch(ron=1.0 / (table.value("gds_w", SWITCH_L, 0.0, VDD) * width),
                   goff=max(table.value("gds_w", SWITCH_L, 0.0, 0.0), 0.0) * width,
-                  coff=(table.value("cdd_w", SWITCH_L, 0.0, 0.0) + SWITCH_LAYOUT_C) * width)
+                  coff=(table.value("cdd_w", SWITCH_L, 0.0, 0.0) + SWITCH_LAYOUT_C) * width,
+                  path=switch_path(fingers, width) if fingers else 0.0)
 
 
-def bit_admittance(cb, switch, on, r_bias, c_end, frequency):
-    """tp - Cb - inner node - switch - inner node - Cb - tn, per side; the inner node has rppd to vss."""
+def bit_admittance(cb, switch, on, r_bias, c_end, frequency, r_mim=0.0, c_plate=0.0):
+    """tp - Cb - inner node - switch - inner node - Cb - tn, per side; the inner node has rppd to vss.
+    The drawn paths add in series: the switch's to its channel, r_mim (a MIM's to its port) to Cb;
+    c_plate, the drawn coupling from tp to the inner node, stands beside Cb."""
     w = tank.angular(frequency)
-    channel = tank.side_conductance(1.0 / switch.ron if on else switch.goff)
+    channel = tank.side_conductance(1.0 / (switch.ron + switch.path) if on else switch.goff)
     inner = channel + 1.0 / r_bias + 1j * w * (switch.coff + c_end)
-    return 1.0 / (MIM_R + 1.0 / (1j * w * cb) + 1.0 / inner)
+    return 1.0 / (MIM_R + r_mim + 1.0 / (1j * w * (cb + c_plate)) + 1.0 / inner)
 
 
-def fixed_admittance(side, corner_factor, frequency):
-    """The two antiparallel fixed MIMs bridging tp and tn, per side."""
-    capacitance = tank.side_capacitance(2.0 * mim_capacitance(side, corner_factor))
-    return 1.0 / (tank.side_resistance(MIM_R / 2.0) + 1.0 / (1j * tank.angular(frequency) * capacitance))
+def fixed_admittance(side, corner_factor, frequency, r_path=DRAWN_FIXED_OHM):
+    """The two antiparallel fixed MIMs bridging tp and tn, per side, each with its drawn path."""
+    capacitance = tank.side_capacitance(2.0 * mim_capacitance(side, corner_factor, FIXED_ASPECT))
+    r_series = tank.side_resistance((MIM_R + r_path) / 2.0)
+    return 1.0 / (r_series + 1.0 / (1j * tank.angular(frequency) * capacitance))
 
 
 @dataclass
 class Bank:
     switch_unit: float
     bits: list            # (mim side, switch width, fingers)
-    fixed_side: float     # MIM side of each of the two fixed capacitors
+    fixed_side: float     # MIM width of each of the two fixed capacitors, FIXED_ASPECT times as long
     r_bias_length: float
     r_gate_length: float
     delta_c: float
@@ -225,9 +275,10 @@ class Bank:
         total = fixed_admittance(self.fixed_side, corner.mim, frequency)
         r_bias = rppd_resistance(self.r_bias_length, corner.rppd)
         c_end = rppd_end_capacitance(self.r_bias_length)
-        for bit, (side, width, _) in enumerate(self.bits):
-            total += bit_admittance(mim_capacitance(side, corner.mim), switch_at(table, width),
-                                    bool(code >> bit & 1), r_bias, c_end, frequency)
+        for bit, (side, width, fingers) in enumerate(self.bits):
+            total += bit_admittance(mim_capacitance(side, corner.mim), switch_at(table, width, fingers),
+                                    bool(code >> bit & 1), r_bias, c_end, frequency, DRAWN_MIM_OHM[bit],
+                                    DRAWN_PLATE_C[bit])
         return total
 
     def parasitic(self, table, corner, frequency):
@@ -236,10 +287,10 @@ class Bank:
         return y.imag / tank.angular(frequency)
 
 
-def bit_step(cb, switch, r_bias, c_end, frequency):
+def bit_step(cb, switch, r_bias, c_end, frequency, r_mim=0.0, c_plate=0.0):
     w = tank.angular(frequency)
-    on = bit_admittance(cb, switch, True, r_bias, c_end, frequency).imag / w
-    off = bit_admittance(cb, switch, False, r_bias, c_end, frequency).imag / w
+    on = bit_admittance(cb, switch, True, r_bias, c_end, frequency, r_mim, c_plate).imag / w
+    off = bit_admittance(cb, switch, False, r_bias, c_end, frequency, r_mim, c_plate).imag / w
     return on - off
 
 
@@ -250,12 +301,13 @@ def bank_bits(table, unit, delta_c, r_bias, c_end, frequency):
     for bit in range(BANK_BITS):
         fingers = fingers_for(unit * 2 ** bit, PAIR_FINGER_MAX)
         width = on_grid_width(unit * 2 ** bit, fingers)
-        switch = switch_at(table, width)
+        switch = switch_at(table, width, fingers)
         target = delta_c * 2 ** bit
+        r_mim, c_plate = DRAWN_MIM_OHM[bit], DRAWN_PLATE_C[bit]
         # the step peaks and falls again as Cb outgrows the switch; keep Cb under four steps
-        if bit_step(4.0 * target, switch, r_bias, c_end, frequency) < target:
+        if bit_step(4.0 * target, switch, r_bias, c_end, frequency, r_mim, c_plate) < target:
             return None
-        cb = solve_increasing(lambda c: bit_step(c, switch, r_bias, c_end, frequency), target,
+        cb = solve_increasing(lambda c: bit_step(c, switch, r_bias, c_end, frequency, r_mim, c_plate), target,
                               target, 4.0 * target, f"bank bit {bit} step {target * 1e15:.2f} fF")
         bits.append((mim_side(cb), width, fingers))
     return tuple(bits)
@@ -291,10 +343,10 @@ def design_bank(tank_tt, table_tt):
         code_zero_target = 0.5 * (c_high_f + (c_low_f - span))
         # two MIMs bridge tp and tn
         fixed_side_c = (code_zero_target - c_rest) / tank.side_capacitance(2.0)
-        if fixed_side_c <= mim_capacitance(MIM_MIN):
+        if fixed_side_c <= mim_capacitance(MIM_MIN, 1.0, FIXED_ASPECT):
             raise SizingError(
                 f"target not reachable: C_par {c_rest * 1e15:.0f} fF a side leaves no room for the bank at {F0 / 1e9:.3f} GHz")
-        bank.fixed_side = mim_side(fixed_side_c)
+        bank.fixed_side = mim_side(fixed_side_c, FIXED_ASPECT)
         op = f0_code(tank_tt, bank, table_tt)
         g_total = 1.0 / op.rp
         if op.g_bank <= BANK_LOSS_TARGET * g_total:

@@ -190,13 +190,14 @@ GRID = 0.01
 RPPD_W = 0.5           # every rppd of the bank is drawn this wide
 
 
-def mim_capacitance(side, corner_factor=1.0):
-    return corner_factor * MIM_AREA * side * side + MIM_EDGE * 4.0 * side
+def mim_capacitance(side, corner_factor=1.0, aspect=1.0):
+    """A cap_cmim side wide and aspect times as long."""
+    return corner_factor * MIM_AREA * side * side * aspect + MIM_EDGE * 2.0 * (1.0 + aspect) * side
 
 
-def mim_side(capacitance):
-    """Square cap_cmim side (um, on the grid) for a capacitance at typical."""
-    a, b, c = MIM_AREA, 4.0 * MIM_EDGE, -capacitance
+def mim_side(capacitance, aspect=1.0):
+    """cap_cmim width (um, on the grid) for a capacitance at typical, its length aspect times it."""
+    a, b, c = MIM_AREA * aspect, 2.0 * (1.0 + aspect) * MIM_EDGE, -capacitance
     side = (-b + math.sqrt(b * b - 4.0 * a * c)) / (2.0 * a)
     side = max(MIM_MIN, round(side / GRID) * GRID)
     return round(side, 2)

@@ -260,6 +260,63 @@ def test_power_of_known_loads(tmp_path):
     assert got["p_mw"] == pytest.approx(1e3 * (pin ** 2 / 1000 + 1.0 ** 2 / 1000), rel=0.005)
 
 
+# --- the bank's step bench on an ideal bank of known loss ----------------------------------
+
+BANK = {"bank_c0": 1.3e-12, "bank_cl": 0.1e-12, "bank_r": 10.0, "bank_cu": 8e-15}
+
+
+def run_bank_step(folder, params):
+    """benches/cap_bank_step.sp on tests/cases/bank_standin.sp; figures printed and the log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+    standin = (CASES / "bank_standin.sp").read_text()
+    for name, value in params.items():
+        standin, count = re.subn(rf"(?m)^\.param {name} = .*$", f".param {name} = {value}", standin)
+        assert count == 1, name
+    deck = (ROOT / "benches" / "cap_bank_step.sp").read_text().split("\n")[1:]
+    (folder / "run.sp").write_text("\n".join(["* cap_bank_step on the bank stand-in", ".param vdd=1.2", standin]
+                                             + deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+    return done.returncode == 0 and not re.search(r"(?m)^Error", log), figures, log
+
+
+def bank_f0(params, code):
+    """f0 of the bench tank (2.508 nH and 209.8 fF a side) with the stand-in at a code; the
+    lossy branch counts as its capacitor."""
+    c = 209.8e-15 + params["bank_c0"] + params["bank_cl"] + params["bank_cu"] * code
+    return 1 / (2 * math.pi * math.sqrt(2.508e-9 * c))
+
+
+@needs_ngspice
+@pytest.mark.parametrize("r", [10.0, 20.0])
+def test_bank_loss_of_known_branch(tmp_path, r):
+    params = BANK | {"bank_r": r}
+    ok, got, log = run_bank_step(tmp_path, params)
+    assert ok, log
+    w = 2 * math.pi * 2.442e9
+    wcr = w * params["bank_cl"] * r
+    expected = w * params["bank_cl"] * wcr / (1 + wcr ** 2) * 1e6
+    assert got["g_side_us"] == pytest.approx(expected, rel=0.01)
+    best = min(range(32), key=lambda code: abs(bank_f0(params, code) - 2.442e9))
+    assert got["code"] == best
+    assert got["monotonic"] == 1
+
+
+@needs_ngspice
+def test_bank_without_loss_prints_no_figure(tmp_path):
+    # a lossless bank reads zero (or a solver's few pS below it): no positive loss, no figure
+    ok, got, log = run_bank_step(tmp_path, BANK | {"bank_r": 0})
+    assert not ok and "g_side_us" not in got, log
+
+
+@needs_ngspice
+def test_bank_with_negative_loss_prints_no_figure(tmp_path):
+    ok, got, log = run_bank_step(tmp_path, BANK | {"bank_r": -10})
+    assert not ok and "g_side_us" not in got, log
+
+
 # --- tones.py on synthetic waveforms ------------------------------------------------------
 
 def uneven_time(stop, step=4e-12, seed=7):

@@ -46,3 +46,29 @@ def test_tall_pad_grows_in_y():
     ((x0, y0, x1, y1),) = kit.min_area(cell)
     assert (x0, x1) == pytest.approx((0, 0.2))
     assert (y1 - y0) * 0.2 >= 0.144 - 1e-9
+
+
+# --- the bank's drawn paths against the sizing's count of them --------------------------
+
+def test_bank_paths_are_the_sizings():
+    """The drawing's cuts, strips and contacts a side are those the sizing counts in each bit's
+    path (sizing/procedure.py, switch_path_cuts), and each MIM's own path stays under 0.3 ohm."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
+    import procedure
+    from layout import cap_bank
+
+    paths = {}
+    cap_bank.draw(gdstk.Library(), paths)
+    sub = kit.read_subckt("cap_bank")
+    k = 0
+    while f"switch{k}" in paths:
+        switch = sub.device(f"xs{k}")
+        cuts = procedure.switch_path_cuts(int(switch.params["ng"]), switch.params["w"])
+        drawn = paths[f"switch{k}"]
+        assert drawn["bar_cuts"] == [procedure.BAR_COLUMNS * cuts["bar_rows"]] * 4, k
+        assert drawn["strap_cuts"] == procedure.STRAP_COLUMNS * cuts["strap_rows"], k
+        assert (drawn["strips"], drawn["contacts"]) == (cuts["strips"], cuts["contacts"]), k
+        assert paths[f"mim{k}"]["ohm"] <= 0.3, k
+        k += 1
+    assert k == 5
+    assert paths["fixed"]["ohm"] <= 0.3

@@ -7,9 +7,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sizing"))
 
+import procedure  # noqa: E402
 import size_qbpf  # noqa: E402
 from procedure import pair_cubic  # noqa: E402
-from tables import TABLE_COLUMNS, DeviceTable, SizingError, read_inductor, read_wire_loads, spice_number  # noqa: E402
+from tables import (CORNERS, TABLE_COLUMNS, DeviceTable, SizingError, load_tables, read_inductor,  # noqa: E402
+                    read_wire_loads, spice_number)
 
 CASES = ROOT / "tests" / "cases"
 TABLE_NAMES = {"tt": ("sg13_lv_nmos_tt_27c.csv", 27.0, 0.0),
@@ -217,3 +219,71 @@ def test_ip3_relations_known_answers():
     assert tank.available_dbm(1.0, 100.0) == pytest.approx(10 * math.log10(1.25), abs=1e-9)
     # Q 30 at 2.442 GHz: half power 40.7 MHz off f0
     assert tank.lorentz(1e3, 30.0, 2.442e9, 2.442e9 / 60.0) == pytest.approx(1e3 / math.sqrt(2.0))
+
+
+# --- the drawn path in the bank's loss ---------------------------------------------------
+
+def test_drawn_path_of_a_known_switch():
+    # 60 fingers of 1.95 um: a side has 77 bar rows of four cuts at each of four levels, 36 rows
+    # of two TopVia1, 31 strips of five contacts and 5.47 squares of Metal1 stub each
+    cuts = procedure.switch_path_cuts(60, 117.0)
+    assert cuts == {"bar_rows": 77, "strap_rows": 36, "strips": 31, "contacts": 5,
+                    "stub_squares": pytest.approx(5.469, abs=1e-3)}
+    side = 4 * 9.0 / (4 * 77) + 2.2 / (2 * 36) + (0.11 * 5.469 + 17.0 / 5) / 31 + 0.13
+    assert procedure.switch_path(60, 117.0) == pytest.approx(2 * side, rel=1e-3)
+    assert procedure.switch_path(60, 117.0) == pytest.approx(0.813, abs=0.002)
+
+
+def test_path_adds_to_the_channel_in_an_on_bit():
+    # per side: MIM_R + r_mim, Cb, then half of Ron + path to the virtual ground
+    switch = procedure.Switch(ron=10.0, goff=0.0, coff=0.0, path=2.0)
+    w = 2 * math.pi * 2.442e9
+    cb = 200e-15
+    got = procedure.bit_admittance(cb, switch, True, 1e15, 0.0, 2.442e9, 0.3)
+    expected = 1 / (procedure.MIM_R + 0.3 + 1 / (1j * w * cb) + 6.0)
+    assert got == pytest.approx(expected, rel=1e-9)
+    doubled = procedure.bit_admittance(cb, procedure.Switch(10.0, 0.0, 0.0, 4.0), True, 1e15, 0.0, 2.442e9, 0.3)
+    assert doubled.real / got.real == pytest.approx((procedure.MIM_R + 0.3 + 7.0) / (procedure.MIM_R + 0.3 + 6.0),
+                                                    rel=1e-3)
+
+
+@pytest.fixture
+def bank_design(ekv_low_vt_tables, monkeypatch):
+    """design_bank on the stand-in tables, with the drawn path scaled by a factor."""
+    tables = load_tables(ekv_low_vt_tables)
+    inductor = read_inductor(ROOT / "devices" / "ind5n_ct.sp", "devices/ind5n_ct.sp")
+    tank_tt = procedure.make_tank(inductor, CORNERS[0], 40e-15, 60e-15)
+    real_path = procedure.switch_path
+
+    def design(factor):
+        monkeypatch.setattr(procedure, "switch_path", lambda fingers, width: factor * real_path(fingers, width))
+        procedure.switch_at.cache_clear()
+        procedure.bank_bits.cache_clear()
+        bank = procedure.design_bank(tank_tt, tables["tt"])
+        return bank, tank_tt, tables["tt"]
+
+    yield design
+    procedure.switch_at.cache_clear()
+    procedure.bank_bits.cache_clear()
+
+
+def share_at_f0(bank, tank_tt, table):
+    op = procedure.f0_code(tank_tt, bank, table)
+    return op.g_bank * op.rp
+
+
+def test_path_widens_the_switches_so_the_share_holds(bank_design):
+    bare, tank_tt, table = bank_design(0.0)
+    drawn = bank_design(1.0)[0]
+    assert drawn.switch_unit > bare.switch_unit
+    assert share_at_f0(drawn, tank_tt, table) <= procedure.BANK_LOSS_TARGET
+    # the switches sized without the path miss the share once the path is there
+    assert share_at_f0(bare, tank_tt, table) > procedure.BANK_LOSS_TARGET
+
+
+def test_twice_the_path_is_caught(bank_design):
+    drawn, tank_tt, table = bank_design(1.0)
+    doubled = bank_design(2.0)[0]
+    assert doubled.switch_unit > drawn.switch_unit
+    # with the path twice what was drawn, the design sized for the drawn path misses the share
+    assert share_at_f0(drawn, tank_tt, table) > procedure.BANK_LOSS_TARGET

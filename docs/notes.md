@@ -127,6 +127,42 @@ capacitance and the drawn rails in C_par, so the fixed MIMs re-centre the codes,
 unit is sized for 5.5% of the tank's loss at the f0 code (every code still under 10%): C_par
 426 fF a side.
 
+**Bank loss four times the schematic's on the rc extraction (design review DR13).** With one
+TopVia1 from each MIM's bottom plate to its rail and a Via1-Via4 pillar of single cuts every 2 um
+from each switch node to its strap, every switch path carried about 0.9 Ron of wiring and each MIM
+2.7 to 4.2 ohm to its port; the capacitance extraction the filter's benches use cannot see it. The
+bank's loss a side at the f0 code read 439.3 uS at tt, 409.7 at ss_hot and 461.9 at ff_cold
+(`signoff run signoff/cap_bank.toml`, extracted rc, its loss row added for this) against the
+architecture's 10% of the tank's loss, about 187 uS. Fix: via bars of four Via1-Via4 columns and
+two TopVia1 columns along every spine, each bottom plate out on a plate-tall tab over a TopVia1
+array and a TopMetal1 tab, the fixed MIMs three times as tall as wide so that each crossed tab
+runs along half a long side over a TopVia1 array, full-height bridges to the rails, wider rails
+and the ports where the fixed pair's current enters them (docs/layout.md, cap_bank). The sizing
+procedure counts each path in series (the sizing record, Drawn paths) and re-sizes the switches.
+The same row now reads 137.7, 119.4 and 175.5 uS, with 3.9% to 9.8% of each bit's Ron in drawn
+wiring. Two things the first bars taught: a resistance in the tp or tn line itself
+costs about 250 uS a side an ohm, since the fixed pair's whole current runs in it (the port label
+at the rail's top end, 24 mOhm from the fixed pair, cost 10 uS), and the bars, tabs and crossings
+add capacitance: the first version put 49 fF a side of drawn capacitance on tp and tn against
+27 fF before, past the 40 fF over the replaced loads that the architecture allows. Crossed tabs
+set back from the other plate, a bridge narrowed where it crosses its own plate's rim, and rails
+of 5 um brought it to 37.4 fF (38.8 fF over the replaced loads). The procedure now also carries
+tp's coupling to each bit's inner node (1.0 to 5.2 fF, beside the MIM) and a switch node's drawn
+capacitance of 0.51 fF a um of width, which the bars raised from 0.45; with these the
+procedure's bank capacitance agrees with the extraction within 1 fF at codes 0 and 31
+(`signoff sim build/cap_bank_c.toml cap_bank_step --corner tt`, a scratch copy of the
+configuration on the capacitance extraction).
+
+**Bank loss share past 10% at ff_cold and at code 31 (open).** With the drawn paths counted, the
+switches that would keep every code at tt and every corner's f0 code within 10% of the tank's
+loss (a unit of 8.2 um or more) put C_par at 463 fF against its 450 fF budget. The procedure
+keeps C_par at 445 fF (unit 7.2 um, 6.8% at the tt f0 code) and its record shows two checks
+missed: 10.6% at ff_cold's f0 code and 10.9% at code 31 at tt. The architecture's budget (10% at
+tt, at the Q = 30 codes) and the loss row hold: 175.5 uS at ff_cold against 187.3 uS. Not fixed:
+the levers left are the bias resistors (24 uS of the 127 uS at tt's f0 code), which a longer
+rppd would halve at the cost of their end capacitance and a wider resistor array, and the
+switches' Ron against their capacitance, which is the PCell's.
+
 **Bank step 15.9 MHz at ss_hot.** ss_hot trims to a low code, where a step is largest, and the
 code 7 to 8 carry of the drawn bank stood 13% over its neighbours. Fix: the LSB carries 2%
 over the +/-7% span instead of 12% (spare codes 6 and 7 against 4): 12.6 MHz at ss_hot.
@@ -169,13 +205,17 @@ extraction at tt (`make signoff`, pex netlists in build/signoff/NAME/netlists):
 | block | on tp and tn, a side | replaced | over |
 |---|---|---|---|
 | neg_gm | 17.9 fF: 60.8 against 42.9 fF per side at f0 from the block bench, straps (2.8 fF to vss, 4.7 fF to tail, 3.5 fF tp to tn counted twice) and the drawn drain junctions | 6 fF | +11.9 fF |
-| cap_bank | 27.2 fF: rails and plate tabs, 20.8 fF to vss and 3.2 fF tp to tn counted twice | 10 fF | +17.2 fF |
+| cap_bank | 37.4 fF: rails, tabs and fixed bridges, 24.4 fF to vss and 6.5 fF tp to tn counted twice | 10 fF | +27.4 fF |
 | tail_dac | none | | |
-| all | 45.1 fF | 16 fF | +29.1 fF, within the 40 fF budget |
+| all | 55.3 fF | 16 fF | +39.3 fF, within the 40 fF budget |
 
 The tail node carries 290 fF of extracted wiring, 137 fF of it to vss, off the tank. Behind the
-bank's MIMs each switch node carries about 0.45 fF per um of switch width over the schematic;
-the procedure counts it in the switches, and C_par comes to 428 fF a side (budget 450).
+bank's MIMs each switch node carries about 0.51 fF per um of switch width over the schematic;
+the procedure counts it in the switches, and C_par comes to 445 fF a side (budget 450). The
+cap_bank row is from its capacitance extraction after the via bars (a scratch copy of
+signoff/cap_bank.toml without its [[cell]] entry, `signoff run build/cap_bank_c.toml --only
+drc,lvs,pex`, not committed); neg_gm's is from before its pair widened from 16.56 to 17.04 um
+with the re-sized bank, and was not measured again.
 
 ## Model
 

@@ -14,40 +14,40 @@ The procedure of "A Q-Enhanced LC Bandpass Filter using CAIRO+" (sections II and
 | Lp (differential) | 5.016 nH | eq. 1 |
 | Cp | 76.4 fF | eq. 1 |
 | inductor Rp (differential), its Q0 | 1150 ohm, 14.94 | eq. 1 |
-| bank loss at code 14 | 101.0 uS | switches and bias resistors |
+| bank loss at code 14 | 126.7 uS | switches, bias resistors and drawn paths |
 | gm_in, buffer loss | 34.7 uS, -28.0 uS | gm_in and buffer block benches, tt |
-| Rp (all losses) | 541.4 ohm (1083 ohm differential) | parallel of every loss |
-| pair | 42.9 fF | Cgg + Cdd + Cgd + Cdg at the Q = 30 bias |
+| Rp (all losses) | 534.0 ohm (1068 ohm differential) | parallel of every loss |
+| pair | 44.1 fF | Cgg + Cdd + Cgd + Cdg at the Q = 30 bias |
 | gm_in output, buffer input | 32.0 fF, 14.4 fF | gm_in and buffer block benches, tt |
 | marked wire loads | 25.0 fF | top level |
-| drawn core on tp and tn | 45.0 fF | neg_gm 17.9 fF and cap_bank 27.1 fF, extracted at tt |
-| bank switches and bias resistors | 192.4 fF | every bit off, no fixed MIM |
-| C_par | 428.0 fF | eq. 5 |
+| drawn core on tp and tn | 55.3 fF | neg_gm 17.9 fF and cap_bank 37.4 fF, extracted at tt |
+| bank switches and bias resistors | 198.0 fF | every bit off, no fixed MIM |
+| C_par | 445.2 fF | eq. 5 |
 | C_PC + C_par | 1693.5 fF | resonates Lp at 2.442 GHz |
-| C_PC | 1265.5 fF | eq. 6 |
-| Q0 | 14.07 | Rp / (w0 Lp) |
-| Gm0 Rp for Q = 30 | 0.5309 | eq. 3 |
-| Gm0 | 0.9806 mS | eq. 4 |
-| sensitivity of Q to Gm0 at Q = 30 | 1.13 | eq. 10 |
+| C_PC | 1248.3 fF | eq. 6 |
+| Q0 | 13.88 | Rp / (w0 Lp) |
+| Gm0 Rp for Q = 30 | 0.5371 | eq. 3 |
+| Gm0 | 1.0058 mS | eq. 4 |
+| sensitivity of Q to Gm0 at Q = 30 | 1.16 | eq. 10 |
 
 ## Sizes
 
 | block | device | size | reason |
 |---|---|---|---|
-| neg_gm | xm1, xm2 | W 16.56 um, L 0.13 um, ng 12 | narrowest W giving Gm0 Rp >= 1.1 at the top Q code, Iref 20% low, at every corner, with the DAC's headroom; L and DAC step for the best IIP3 (Linearity) |
+| neg_gm | xm1, xm2 | W 17.04 um, L 0.13 um, ng 12 | narrowest W giving Gm0 Rp >= 1.1 at the top Q code, Iref 20% low, at every corner, with the DAC's headroom; L and DAC step for the best IIP3 (Linearity) |
 | tail_dac | code step | 1 unit, 5 uA | the DAC's full scale follows the pair's current (Linearity) |
 | tail_dac | mirror unit | W 3 um, L 3 um, 5 uA | the bias contract; the area holds the largest step within half an LSB under mismatch |
 | tail_dac | cascode unit | W 1 um, L 0.5 um | the bias contract |
 | tail_dac | bit switch unit | W 1.5 um, L 0.13 um | 7.2 mV drop at ss_cold, 1.14 V |
 | tail_dac | base | 4 units, 20 uA | Gm0 Rp <= 0.25 at code 0 with Iref 20% high |
 | cap_bank | LSB step | 15.76 fF | +/-7% of f0 and 2% over 31 steps |
-| cap_bank | switch unit | W 7.3 um, L 0.13 um | narrowest with bank loss <= 5.5% of the tank's at the f0 code |
-| cap_bank | fixed MIM | 2 x 13.15 x 13.15 um | code 0 half way inside its window |
-| cap_bank | bit 0 | MIM 3.92 x 3.92 um, switch W 7.28 um ng 4 | step 1 LSB |
-| cap_bank | bit 1 | MIM 5.44 x 5.44 um, switch W 14.56 um ng 8 | step 2 LSB |
-| cap_bank | bit 2 | MIM 7.63 x 7.63 um, switch W 29.12 um ng 16 | step 4 LSB |
-| cap_bank | bit 3 | MIM 10.75 x 10.75 um, switch W 58.5 um ng 30 | step 8 LSB |
-| cap_bank | bit 4 | MIM 15.18 x 15.18 um, switch W 117 um ng 60 | step 16 LSB |
+| cap_bank | switch unit | W 7.2 um, L 0.13 um | narrowest with bank loss <= 6.8% of the tank's at the f0 code, drawn paths counted (Drawn paths) |
+| cap_bank | fixed MIM | 2 x 7.53 x 22.59 um | code 0 half way inside its window; 3 times as long as wide for a short crossed tab |
+| cap_bank | bit 0 | MIM 3.85 x 3.85 um, switch W 7.2 um ng 4 | step 1 LSB |
+| cap_bank | bit 1 | MIM 5.38 x 5.38 um, switch W 14.4 um ng 8 | step 2 LSB |
+| cap_bank | bit 2 | MIM 7.56 x 7.56 um, switch W 28.8 um ng 16 | step 4 LSB |
+| cap_bank | bit 3 | MIM 10.71 x 10.71 um, switch W 57.6 um ng 30 | step 8 LSB |
+| cap_bank | bit 4 | MIM 15.14 x 15.14 um, switch W 115.42 um ng 58 | step 16 LSB |
 | cap_bank | bias, gate rppd | W 0.5 um, L 77.85 um and 38.92 um | 40 kOhm, 20 kOhm |
 
 ## Codes and corners
@@ -56,24 +56,46 @@ Codes are those nearest the target at the nominal supply. The DAC's current is (
 
 | corner | bank code | f0 at code | Rp | Q0 | Q = 30 code | tail | Q at code | Q step | Q = 80 code | unit | Gm0 Rp at top, Iref -20% | Gm0 Rp at 0, Iref +20% |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14 | 2.4414 GHz | 541.4 ohm | 14.07 | 23 | 131 uA | 29.8 | 1.06 | 48 | 4.84 uA | 1.37 | 0.14 |
-| ss_hot | 6 | 2.4424 GHz | 463.9 ohm | 12.03 | 40 | 211 uA | 30.2 | 0.85 | 69 | 4.79 uA | 1.10 | 0.11 |
-| ss_cold | 6 | 2.4467 GHz | 691.4 ohm | 17.96 | 7 | 52 uA | 30.4 | 1.54 | 24 | 4.71 uA | 1.93 | 0.22 |
-| ff_cold | 24 | 2.4430 GHz | 667.1 ohm | 17.35 | 9 | 63 uA | 29.9 | 1.54 | 28 | 4.88 uA | 1.84 | 0.20 |
+| tt | 14 | 2.4401 GHz | 534.0 ohm | 13.89 | 24 | 136 uA | 30.1 | 1.02 | 48 | 4.84 uA | 1.37 | 0.14 |
+| ss_hot | 6 | 2.4427 GHz | 459.5 ohm | 11.92 | 40 | 211 uA | 29.9 | 0.84 | 69 | 4.79 uA | 1.10 | 0.11 |
+| ss_cold | 6 | 2.4470 GHz | 681.7 ohm | 17.70 | 7 | 52 uA | 29.9 | 1.49 | 25 | 4.71 uA | 1.92 | 0.22 |
+| ff_cold | 24 | 2.4400 GHz | 652.8 ohm | 17.00 | 10 | 68 uA | 30.2 | 1.58 | 29 | 4.88 uA | 1.82 | 0.19 |
 
 | tail current at tt | code 0 | Q = 30 code | code 64 | code 127 |
 |---|---|---|---|---|
-| (base + code) units | 19.4 uA | 130.8 uA | 329.4 uA | 634.6 uA |
+| (base + code) units | 19.4 uA | 135.6 uA | 329.4 uA | 634.6 uA |
+
+The Q codes against the DAC's top code (127), with Iref nominal and 20% low (the bias contract's design range), each at the corner's bank code:
+
+| corner | Q = 30, Iref nominal | Q = 30, Iref -20% | Q = 80, Iref nominal | Q = 80, Iref -20% | codes to the top, Q = 80, Iref -20% |
+|---|---|---|---|---|---|
+| tt | 24 | 31 | 48 | 61 | 66 |
+| ss_hot | 40 | 51 | 69 | 87 | 40 |
+| ss_cold | 7 | 10 | 25 | 32 | 95 |
+| ff_cold | 10 | 13 | 29 | 37 | 90 |
 
 ## Bank at tt
 
 | code | f0 | capacitance | loss |
 |---|---|---|---|
-| 0 | 2.6175 GHz | 1474.0 fF | 65.7 uS |
-| 6 | 2.5375 GHz | 1568.4 fF | 72.9 uS |
-| 14 | 2.4414 GHz | 1694.4 fF | 101.0 uS |
-| 24 | 2.3353 GHz | 1851.8 fF | 162.6 uS |
-| 31 | 2.2688 GHz | 1962.0 fF | 164.7 uS |
+| 0 | 2.6162 GHz | 1475.5 fF | 77.8 uS |
+| 6 | 2.5363 GHz | 1569.9 fF | 90.1 uS |
+| 14 | 2.4401 GHz | 1696.1 fF | 126.7 uS |
+| 24 | 2.3340 GHz | 1853.9 fF | 202.9 uS |
+| 31 | 2.2675 GHz | 1964.1 fF | 210.9 uS |
+
+## Drawn paths
+
+The bank's loss counts the drawn resistance in series with each element (docs/layout.md, cap_bank). A switch's path is computed from the drawing's cut counts with the rc extraction's typical values (Via1 to Via4 9 ohm a cut, TopVia1 2.2 ohm, diffusion contact 17 ohm) and 0.13 ohm a side for the bridge, strap and plate; the MIMs' paths to the ports are taken from the rc extraction at tt. Each path is in series with the channel, both sides together.
+
+| bit | Ron | via bar and strap | PCell strips and contacts | bridge and plate | path | path over Ron | MIM to its port |
+|---|---|---|---|---|---|---|---|
+| 0 | 91.8 ohm | 3.35 ohm | 2.70 ohm | 0.26 ohm | 6.31 ohm | 6.9% | 0.52 ohm |
+| 1 | 45.9 ohm | 1.82 ohm | 1.62 ohm | 0.26 ohm | 3.71 ohm | 8.1% | 0.45 ohm |
+| 2 | 22.9 ohm | 1.06 ohm | 0.90 ohm | 0.26 ohm | 2.22 ohm | 9.7% | 0.36 ohm |
+| 3 | 11.5 ohm | 0.57 ohm | 0.50 ohm | 0.26 ohm | 1.33 ohm | 11.6% | 0.28 ohm |
+| 4 | 5.7 ohm | 0.30 ohm | 0.27 ohm | 0.26 ohm | 0.83 ohm | 14.5% | 0.18 ohm |
+| fixed | | | | | | | 0.20 ohm a MIM, port to port |
 
 ## Linearity at tt
 
@@ -81,51 +103,51 @@ The pair sets IM3: its third-order current sees the enhanced tank, Gp (1 - Gm0 R
 
 | design | pair | gm/ID | Vov_eff | tank swing at the intercept | gm_in | predicted IIP3 |
 |---|---|---|---|---|---|---|
-| first cut | W 18.5 um, 1 unit a step | 17.1 | 117 mV | 0.357 V | 4.92 mS | -28.9 dBm |
-| first-cut pair, gm_in cut | W 18.5 um, 1 unit a step | 17.1 | 117 mV | 0.357 V | 3.21 mS | -25.2 dBm |
-| this design | W 16.56 um, L 0.13 um, 1 unit a step | 16.2 | 123 mV | 0.369 V | 3.21 mS | -24.8 dBm |
+| first cut | W 18.5 um, 1 unit a step | 16.8 | 119 mV | 0.355 V | 4.92 mS | -28.9 dBm |
+| first-cut pair, gm_in cut | W 18.5 um, 1 unit a step | 16.8 | 119 mV | 0.355 V | 3.21 mS | -25.2 dBm |
+| this design | W 17.04 um, L 0.13 um, 1 unit a step | 16.2 | 124 mV | 0.363 V | 3.21 mS | -25.0 dBm |
 
 | lever | change | IIP3 |
 |---|---|---|
-| pair at lower gm/ID: the narrowest the range and the headroom allow, with the DAC step the Q step allows (1 unit) | gm/ID 17.1 to 16.2 | +0.4 dB |
-| split tails with a source resistor | not used: it costs width or current for the same Gm0 and splits the DAC in two matched halves, with C_par at 428 of its 450 fF | 0 dB |
+| pair at lower gm/ID: the narrowest the range and the headroom allow, with the DAC step the Q step allows (1 unit) | gm/ID 16.8 to 16.2 | +0.2 dB |
+| split tails with a source resistor | not used: it costs width or current for the same Gm0 and splits the DAC in two matched halves, with C_par at 445 of its 450 fF | 0 dB |
 | less gm_in (hand-sized, gm_in block bench) | 4.92 to 3.21 mS | +3.7 dB |
-| all | | +4.1 dB, to -24.8 dBm against -20 dBm |
+| all | | +3.9 dB, to -25.0 dBm against -20 dBm |
 
 Each pair length and DAC step tried, at the narrowest width that the Q code's range and the DAC's headroom allow:
 
 | DAC step | L | W | gm/ID at Q = 30 | C_par | worst Q step | tail at Q = 30 | IIP3 | outcome |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.13 um | 16.56 um | 16.2 | 428 fF | 1.54 | 131 uA | -24.8 dBm | chosen |
-| 1 | 0.18 um | 20.04 um | 17.5 | 442 fF | 1.90 | 121 uA | -25.2 dBm | accepted |
-| 1 | 0.25 um | 24.48 um | 18.4 | 464 fF | 2.25 | 116 uA | -25.6 dBm | refused: Q step |
-| 2 | 0.13 um | 12 um | 14.0 | 417 fF | 2.73 | 150 uA | -23.6 dBm | refused: Q step |
-| 2 | 0.18 um | 8 um | 11.4 | 411 fF | 2.31 | 184 uA | -21.8 dBm | refused: Q step |
-| 2 | 0.25 um | 8.96 um | 11.5 | 420 fF | 2.50 | 179 uA | -21.8 dBm | refused: Q step |
-| 3 | 0.13 um | 12 um | 13.9 | 417 fF | 4.39 | 155 uA | -23.9 dBm | refused: Q step |
-| 3 | 0.18 um | 8.48 um | 11.6 | 412 fF | 3.62 | 184 uA | -22.3 dBm | refused: Q step |
-| 3 | 0.25 um | 7 um | 10.1 | 413 fF | 3.33 | 203 uA | -20.6 dBm | refused: Q step |
+| 1 | 0.13 um | 17.04 um | 16.2 | 445 fF | 1.58 | 136 uA | -25.0 dBm | chosen |
+| 1 | 0.18 um | 21 um | 17.8 | 458 fF | 1.94 | 121 uA | -25.2 dBm | accepted |
+| 1 | 0.25 um | 25.44 um | 18.6 | 478 fF | 2.18 | 116 uA | -25.5 dBm | refused: Q step |
+| 2 | 0.13 um | 12 um | 13.7 | 433 fF | 2.59 | 160 uA | -23.9 dBm | refused: Q step |
+| 2 | 0.18 um | 8.48 um | 11.5 | 428 fF | 2.44 | 189 uA | -22.2 dBm | refused: Q step |
+| 2 | 0.25 um | 9.52 um | 11.7 | 437 fF | 2.39 | 179 uA | -22.0 dBm | refused: Q step |
+| 3 | 0.13 um | 12.48 um | 14.0 | 434 fF | 4.21 | 155 uA | -23.9 dBm | refused: Q step |
+| 3 | 0.18 um | 8.48 um | 11.6 | 428 fF | 3.97 | 184 uA | -22.0 dBm | refused: Q step |
+| 3 | 0.25 um | 7 um | 9.9 | 429 fF | 3.19 | 218 uA | -20.8 dBm | refused: Q step |
 
 ## Checks
 
 | check | predicted | limit | result |
 |---|---|---|---|
-| bank range at tt | +7.2% to -7.1% | beyond +/-7% | met |
+| bank range at tt | +7.1% to -7.1% | beyond +/-7% | met |
 | bank step near f0 at tt | 12.3 MHz | <= 15 MHz | met |
 | bank step, largest (code 0) | 13.9 MHz |  | reported |
 | spare bank codes at the corners | 6 below, 7 above | >= 4 each end | met |
-| bank loss at the f0 code, worst corner | 8.6% of the tank's | <= 10% | met |
-| bank loss, worst code at tt | 8.9% of the tank's | <= 10% | met |
-| C_par a side, with the drawn core | 428 fF | <= 450 fF | met |
-| drawn core over the marked loads it replaced, a side | 29.0 fF | <= 40 fF | met |
-| Q0 with every load at tt | 14.07 | >= 12 | met |
+| bank loss at the f0 code, worst corner | 10.6% of the tank's | <= 10% | missed |
+| bank loss, worst code at tt | 11.0% of the tank's | <= 10% | missed |
+| C_par a side, with the drawn core | 445 fF | <= 450 fF | met |
+| drawn core over the marked loads it replaced, a side | 39.3 fF | <= 40 fF | met |
+| Q0 with every load at tt | 13.89 | >= 12 | met |
 | Gm0 Rp at the top code, Iref -20%, worst corner | 1.10 | > 1.0 | met |
 | Gm0 Rp at code 0, Iref +20%, worst corner | 0.22 | < 0.3 | met |
-| Q step at Q = 30, worst corner and Iref | 1.54 | <= 2 | met |
-| neg_gm + tail_dac current at Q = 30, tt | 0.131 mA | <= 0.8 mA | met |
+| Q step at Q = 30, worst corner and Iref | 1.58 | <= 2 | met |
+| neg_gm + tail_dac current at Q = 30, tt | 0.136 mA | <= 0.8 mA | met |
 | mirror drain over Vdsat, ss_cold, 1.14 V, Q = 80 code | 103 mV | >= 50 mV | met |
-| cascode drain over Vdsat, ss_cold, 1.14 V, Q = 80 code | 73 mV | >= 50 mV | met |
-| tail node, ss_cold, 1.14 V, Q = 30 code | 0.559 V |  | reported |
+| cascode drain over Vdsat, ss_cold, 1.14 V, Q = 80 code | 74 mV | >= 50 mV | met |
+| tail node, ss_cold, 1.14 V, Q = 30 code | 0.560 V |  | reported |
 
 ## Changes from the paper's form
 
