@@ -140,26 +140,26 @@ runs along half a long side over a TopVia1 array, full-height bridges to the rai
 and the ports where the fixed pair's current enters them (docs/layout.md, cap_bank). The sizing
 procedure counts each path in series (the sizing record, Drawn paths) and re-sizes the switches.
 The same row now reads 137.7, 119.4 and 175.5 uS, with 3.9% to 9.8% of each bit's Ron in drawn
-wiring. Two things the first bars taught: a resistance in the tp or tn line itself
-costs about 250 uS a side an ohm, since the fixed pair's whole current runs in it (the port label
-at the rail's top end, 24 mOhm from the fixed pair, cost 10 uS), and the bars, tabs and crossings
-add capacitance: the first version put 49 fF a side of drawn capacitance on tp and tn against
-27 fF before, past the 40 fF over the replaced loads that the architecture allows. Crossed tabs
-set back from the other plate, a bridge narrowed where it crosses its own plate's rim, and rails
-of 5 um brought it to 37.4 fF (38.8 fF over the replaced loads). The procedure now also carries
-tp's coupling to each bit's inner node (1.0 to 5.2 fF, beside the MIM) and a switch node's drawn
-capacitance of 0.51 fF a um of width, which the bars raised from 0.45; with these the
-procedure's bank capacitance agrees with the extraction within 1 fF at codes 0 and 31
-(`signoff sim build/cap_bank_c.toml cap_bank_step --corner tt`, a scratch copy of the
-configuration on the capacitance extraction).
+wiring. Two things the first bars taught: a resistance in the tp or tn line itself costs about 250
+uS a side an ohm, since the fixed pair's whole current runs in it (with the port label at the
+rail's top end, 49 mOhm of rail and bridge between it and the fixed pair cost 14 uS at code 0),
+and the bars, tabs and crossings add capacitance: the first version put 49 fF a side of drawn
+capacitance on tp and tn against 27 fF before, past the 40 fF over the replaced loads that the
+architecture allows. Crossed tabs set back from the other plate, a bridge narrowed where it
+crosses its own plate's rim, and rails of 5 um brought it to 37.4 fF (38.8 fF over the replaced
+loads). The procedure now also carries tp's coupling to each bit's inner node (1.0 to 5.2 fF,
+beside the MIM) and a switch node's drawn capacitance of 0.51 fF a um of width, which the bars
+raised from 0.45; with these the procedure's bank capacitance agrees with the extraction within 1
+fF at codes 0 and 31 (`signoff sim build/cap_bank_c.toml cap_bank_step --corner tt`, a scratch
+copy of the configuration on the capacitance extraction).
 
 **Bank loss share past 10% at ff_cold and at code 31 (open).** With the drawn paths counted, the
-switches that would keep every code at tt and every corner's f0 code within 10% of the tank's
-loss (a unit of 8.2 um or more) put C_par at 463 fF against its 450 fF budget. The procedure
-keeps C_par at 445 fF (unit 7.2 um, 6.8% at the tt f0 code) and its record shows two checks
-missed: 10.6% at ff_cold's f0 code and 10.9% at code 31 at tt. The architecture's budget (10% at
-tt, at the Q = 30 codes) and the loss row hold: 175.5 uS at ff_cold against 187.3 uS. Not fixed:
-the levers left are the bias resistors (24 uS of the 127 uS at tt's f0 code), which a longer
+switches that would keep every code at tt and every corner's f0 code within 10% of the tank's loss
+(a unit of 8.2 um or more) put C_par at 463 fF against its 450 fF budget. The procedure keeps
+C_par at 445 fF (unit 7.2 um, 6.8% at the tt f0 code) and its record shows two checks missed:
+10.6% at ff_cold's f0 code and 10.9% at code 31 at tt. The architecture's budget (10% at tt, at
+the Q = 30 codes) and the loss row hold: 175.5 uS at ff_cold against 187.3 uS. Not fixed: the
+levers left are the bias resistors (about 24 uS of the 127 uS at tt's f0 code), which a longer
 rppd would halve at the cost of their end capacitance and a wider resistor array, and the
 switches' Ron against their capacitance, which is the PCell's.
 
