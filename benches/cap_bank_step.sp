@@ -1,8 +1,8 @@
 * cap_bank f0 step and loss at the f0 code: the bank alone in a bench tank, every code at the corner
 * Tank: Lp = 5.016 nH differential (docs/sizing.md, eq. 1), two ideal halves about a centre
 * tap on vdd as in the filter. The rest of the tank's capacitance is C_par less what the drawn
-* bank brings itself, its switches and resistors (195.9 fF) and its rails, tabs and bridges (36.9 fF):
-* 442.6 - 195.9 - 36.9 = 209.8 fF a side (docs/sizing.md, tank at tt). f0 of a code is where
+* bank brings itself, its switches and resistors (198.0 fF) and its rails, tabs and bridges (37.4 fF):
+* 445.2 - 198.0 - 37.4 = 209.8 fF a side (docs/sizing.md, tank at tt). f0 of a code is where
 * the imaginary part of the tank's differential admittance crosses zero. The bench's inductors and
 * capacitors are ideal, so the real part of that admittance is the bank's own: twice it is the
 * bank's conductance a side, read at 2.442 GHz at the code nearest it.
