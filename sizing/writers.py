@@ -2,11 +2,13 @@
 follows the paper's sections II and III and lists the changes from the paper's form."""
 
 from model import tank
-from procedure import (BANK_LOSS_TARGET, BANK_SPAN, BANK_SPAN_MARGIN, BUFFER_C, BUFFER_G, C_PAR_MAX, CASCODE_L,
-                       CASCODE_W, DAC_BITS, DAC_SWITCH_L, DRAWN_BANK_C, DRAWN_PAIR_C, FIRST_CUT_W, GM_IN_C,
-                       GM_IN_G, GM_IN_GM, GM_IN_GM_FIRST, I_UNIT, IREF_HIGH, MIRROR_L, R_BIAS, R_GATE, SWING_FIT,
-                       SWITCH_L, TONE_OFFSET, TOP_CODE, UNIT_W, X_BOTTOM_MAX, X_TOP_MIN, at_code, bit_admittance,
-                       bit_step, c_par_of, inductor_at, pair_at_current, q_at, switch_at)
+from procedure import (BANK_LOSS_TARGET, BANK_SPAN, BANK_SPAN_MARGIN, BAR_COLUMNS, BUFFER_C, BUFFER_G, CASCODE_L,
+                       CASCODE_W, CONT_OHM, C_PAR_MAX, DAC_BITS, DAC_SWITCH_L, DRAWN_BANK_C, DRAWN_FIXED_OHM,
+                       DRAWN_MIM_OHM, DRAWN_PAIR_C, DRAWN_PLATE_C, FIRST_CUT_W, FIXED_ASPECT, GM_IN_C, GM_IN_G,
+                       GM_IN_GM, GM_IN_GM_FIRST, IREF_HIGH, IREF_LOW, I_UNIT, METAL1_OHM, MIRROR_L, Q_STRETCH,
+                       R_BIAS, R_GATE, STRAP_COLUMNS, STRAP_OHM, SWING_FIT, SWITCH_L, TONE_OFFSET, TOPVIA1_OHM,
+                       TOP_CODE, UNIT_W, VIA_OHM, X_BOTTOM_MAX, X_TOP_MIN, at_code, bit_admittance, bit_step,
+                       c_par_of, code_for_q, inductor_at, pair_at_current, q_at, switch_at, switch_path_cuts)
 from tables import CORNERS, RPPD_W, SizingError, mim_capacitance, rppd_end_capacitance, rppd_resistance
 
 
@@ -71,7 +73,8 @@ def write_tail_dac(candidate, switch_width, switch_drop):
 def write_cap_bank(candidate, table_tt, f0):
     bank = candidate.bank
     corner = CORNERS[0]
-    fixed = mim_capacitance(bank.fixed_side)
+    fixed = mim_capacitance(bank.fixed_side, 1.0, FIXED_ASPECT)
+    fixed_l = round(bank.fixed_side * FIXED_ASPECT, 2)
     r_bias = rppd_resistance(bank.r_bias_length)
     c_end = rppd_end_capacitance(bank.r_bias_length)
     lines = [
@@ -81,21 +84,22 @@ def write_cap_bank(candidate, table_tt, f0):
         ".subckt cap_bank tp tn fc0 fc1 fc2 fc3 fc4 vdd vss",
         f"* fixed: {tank.side_capacitance(2.0 * fixed) * 1e15:.1f} fF a side, two antiparallel MIMs of {fixed * 1e15:.1f} fF for",
         "* equal plate parasitics on tp and tn; code 0 sits half way inside its +/-7% window",
-        f"xcf1 tp tn cap_cmim w={bank.fixed_side:g}u l={bank.fixed_side:g}u",
-        f"xcf2 tn tp cap_cmim w={bank.fixed_side:g}u l={bank.fixed_side:g}u",
+        f"xcf1 tp tn cap_cmim w={bank.fixed_side:g}u l={fixed_l:g}u",
+        f"xcf2 tn tp cap_cmim w={bank.fixed_side:g}u l={fixed_l:g}u",
         f"* inner nodes to vss through {r_bias / 1e3:.0f} kOhm: {1e6 / r_bias:.1f} uS at most a side for each bit off;",
         f"* gates through {rppd_resistance(bank.r_gate_length) / 1e3:.0f} kOhm",
     ]
     for bit, (side, width, fingers) in enumerate(bank.bits):
         cb = mim_capacitance(side)
-        switch = switch_at(table_tt, width)
-        step = bit_step(cb, switch, r_bias, c_end, f0)
-        on = bit_admittance(cb, switch, True, r_bias, c_end, f0)
+        switch = switch_at(table_tt, width, fingers)
+        step = bit_step(cb, switch, r_bias, c_end, f0, DRAWN_MIM_OHM[bit], DRAWN_PLATE_C[bit])
+        on = bit_admittance(cb, switch, True, r_bias, c_end, f0, DRAWN_MIM_OHM[bit], DRAWN_PLATE_C[bit])
         lines += [
             f"* bit {bit}: {step * 1e15:.2f} fF a side ({2 ** bit} x {bank.delta_c * 1e15:.2f} fF), bottom plates on the tank",
             f"xcp{bit} a{bit} tp cap_cmim w={side:g}u l={side:g}u",
             f"xcn{bit} b{bit} tn cap_cmim w={side:g}u l={side:g}u",
-            f"* Ron {switch.ron:.0f} ohm, {on.real * 1e6:.1f} uS a side when on, {switch.coff * 1e15:.1f} fF off",
+            f"* Ron {switch.ron:.0f} ohm and {switch.path:.2f} ohm of drawn path, {on.real * 1e6:.1f} uS a side when on, "
+            f"{switch.coff * 1e15:.1f} fF off",
             f"xs{bit} a{bit} g{bit} b{bit} vss sg13_lv_nmos w={width:g}u l={SWITCH_L:g}u ng={fingers}",
             f"xra{bit} a{bit} vss vss rppd w={RPPD_W:g}u l={bank.r_bias_length:g}u",
             f"xrb{bit} b{bit} vss vss rppd w={RPPD_W:g}u l={bank.r_bias_length:g}u",
@@ -232,7 +236,7 @@ def write_report(candidate, tables, inductor, wires, results, f0, q_target, tran
     add(f"| Lp (differential) | {parallel.lp * 1e9:.3f} nH | eq. 1 |")
     add(f"| Cp | {tank_tt.c_inductor * 1e15:.1f} fF | eq. 1 |")
     add(f"| inductor Rp (differential), its Q0 | {parallel.rp:.0f} ohm, {tank.q0(parallel.rp, parallel.lp, f0):.2f} | eq. 1 |")
-    add(f"| bank loss at code {tt.code} | {tt.g_bank * 1e6:.1f} uS | switches and bias resistors |")
+    add(f"| bank loss at code {tt.code} | {tt.g_bank * 1e6:.1f} uS | switches, bias resistors and drawn paths |")
     add(f"| gm_in, buffer loss | {GM_IN_G * 1e6:.1f} uS, {BUFFER_G * 1e6:.1f} uS | gm_in and buffer block benches, tt |")
     add(f"| Rp (all losses) | {tt.rp:.1f} ohm ({tank.differential_resistance(tt.rp):.0f} ohm differential) | parallel of every loss |")
     add(f"| pair | {candidate.c_pair * 1e15:.1f} fF | Cgg + Cdd + Cgd + Cdg at the Q = 30 bias |")
@@ -267,8 +271,9 @@ def write_report(candidate, tables, inductor, wires, results, f0, q_target, tran
         f"Gm0 Rp <= {X_BOTTOM_MAX:g} at code 0 with Iref 20% high |")
     add(f"| cap_bank | LSB step | {candidate.bank.delta_c * 1e15:.2f} fF | +/-{BANK_SPAN * 100:g}% of f0 and {BANK_SPAN_MARGIN * 100:g}% over 31 steps |")
     add(f"| cap_bank | switch unit | W {candidate.bank.switch_unit:g} um, L {SWITCH_L:g} um | "
-        f"narrowest with bank loss <= {BANK_LOSS_TARGET * 100:g}% of the tank's at the f0 code |")
-    add(f"| cap_bank | fixed MIM | 2 x {candidate.bank.fixed_side:g} x {candidate.bank.fixed_side:g} um | code 0 half way inside its window |")
+        f"narrowest with bank loss <= {BANK_LOSS_TARGET * 100:g}% of the tank's at the f0 code, drawn paths counted (Drawn paths) |")
+    add(f"| cap_bank | fixed MIM | 2 x {candidate.bank.fixed_side:g} x {round(candidate.bank.fixed_side * FIXED_ASPECT, 2):g} um | "
+        f"code 0 half way inside its window; {FIXED_ASPECT:g} times as long as wide for a short crossed tab |")
     for bit, (side, width, fingers) in enumerate(candidate.bank.bits):
         add(f"| cap_bank | bit {bit} | MIM {side:g} x {side:g} um, switch W {width:g} um ng {fingers} | step {2 ** bit} LSB |")
     add(f"| cap_bank | bias, gate rppd | W {RPPD_W:g} um, L {candidate.bank.r_bias_length:g} um and {candidate.bank.r_gate_length:g} um | "
@@ -292,6 +297,23 @@ def write_report(candidate, tables, inductor, wires, results, f0, q_target, tran
     add(f"| (base + code) units | {candidate.tail('tt', 0) * 1e6:.1f} uA | {tail_at_q30 * 1e6:.1f} uA | "
         f"{candidate.tail('tt', 64) * 1e6:.1f} uA | {candidate.tail('tt', TOP_CODE) * 1e6:.1f} uA |")
     add("")
+    add(f"The Q codes against the DAC's top code ({TOP_CODE}), with Iref nominal and 20% low (the bias "
+        "contract's design range), each at the corner's bank code:")
+    add("")
+    add("| corner | Q = 30, Iref nominal | Q = 30, Iref -20% | Q = 80, Iref nominal | Q = 80, Iref -20% | codes to the top, Q = 80, Iref -20% |")
+    add("|---|---|---|---|---|---|")
+    for row in results["corners"]:
+        codes = []
+        for q in (q_target, Q_STRETCH):
+            for iref in (1.0, IREF_LOW):
+                try:
+                    codes.append(code_for_q(candidate, tables, row["name"], q, iref)[0])
+                except SizingError:
+                    codes.append(None)
+        cells = [str(c) if c is not None else f"past {TOP_CODE}" for c in codes]
+        spare = f"{TOP_CODE - codes[3]}" if codes[3] is not None else "none"
+        add(f"| {row['name']} | " + " | ".join(cells) + f" | {spare} |")
+    add("")
     add("## Bank at tt")
     add("")
     add("| code | f0 | capacitance | loss |")
@@ -299,6 +321,25 @@ def write_report(candidate, tables, inductor, wires, results, f0, q_target, tran
     for code in results["bank_codes"]:
         op = at_code(tank_tt, candidate.bank, tables["tt"], code)
         add(f"| {code} | {op.frequency / 1e9:.4f} GHz | {op.capacitance * 1e15:.1f} fF | {op.g_bank * 1e6:.1f} uS |")
+    add("")
+    add("## Drawn paths")
+    add("")
+    add("The bank's loss counts the drawn resistance in series with each element (docs/layout.md, cap_bank). "
+        "A switch's path is computed from the drawing's cut counts with the rc extraction's typical values "
+        f"(Via1 to Via4 {VIA_OHM:g} ohm a cut, TopVia1 {TOPVIA1_OHM:g} ohm, diffusion contact {CONT_OHM:g} ohm) "
+        f"and {STRAP_OHM:g} ohm a side for the bridge, strap and plate; the MIMs' paths to the ports are "
+        "taken from the rc extraction at tt. Each path is in series with the channel, both sides together.")
+    add("")
+    add("| bit | Ron | via bar and strap | PCell strips and contacts | bridge and plate | path | path over Ron | MIM to its port |")
+    add("|---|---|---|---|---|---|---|---|")
+    for bit, (side, width, fingers) in enumerate(candidate.bank.bits):
+        switch = switch_at(tables["tt"], width, fingers)
+        cuts = switch_path_cuts(fingers, width)
+        wiring = 2.0 * (4 * VIA_OHM / (BAR_COLUMNS * cuts["bar_rows"]) + TOPVIA1_OHM / (STRAP_COLUMNS * cuts["strap_rows"]))
+        pcell = 2.0 * (METAL1_OHM * cuts["stub_squares"] + CONT_OHM / cuts["contacts"]) / cuts["strips"]
+        add(f"| {bit} | {switch.ron:.1f} ohm | {wiring:.2f} ohm | {pcell:.2f} ohm | {2 * STRAP_OHM:.2f} ohm | "
+            f"{switch.path:.2f} ohm | {switch.path / switch.ron:.1%} | {DRAWN_MIM_OHM[bit]:.2f} ohm |")
+    add(f"| fixed | | | | | | | {DRAWN_FIXED_OHM:.2f} ohm a MIM, port to port |")
     add("")
     lin = results["linearity"]
     first_pair = results["first_pair"]
