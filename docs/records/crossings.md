@@ -60,7 +60,7 @@ crossing:
   signoff/pending.
 - At ss_hot_bcs the DAC mirror has 40 mV over its Vdsat when its tail is held at 0.41 V. The
   headroom record (docs/records/headroom.md, `make headroom`) measures it in the trimmed filter
-  at 1.14 V: 42 to 44 mV, with gm_in's sink and the vcmi output further under the 50 mV rule
+  at 1.14 V: 43 to 45 mV, with gm_in's sink and the vcmi output further under the 50 mV rule
   there. These stand in signoff/pending.
 
 The first run of these crossings, on the first-cut filter before the pair was resized for

@@ -21,12 +21,12 @@ under the reference cascode.
 
 | corner | qc, Q = 30 / 80 | gm_in sink | gm_in pair | gm_in cascode | DAC mirror | DAC cascode | bias ngm | bias vcmi | bias nbuf | bias mirror | buffer sink |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 9 / 30 | 62 | 77 | 503 | 99 / 97 | 180 / 139 | 557 | 62 | 430 | 106 | 185 |
-| ss_hot | 47 / 80 | 21 | 60 | 422 | 62 / 60 | 88 / 53 | 554 | 28 | 383 | 74 | 142 |
-| ff_hot_bcs | 37 / 62 | 26 | 56 | 333 | 103 / 102 | 112 / 78 | 614 | 59 | 434 | 116 | 167 |
-| ss_cold_bcs | 8 / 26 | 48 | 58 | 508 | 85 / 84 | 175 / 136 | 541 | 46 | 406 | 94 | 156 |
-| ss_hot_bcs | 43 / 71 | 3 | 43 | 428 | 44 / 42 | 81 / 48 | 534 | 13 | 353 | 58 | 108 |
-| ff_cold_wcs | 8 / 27 | 87 | 90 | 410 | 158 / 156 | 207 / 165 | 638 | 99 | 514 | 166 | 241 |
+| ss_cold | 9 / 30 | 62 | 77 | 503 | 99 / 97 | 181 / 141 | 557 | 62 | 430 | 106 | 185 |
+| ss_hot | 47 / 80 | 21 | 60 | 422 | 62 / 60 | 90 / 56 | 554 | 28 | 383 | 74 | 142 |
+| ff_hot_bcs | 38 / 62 | 26 | 56 | 333 | 103 / 102 | 112 / 80 | 614 | 59 | 434 | 116 | 167 |
+| ss_cold_bcs | 8 / 25 | 48 | 58 | 508 | 85 / 84 | 176 / 139 | 541 | 46 | 406 | 94 | 156 |
+| ss_hot_bcs | 41 / 69 | 3 | 43 | 428 | 45 / 43 | 86 / 52 | 534 | 13 | 353 | 58 | 108 |
+| ff_cold_wcs | 8 / 27 | 87 | 90 | 410 | 158 / 156 | 209 / 167 | 638 | 99 | 514 | 166 | 241 |
 
 At ss_cold, the condition the architecture states the rule for, every source holds at least
 62 mV (gm_in's sink and the vcmi output). At ss_hot, 1.14 V two do not: gm_in's sink keeps
@@ -39,6 +39,6 @@ capacitance budget). The locked rows hold at ss_hot, 1.14 V, and the sign-off ru
 0.3 dB under its 1.2 V figure, so neither device has left saturation.
 
 The crossings move Iref up with the bcs resistors. At ss_hot with bcs passives gm_in's sink keeps
-3 mV, the vcmi PMOS 13 mV, the input pair 43 mV, the DAC mirror 42 to 44 mV and the DAC cascode
-48 mV at the Q = 80 code; at ff, 85 C gm_in's sink keeps 26 mV; at ss, -40 C with bcs passives
-the sink and the vcmi PMOS keep 48 and 46 mV. These shortfalls are listed in signoff/pending.
+3 mV, the vcmi PMOS 13 mV, the input pair 43 mV and the DAC mirror 43 to 45 mV. At ff, 85 C
+gm_in's sink keeps 26 mV, and at ss, -40 C with bcs passives the sink and the vcmi PMOS keep 48
+and 46 mV. These shortfalls are listed in signoff/pending.
