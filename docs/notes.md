@@ -195,7 +195,7 @@ copy of the configuration on the capacitance extraction).
 switches that would keep every code at tt and every corner's f0 code within 10% of the tank's loss
 (a unit of 8.2 um or more) put C_par at 463 fF against its 450 fF budget. The procedure keeps
 C_par at 445 fF (unit 7.2 um, 6.8% at the tt f0 code) and its record shows two checks missed:
-10.6% at ff_cold's f0 code and 10.9% at code 31 at tt. The architecture's budget (10% at tt, at
+10.6% at ff_cold's f0 code and 11.0% at code 31 at tt. The architecture's budget (10% at tt, at
 the Q = 30 codes) and the loss row hold: 175.5 uS at ff_cold against 187.3 uS. Not fixed: the
 levers left are the bias resistors (about 24 uS of the 127 uS at tt's f0 code), which a longer
 rppd would halve at the cost of their end capacitance and a wider resistor array, and the
