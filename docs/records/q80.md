@@ -6,7 +6,7 @@ At each corner the whole filter is trimmed to Q = 80 as the q80 bench trims it (
 
 Command: `signoff sim docs/records/records.toml q80_model --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/records/q80_model`. docs/records/records.toml includes signoff/qbpf.toml, so the corners, cells and extraction are the sign-off's, at 1.2 V. Model: each block alone (benches/blocks/), summed by model/qbpf.py; transistors: the whole filter. The netlist: extracted layout (capacitance only) of cap_bank, neg_gm, tail_dac; schematic of gm_in, buffer, bias, with the top level's marked wire loads.
 
-Minutes a corner, as the record timed itself: tt 0.7, ss_cold 0.6, ss_hot 0.6, ff_cold 0.8.
+Minutes a corner, as the record timed itself: tt 0.6, ss_cold 0.6, ss_hot 0.6, ff_cold 0.7.
 
 ![Q against the Q code around the Q = 80 code, bank code at its Q = 80 trim](../plots/q80.png)
 
@@ -20,10 +20,10 @@ None: every corner ran and wrote its tables.
 
 | corner | trim fc / qc | Q model | Q transistors | Q error (%) | Q, trim's own | f0 model (MHz) | f0 transistors (MHz) | gain model (dB) | gain transistors (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 14 / 48 | 80.06 | 80.31 | -0.31 | 80.28 | 2437.5 | 2437.6 | 24.61 | 24.62 |
-| ss_cold | 6 / 29 | 78.34 | 78.50 | -0.20 | 78.50 | 2446.0 | 2446.0 | 23.77 | 23.78 |
-| ss_hot | 6 / 79 | 81.56 | 81.85 | -0.36 | 81.78 | 2440.8 | 2440.9 | 23.28 | 23.31 |
-| ff_cold | 23 / 23 | 80.55 | 80.74 | -0.24 | 80.74 | 2445.7 | 2445.8 | 26.10 | 26.11 |
+| tt | 14 / 47 | 78.63 | 78.86 | -0.30 | 78.85 | 2439.4 | 2439.5 | 24.46 | 24.47 |
+| ss_cold | 7 / 29 | 81.34 | 81.51 | -0.21 | 81.52 | 2436.1 | 2436.2 | 24.06 | 24.07 |
+| ss_hot | 6 / 77 | 78.55 | 78.82 | -0.34 | 78.81 | 2442.8 | 2442.9 | 22.96 | 22.99 |
+| ff_cold | 24 / 24 | 82.14 | 82.34 | -0.25 | 82.31 | 2437.6 | 2437.7 | 26.25 | 26.26 |
 
 ## Around the code
 
@@ -31,71 +31,71 @@ Q of the model and of the transistors at the codes around each corner's Q = 80 c
 
 | corner | qc | Q model | Q transistors | error (%) |
 |---|---|---|---|---|
-| tt | 40 | 52.53 |  |  |
-| tt | 41 | 54.92 |  |  |
-| tt | 42 | 57.53 |  |  |
-| tt | 43 | 60.40 |  |  |
-| tt | 44 | 63.54 |  |  |
-| tt | 45 | 67.02 |  |  |
-| tt | 46 | 70.88 |  |  |
-| tt | 47 | 75.20 | 75.42 | -0.29 |
-| tt | 48 | 80.06 | 80.31 | -0.31 |
-| tt | 49 | 85.57 | 85.85 | -0.33 |
-| tt | 50 | 91.86 |  |  |
-| tt | 51 | 99.13 |  |  |
-| tt | 52 | 107.60 |  |  |
-| tt | 53 | 117.63 |  |  |
-| tt | 54 | 129.66 |  |  |
-| tt | 55 | 144.37 |  |  |
-| tt | 56 | 162.78 |  |  |
-| ss_cold | 21 | 49.76 |  |  |
-| ss_cold | 22 | 52.21 |  |  |
-| ss_cold | 23 | 54.89 |  |  |
-| ss_cold | 24 | 57.83 |  |  |
-| ss_cold | 25 | 61.07 |  |  |
-| ss_cold | 26 | 64.68 |  |  |
-| ss_cold | 27 | 68.70 |  |  |
-| ss_cold | 28 | 73.22 | 73.36 | -0.19 |
-| ss_cold | 29 | 78.34 | 78.50 | -0.20 |
-| ss_cold | 30 | 84.19 | 84.38 | -0.22 |
-| ss_cold | 31 | 90.94 |  |  |
-| ss_cold | 32 | 98.81 |  |  |
-| ss_cold | 33 | 108.10 |  |  |
-| ss_cold | 34 | 119.26 |  |  |
-| ss_cold | 35 | 132.89 |  |  |
-| ss_cold | 36 | 149.92 |  |  |
-| ss_cold | 37 | 171.82 |  |  |
-| ss_hot | 71 | 58.19 |  |  |
-| ss_hot | 72 | 60.38 |  |  |
-| ss_hot | 73 | 62.73 |  |  |
-| ss_hot | 74 | 65.26 |  |  |
-| ss_hot | 75 | 67.99 |  |  |
-| ss_hot | 76 | 70.96 |  |  |
-| ss_hot | 77 | 74.18 |  |  |
-| ss_hot | 78 | 77.70 | 77.96 | -0.34 |
-| ss_hot | 79 | 81.56 | 81.85 | -0.36 |
-| ss_hot | 80 | 85.80 | 86.13 | -0.38 |
-| ss_hot | 81 | 90.50 |  |  |
-| ss_hot | 82 | 95.72 |  |  |
-| ss_hot | 83 | 101.56 |  |  |
-| ss_hot | 84 | 108.14 |  |  |
-| ss_hot | 85 | 115.61 |  |  |
-| ss_hot | 86 | 124.15 |  |  |
-| ss_hot | 87 | 134.03 |  |  |
-| ff_cold | 15 | 45.41 |  |  |
-| ff_cold | 16 | 48.13 |  |  |
-| ff_cold | 17 | 51.17 |  |  |
-| ff_cold | 18 | 54.57 |  |  |
-| ff_cold | 19 | 58.40 |  |  |
-| ff_cold | 20 | 62.78 |  |  |
-| ff_cold | 21 | 67.81 |  |  |
-| ff_cold | 22 | 73.66 | 73.82 | -0.21 |
-| ff_cold | 23 | 80.55 | 80.74 | -0.24 |
-| ff_cold | 24 | 88.80 | 89.04 | -0.27 |
-| ff_cold | 25 | 98.83 |  |  |
-| ff_cold | 26 | 111.33 |  |  |
-| ff_cold | 27 | 127.30 |  |  |
-| ff_cold | 28 | 148.47 |  |  |
-| ff_cold | 29 | 177.83 |  |  |
-| ff_cold | 30 | 221.30 |  |  |
-| ff_cold | 31 | 292.25 |  |  |
+| tt | 39 | 51.72 |  |  |
+| tt | 40 | 54.07 |  |  |
+| tt | 41 | 56.63 |  |  |
+| tt | 42 | 59.43 |  |  |
+| tt | 43 | 62.50 |  |  |
+| tt | 44 | 65.90 |  |  |
+| tt | 45 | 69.68 |  |  |
+| tt | 46 | 73.89 | 74.10 | -0.28 |
+| tt | 47 | 78.63 | 78.86 | -0.30 |
+| tt | 48 | 83.99 | 84.26 | -0.32 |
+| tt | 49 | 90.11 |  |  |
+| tt | 50 | 97.17 |  |  |
+| tt | 51 | 105.40 |  |  |
+| tt | 52 | 115.10 |  |  |
+| tt | 53 | 126.73 |  |  |
+| tt | 54 | 140.92 |  |  |
+| tt | 55 | 158.61 |  |  |
+| ss_cold | 21 | 50.91 |  |  |
+| ss_cold | 22 | 53.48 |  |  |
+| ss_cold | 23 | 56.30 |  |  |
+| ss_cold | 24 | 59.41 |  |  |
+| ss_cold | 25 | 62.85 |  |  |
+| ss_cold | 26 | 66.68 |  |  |
+| ss_cold | 27 | 70.98 |  |  |
+| ss_cold | 28 | 75.83 | 75.97 | -0.19 |
+| ss_cold | 29 | 81.34 | 81.51 | -0.21 |
+| ss_cold | 30 | 87.68 | 87.89 | -0.23 |
+| ss_cold | 31 | 95.04 |  |  |
+| ss_cold | 32 | 103.69 |  |  |
+| ss_cold | 33 | 114.00 |  |  |
+| ss_cold | 34 | 126.51 |  |  |
+| ss_cold | 35 | 142.00 |  |  |
+| ss_cold | 36 | 161.67 |  |  |
+| ss_cold | 37 | 187.50 |  |  |
+| ss_hot | 69 | 56.42 |  |  |
+| ss_hot | 70 | 58.50 |  |  |
+| ss_hot | 71 | 60.74 |  |  |
+| ss_hot | 72 | 63.14 |  |  |
+| ss_hot | 73 | 65.74 |  |  |
+| ss_hot | 74 | 68.54 |  |  |
+| ss_hot | 75 | 71.59 |  |  |
+| ss_hot | 76 | 74.91 | 75.16 | -0.33 |
+| ss_hot | 77 | 78.55 | 78.82 | -0.34 |
+| ss_hot | 78 | 82.54 | 82.84 | -0.36 |
+| ss_hot | 79 | 86.94 |  |  |
+| ss_hot | 80 | 91.83 |  |  |
+| ss_hot | 81 | 97.27 |  |  |
+| ss_hot | 82 | 103.39 |  |  |
+| ss_hot | 83 | 110.31 |  |  |
+| ss_hot | 84 | 118.19 |  |  |
+| ss_hot | 85 | 127.25 |  |  |
+| ff_cold | 16 | 46.04 |  |  |
+| ff_cold | 17 | 48.82 |  |  |
+| ff_cold | 18 | 51.92 |  |  |
+| ff_cold | 19 | 55.39 |  |  |
+| ff_cold | 20 | 59.33 |  |  |
+| ff_cold | 21 | 63.81 |  |  |
+| ff_cold | 22 | 68.99 |  |  |
+| ff_cold | 23 | 75.02 | 75.18 | -0.22 |
+| ff_cold | 24 | 82.14 | 82.34 | -0.25 |
+| ff_cold | 25 | 90.68 | 90.94 | -0.28 |
+| ff_cold | 26 | 101.13 |  |  |
+| ff_cold | 27 | 114.18 |  |  |
+| ff_cold | 28 | 130.98 |  |  |
+| ff_cold | 29 | 153.39 |  |  |
+| ff_cold | 30 | 184.82 |  |  |
+| ff_cold | 31 | 232.02 |  |  |
+| ff_cold | 32 | 311.07 |  |  |
