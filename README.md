@@ -84,10 +84,14 @@ Two commands do all set-up on a fresh machine with the tools below:
 | `make check` | what CI runs (`.ci/run`): set-up, tables and sizing from source, the tests, the drawn core, and `signoff run` on every configuration in `signoff/` |
 
 `make generate` copies the sizing procedure's output into `ip/` and `docs/sizing.md`;
-`make layout` draws the core into `build/gds/`; `make crossings` runs the crossings record;
+`make layout` draws the core into `build/gds/`; `make crossings` runs the crossings record and
+`make headroom` the headroom record at the slow corners and the crossings;
 `make records` runs the records too long for CI (about 15 minutes on 4 cores) and writes
-`docs/records/` and their plots; `make plots` draws the datasheet's response and layout plots;
-`signoff sim signoff/qbpf.toml BENCH --corner tt` runs one bench while designing.
+`docs/records/` and their plots; `make record-temperature` holds trimmed codes over -40 to 85 C
+and finds the onset codes (about 14 minutes on 2 cores); `make record-procedure_q` runs the
+filter at the sizing procedure's own codes, which the sizing record reads (after a change that
+moves those codes, run it and then `make generate`); `make plots` draws the datasheet's response
+and layout plots; `signoff sim signoff/qbpf.toml BENCH --corner tt` runs one bench while designing.
 
 Tools needed: ngspice (45), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in
 `requirements.txt` (gdstk among them), KLayout's Python module in `PYTHON_EXE` (default
@@ -102,10 +106,10 @@ stands in `signoff/pending` with its reason.
 |---|---|
 | `ip/` | one block a file: `gm_in`, `cap_bank`, `neg_gm`, `tail_dac`, `buffer`, `bias`, and the top `qbpf` with the estimated wire loads between blocks |
 | `devices/` | the inductor's pi-model, which the kit lacks |
-| `model/` | the tank relations (`tank.py`) and the filter's model (`qbpf.py`): each block's admittance, noise and DC sweeps summed on the tank |
+| `model/` | the tank relations (`tank.py`), the tank relation at f0 that model_q gates on (`relation.py`), and the admittance grid for the records (`qbpf.py`): each block's admittance, noise and DC sweeps summed on the tank |
 | `sizing/` | the gm/ID table deck and the sizing procedure (`size_qbpf.py`: the paper's steps in `procedure.py`, the tables in `tables.py`, the netlists and report in `writers.py`), which writes `neg_gm`, `tail_dac` and `cap_bank` |
 | `layout/` | the drawing of the core: `draw_core.py`, one file a block, the kit's layers and PCells in `kit.py` |
-| `benches/` | ngspice decks, one for each figure source, the trim, the block benches of the drawn blocks, three records that hold no row (`bias` over corners, `tail` current over the supply, `gm_in` at f0), the model bench (`model.py` with its block decks in `blocks/`) and the long records (`records/`) |
+| `benches/` | ngspice decks, one for each figure source, the trim, the block benches of the drawn blocks, four records that hold no row (`bias` over corners, `tail` current over the supply, `gm_in` at f0, `headroom` of every current source), the model bench (`model.py` with its block decks in `blocks/`) and the long records (`records/`) |
 | `signoff/` | the sign-off configurations (the filter and the three drawn blocks), the locked limits and the open items |
 | `tests/` | tests of the tank relations, the sizing script, the measurements, the model and the records, the drawing kit's least-area pass; the planted faults |
-| `docs/` | the datasheet, the sizing record, the drawn core (`layout.md`), the design review record, design notes, `records/` (the crossings, codes, levels, noise and Q = 80 records) and `plots/` with the scripts that draw the response and layouts |
+| `docs/` | the datasheet, the sizing record, the drawn core (`layout.md`), the design review record, design notes, `records/` (the crossings, headroom, codes, levels, noise, Q = 80, temperature and onset records, and the procedure's Q at its own codes) and `plots/` with the scripts that draw the response and layouts |

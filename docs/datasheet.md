@@ -87,7 +87,7 @@ no safe top end. The search therefore starts from the reset code and approaches 
 from below.
 
 1. Reset. qc = 0 is the reset code, where only the pair's fixed 20 uA base tail runs. It reads Q
-   13.12 to 21.87 at the four corners (run O), far below every onset code.
+   13.13 to 21.80 at the four corners (run O), far below every onset code.
 2. fc at the reset code. fc is found by successive approximation from its MSB with qc = 0. A
    bit is kept while f0 stays above 2.442 GHz, since each bit adds capacitance, and the final
    code is whichever of the last kept code and the next one up lies nearer to 2.442 GHz.
@@ -102,9 +102,9 @@ from below.
 4. fc again at that qc. The pair's capacitance grows with its tail current, so f0 at the Q = 30
    code lies 1.2 to 4.9 MHz below f0 at the reset code on the same bank code (run O).
 5. Steps 2 to 4 once more, with qc held at the code found in step 3 instead of the reset code.
-   Where step 4 moves fc, the Q code of step 3 belongs to the other bank code: at ff_cold the
-   first pass for Q = 80 ends on fc 23 with qc 24, Q 89.03, and the second on fc 23 with qc 23,
-   Q 80.74 (run O).
+   The Q code of step 3 was found at the reset code's f0, so it can end one step high: at ss_hot
+   the first pass ends on qc 46 (Q 30.48) for Q = 30 and on qc 78 (Q 82.84) for Q = 80, and the
+   second on qc 45 (Q 29.85) and qc 77 (Q 78.81) (run O).
 
 Each trial measures f0 at the peak of the differential response and Q as f0 over the
 half-power bandwidth. The benches in simulation use benches/trim.ctl, the small-signal
@@ -116,8 +116,7 @@ qc = 64, oscillates at tt, ss_cold and ff_cold.
 
 Run O also runs steps 1 to 5 in AC on the transistors at each sign-off corner (trim.ctl with
 its first bank search at qc 0, then at the code found; docs/records/temperature.md). They land
-on the bench search's codes at every corner and target but one: for Q = 30 at ff_cold they end
-on fc 24 with qc 8, Q 30.58, where the bench search ends on qc 7, Q 29.26. In AC an oscillating
+on the bench search's codes at every corner and target. In AC an oscillating
 trial leaves no ring, so the wait in step 3 was not run.
 
 ### Trimmed codes
@@ -144,12 +143,12 @@ sign-off corner, 1.2 V.
 
 | corner | Q at qc 0 | Q = 30: fc, qc | Q | onset code | margin | Q = 80: fc, qc | Q | onset code | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 15.93 | 14, 24 | 30.33 | 64 | 40 | 14, 48 | 80.28 | 64 | 16 |
-| ss_cold | 21.69 | 6, 8 | 29.61 | 44 | 36 | 6, 29 | 78.50 | 44 | 15 |
-| ss_hot | 13.12 | 6, 46 | 29.93 | 100 | 54 | 6, 79 | 81.78 | 100 | 21 |
-| ff_cold | 21.29 | 24, 7 | 29.26 | 36 | 29 | 23, 23 | 80.74 | 35 | 12 |
+| tt | 15.94 | 14, 23 | 29.88 | 64 | 41 | 14, 47 | 78.85 | 64 | 17 |
+| ss_cold | 21.80 | 7, 8 | 29.94 | 44 | 36 | 7, 29 | 81.52 | 44 | 15 |
+| ss_hot | 13.13 | 6, 45 | 29.85 | 99 | 54 | 6, 77 | 78.81 | 99 | 22 |
+| ff_cold | 21.33 | 24, 7 | 29.48 | 35 | 28 | 24, 24 | 82.31 | 35 | 11 |
 
-Q at qc 0 is at the Q = 30 bank code; at ff_cold's Q = 80 bank code (23) it is 21.87.
+Q at qc 0 is at the Q = 30 bank code.
 
 ### Temperature and re-trimming
 
@@ -162,16 +161,16 @@ every step and the onset code at -40, -15, 10, 27, 50 and 85 C
 (docs/records/temperature.md).
 
 Q rises as the part cools, by about 1% a degree near Q = 30. At tt the codes trimmed at 27 C
-read Q 63.26 at -40 C and 20.56 at 85 C. The onset code falls as the part cools (at tt, 92 at
+read Q 61.09 at -40 C and 20.35 at 85 C. The onset code falls as the part cools (at tt, 90 at
 85 C and 41 at -40 C), so codes trimmed hot oscillate when the part cools: the Q = 30 codes of
-85 C oscillate at -35 C and below at tt and ss, and at -30 C and below at ff. Codes trimmed at
+85 C oscillate at -35 C and below at tt, ss and ff. Codes trimmed at
 27 C or colder stay stable over the whole range, with at least 15 codes of margin.
 
-**Re-trim rule.** Re-trim after the temperature has moved by more than 5 C from the temperature
-of the last trim. In run T every step up to 5 C kept Q within 27 to 33 on a stable tank at every
-process and trim temperature, and the first step that did not was 10 C (ff trimmed at 85 C,
-cooling, Q 33.03 at 75 C). Linear in Q between the 5 C points, the least step at which Q leaves
-27 to 33 is 9.9 C, at the same trim. A re-trim follows the procedure above from the reset code,
+**Re-trim rule.** Re-trim after the temperature has moved by more than 7 C from the temperature
+of the last trim. In run T every step up to 7 C kept Q within 27 to 33 on a stable tank at every
+process and trim temperature, and the first step that did not was 12 C (ss trimmed at 27 C,
+cooling: Q 33.53 at 15 C). Linear in Q between the hold temperatures, the least step at which Q
+leaves 27 to 33 is 9.2 C (ff trimmed at 27 C, heating). A re-trim follows the procedure above from the reset code,
 since a code held from a warmer trim may oscillate.
 
 ## Results
@@ -231,7 +230,7 @@ Not shown by any run:
 - The ring after an oscillating trial and the wait for it (see Trimming). The procedure from
   the reset code ran in AC only (run O), and the benches trim with benches/trim.ctl.
 - Codes held across temperature at the crossings' pairs of process and passives, and between
-  the 5 C points of run T.
+  the hold temperatures of run T (5 C apart, with 27 C added).
 - gm_in, buffer and bias as layout, and the inductor as a drawn device. Their wire loads are
   estimates in ip/qbpf.sp, and the inductor must meet the pi-model in devices/ind5n_ct.sp
   (5 nH differential, centre-tapped, Q0 of 15 at 2.442 GHz and 27 C).
@@ -293,10 +292,10 @@ arrangements.
 
 | block | size | area | ports |
 |---|---|---|---|
-| neg_gm | 10.52 x 7.48 um | 79 um2 | tp, tn, tail on Metal3; vss on the Metal1 ring |
+| neg_gm | 10.52 x 7.56 um | 80 um2 | tp, tn, tail on Metal3; vss on the Metal1 ring |
 | tail_dac | 70.44 x 85.08 um | 5993 um2 | qc0 to qc6 and vdd on Metal4 at the top edge; nb, ncas on Metal5 at the top; tail on Metal5 along the bottom; vss on Metal1 |
-| cap_bank | 82.67 x 106.53 um | 8807 um2 | tp, tn on TopMetal1 at the top; fc0 to fc4 on Metal1 at the sides; vss, vdd on Metal1 |
-| core | | 14879 um2 | |
+| cap_bank | 82.67 x 114.92 um | 9500 um2 | tp, tn on TopMetal1 at the top; fc0 to fc4 on Metal1 at the sides; vss, vdd on Metal1 |
+| core | | 15573 um2 | |
 
 The areas are the cells' bounding boxes. The input pair, the buffer, the bias and the 5 nH
 inductor are not drawn, so the filter's final area is not known yet.
