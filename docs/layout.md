@@ -156,6 +156,9 @@ with `parasitics = "rc"` on their [[cell]], run as `signoff run build/neg_gm_rc.
 neg_gm passes on rc, its Gm0 0.4% lower. The DAC's rc run was stopped after three of its ten
 samples (each took 7 to 14 minutes on its rc netlist against under a minute on c); those three
 move by 0.002 to 0.003 LSB against the 0.5 LSB limit, and its c run's worst of ten is 0.244 LSB.
+The DAC without mismatch then ran on rc at all three corners (`signoff sim build/tail_dac_rc.toml
+step --corner tt,ss_hot,ff_cold --samples 0`): worst step 0.0029, 0.0024 and 0.0036 LSB, full
+scale 633.2, 629.8 and 636.0 uA. The other seven mismatch samples were not run on rc.
 
 The filter's benches stay on the capacitance extraction. As a check of the re-sized bank, the ac
 and q80 benches ran once with the bank on rc (a scratch copy of signoff/qbpf.toml with
