@@ -2,8 +2,9 @@
 
 qbpf is a hard IP block for the receive path of a 2.4 GHz ISM radio on IHP SG13G2 at 1.2 V
 (1.14 to 1.26 V, -40 to 85 C). It sits between the LNA and the mixer and narrows the band
-with a centre-tapped 5 nH LC tank whose own Q is lifted to an enhanced Q of 30 by a
-cross-coupled negative-resistance pair. A bank code (fc, 5 bits) sets f0 and a Q code (qc, 7
+with a centre-tapped 5 nH LC tank whose own Q with every load (Q0, 12.0 at ss_hot to 18.0 at
+ss_cold in the model bench) is lifted to an enhanced Q of 30 by a cross-coupled
+negative-resistance pair. A bank code (fc, 5 bits) sets f0 and a Q code (qc, 7
 bits) sets the pair's tail current, both chosen at the nominal supply. The tank, the pair and
 the tail DAC are sized without simulation by the procedure of "A Q-Enhanced LC Bandpass Filter
 using CAIRO+" (sections II and III), carried to SG13G2 with gm/ID tables made in ngspice. The
@@ -30,49 +31,57 @@ too long for CI. The datasheet for integrators is [docs/datasheet.md](docs/datas
 
 ## Results
 
-Every figure below is from one `make signoff` run at this commit (`signoff run` on each
-configuration in `signoff/`, as `make check` and CI run it). The filter's rows come from
-signoff/qbpf.toml: the whole filter in ngspice with neg_gm, tail_dac and cap_bank as their
-extraction (capacitance only) and bias, gm_in and buffer as schematics with estimated wire
+Every figure below is from one `make check` run at this commit on a clean clone, as CI runs it
+(`signoff run` on each configuration in `signoff/`; 14 min 57 s on 8 cores). The filter's rows
+come from signoff/qbpf.toml: the whole filter in ngspice with neg_gm, tail_dac and cap_bank as
+their extraction (capacitance only) and bias, gm_in and buffer as schematics with estimated wire
 loads; signoff prints such rows "on the schematic", since part of each bench is schematic.
-Corners are tt, ss_cold, ss_hot and ff_cold at the supply points each row names, with 20 fixed-seed
-mismatch samples a corner for ripple. model_q is the model bench (`benches/model.py`): at each
-corner it trims the filter as the ac bench does, simulates each block alone at those codes, and
-compares the model's Q with the transistors'. The verdict is SIGNOFF PASS on every
-configuration; the stretch row iip3, which gates nothing, is missed and stands in
-`signoff/pending` with an architecture budget passed at one crossing.
+Corners are tt, ss_cold, ss_hot and ff_cold at the supply points each row names, with 20
+fixed-seed mismatch samples a corner for ripple. model_q is the model bench
+(`benches/model.py`): at each corner it trims the filter as the ac bench does, simulates each
+block alone at those codes, and compares the tank relation's Q, Q0/(1 - Gm0 Rp) with every term
+from those block simulations, against the Q that the trim measures on the whole filter. The
+verdict is SIGNOFF PASS on every configuration; the stretch row iip3, which gates nothing, is
+missed, and it stands in `signoff/pending` with the budgets that are not met and the parts of the
+start-up tuning loop not yet built.
 
 | row | limit | worst | where | range | status |
 |---|---|---|---|---|---|
-| function_tt (f0 +/- 200 MHz rejection, transient) | >= 10 dB | 13.84 dB | tt | | met |
-| function, every corner | >= 10 dB | 13.54 dB | ff_cold | 13.54 to 13.84 | met |
-| f0_error at the best bank code | +/-15 MHz | 5.99 MHz | ss_cold | -4.47 to 5.99 | met |
-| q_enh at the best Q code | 27 to 33 | 29.26 | ff_cold | 29.26 to 30.33 | met |
-| q_supply, codes fixed, 1.14 to 1.26 V | +/-5% | -1.34% | ff_cold, 1.14 V | -1.34 to +1.02 | met |
-| step_decay | >= 0 dB | 80.2 dB | ss_hot, 1.14 V | 80.2 to 89.5 | met |
-| f0_supply, codes fixed | +/-8 MHz | -0.12 MHz | ss_cold, 1.14 V | -0.12 to +0.11 | met |
-| ripple, 100 MHz on vdd, mismatch | <= -30 dB | -49.5 dB | ss_hot, sample 10 | -81.4 to -49.5 | met |
-| gain at f0 | >= 12 dB | 14.23 dB | ss_hot, 1.14 V | 14.23 to 17.54 | met |
+| function_tt (f0 +/- 200 MHz rejection, transient) | >= 10 dB | 13.71 dB | tt | | met |
+| function, every corner | >= 10 dB | 13.59 dB | ff_cold | 13.59 to 13.73 | met |
+| f0_error at the best bank code | +/-15 MHz | -3.82 MHz | ss_cold | -3.82 to +3.02 | met |
+| q_enh at the best Q code | 27 to 33 | 29.48 | ff_cold | 29.48 to 29.94 | met |
+| q_supply, codes fixed, 1.14 to 1.26 V | +/-5% | -1.38% | ff_cold, 1.14 V | -1.38 to +1.06 | met |
+| step_decay | >= 0 dB | 88.2 dB | ss_cold, 1.26 V | 88.2 to 91.5 | met |
+| f0_supply, codes fixed | +/-8 MHz | -0.11 MHz | ss_cold, 1.14 V | -0.11 to +0.11 | met |
+| ripple, 100 MHz on vdd, mismatch | <= -30 dB | -51.4 dB | ss_hot, sample 6 | -77.3 to -51.4 | met |
+| gain at f0 | >= 12 dB | 14.21 dB | ss_hot, 1.14 V | 14.21 to 17.62 | met |
 | noise at f0 (.noise) | <= 4 nV/rtHz | 3.42 nV/rtHz | ss_hot, 1.14 V | 1.96 to 3.42 | met |
-| power | <= 10 mW | 5.22 mW | tt | | met |
-| model_q (model against transistors, 1.2 V) | +/-10% | -0.09% | ss_hot | -0.09 to -0.04% | met |
-| q80 (stretch) | 68 to 92 | 81.8 | ss_hot | 78.5 to 81.8 | met |
-| iip3 (stretch) | >= -20 dBm | -22.4 dBm | tt | | missed |
+| power | <= 10 mW | 5.21 mW | tt | | met |
+| model_q (tank relation against transistors, 1.2 V) | +/-10% | +0.17% | ff_cold | +0.13 to +0.17% | met |
+| q80 (stretch) | 68 to 92 | 82.3 | ff_cold | 78.8 to 82.3 | met |
+| iip3 (stretch) | >= -20 dBm | -22.5 dBm | tt | | missed |
 
 The drawn blocks, each from its own kind-analog configuration at tt, ss_hot and ff_cold, on
-its extracted layout:
+its extracted layout (cap_bank's on the rc extraction, since its loss row needs the resistance
+in series with the tank; neg_gm's and tail_dac's on capacitance):
 
 | block | drc, lvs | area | row | limit | figures | status |
 |---|---|---|---|---|---|---|
-| neg_gm | clean, match | 79 um2 | Gm0 a side at f0, 133 uA tail | 0.93 to 1.07 mS | 0.946 to 1.047 mS | SIGNOFF PASS |
+| neg_gm | clean, match | 80 um2 | Gm0 a side at f0, 133 uA tail | 0.93 to 1.07 mS | 0.955 to 1.057 mS | SIGNOFF PASS |
 | tail_dac | clean, match | 5993 um2 | worst step, 10 mismatch samples | <= 0.5 LSB | 0.08 to 0.24 LSB | SIGNOFF PASS |
-| cap_bank | clean, match | 8807 um2 | f0 step at the f0 code | <= 15 MHz | 10.1 to 12.6 MHz | SIGNOFF PASS |
+| cap_bank | clean, match | 9500 um2 | f0 step at the f0 code | <= 15 MHz | 10.3 to 12.5 MHz | SIGNOFF PASS |
+| cap_bank | | | loss a side at the f0 code, rc | <= 187.3 uS | 120.0 to 176.2 uS | SIGNOFF PASS |
 
-Trim codes chosen at 1.2 V: fc 14 and qc 24 at tt, fc 6 and qc 8 at ss_cold, fc 6 and qc 46 at
+Trim codes chosen at 1.2 V: fc 14 and qc 23 at tt, fc 7 and qc 8 at ss_cold, fc 6 and qc 45 at
 ss_hot, fc 24 and qc 7 at ff_cold. The crossings of the specification's ranges (fast and hot at
 low supply, passives against transistors) are recorded in `docs/records/crossings.md`
 (`make crossings`): only the ac bench and the bias and tail records ran there, at 1.14, 1.2 and
-1.26 V, and f0 error, Q, Q and f0 drift over the supply and gain held their limits.
+1.26 V, and f0 error, Q, Q and f0 drift over the supply and gain held their limits. The headroom
+of every current source at the slow corners and the crossings is in `docs/records/headroom.md`
+(`make headroom`), with the sources under the architecture's 50 mV listed in `signoff/pending`.
+The datasheet ([docs/datasheet.md](docs/datasheet.md)) gives the safe trim from the reset code,
+the onset codes and the re-trim rule for temperature.
 
 ## Use
 

@@ -127,12 +127,15 @@ that the q80 bench finds, from run S.
 
 | corner | fc | qc | f0, MHz | Q | gain, dB | noise, nV/rtHz | fc, qc at Q = 80 |
 |---|---|---|---|---|---|---|---|
-| tt | 14 | 24 | 2439.5 / 2439.4 | 30.33 / 30.31 | 16.17 / 16.17 | 2.61 / 2.60 | 14, 48 |
-| ss_cold | 6 | 8 | 2448.0 / 2447.9 | 29.61 / 29.60 | 15.31 / 15.31 | 2.28 / 2.28 | 6, 29 |
-| ss_hot | 6 | 46 | 2443.0 / 2442.9 | 29.93 / 29.90 | 14.56 / 14.56 | 3.34 / 3.33 | 6, 79 |
-| ff_cold | 24 | 7 | 2437.5 / 2437.4 | 29.26 / 29.24 | 17.26 / 17.27 | 1.99 / 1.98 | 23, 23 |
+| tt | 14 | 23 | 2441.5 / 2439.5 | 29.88 / 29.92 | 16.04 / 16.03 | 2.61 / 2.60 | 14, 47 |
+| ss_cold | 7 | 8 | 2438.2 / 2436.8 | 29.94 / 29.98 | 15.37 / 15.37 | 2.28 / 2.28 | 7, 29 |
+| ss_hot | 6 | 45 | 2445.0 / 2442.6 | 29.85 / 29.89 | 14.55 / 14.53 | 3.33 / 3.33 | 6, 77 |
+| ff_cold | 24 | 7 | 2439.7 / 2438.3 | 29.48 / 29.53 | 17.33 / 17.34 | 1.99 / 1.98 | 24, 24 |
 
-Each pair of figures reads transistors / model.
+Each pair of figures reads transistors / model, the model being the tank relation (model/relation.py)
+at its own f0. The relation's f0 lies 1.4 to 2.5 MHz under the transistors' peak, because Rpl grows as
+f^2 and lifts |Z| above the susceptance's zero; the admittance grid, which the records use, finds the
+peak within 0.1 MHz.
 
 ### Onset codes
 
@@ -194,23 +197,24 @@ model/qbpf.py built from block simulations at the same corner.
 
 | row | limit (the specification's) | worst | where | over the corners | source | run | status |
 |---|---|---|---|---|---|---|---|
-| function_tt: f0 +/- 200 MHz rejection, transient | >= 10 dB | 13.84 dB | tt | | schematic, core extracted | S | met |
-| function, every corner | >= 10 dB | 13.54 dB | ff_cold | 13.54 to 13.84 dB | schematic, core extracted | S | met |
-| f0_error at the best bank code | +/-15 MHz | +5.99 MHz | ss_cold, 1.2 V | -4.47 to +5.99 MHz | schematic, core extracted | S | met |
-| q_enh at the best Q code | 27 to 33 | 29.26 | ff_cold, 1.2 V | 29.26 to 30.33 | schematic, core extracted | S | met |
-| q_supply, codes fixed, 1.14 to 1.26 V | +/-5% | -1.34% | ff_cold, 1.14 V | -1.34 to +1.02% | schematic, core extracted | S | met |
-| step_decay, codes fixed | >= 0 dB | 80.2 dB | ss_hot, 1.14 V | 80.2 to 89.5 dB | schematic, core extracted | S | met |
-| f0_supply, codes fixed | +/-8 MHz | -0.12 MHz | ss_cold, 1.14 V | -0.12 to +0.11 MHz | schematic, core extracted | S | met |
-| ripple, 100 MHz on vdd, with mismatch | <= -30 dB | -49.5 dB | ss_hot, sample 10 | -81.4 to -49.5 dB | schematic, core extracted | S | met |
-| gain at f0 | >= 12 dB | 14.23 dB | ss_hot, 1.14 V | 14.23 to 17.54 dB | schematic, core extracted | S | met |
+| function_tt: f0 +/- 200 MHz rejection, transient | >= 10 dB | 13.71 dB | tt | | schematic, core extracted | S | met |
+| function, every corner | >= 10 dB | 13.59 dB | ff_cold | 13.59 to 13.73 dB | schematic, core extracted | S | met |
+| f0_error at the best bank code | +/-15 MHz | -3.82 MHz | ss_cold, 1.2 V | -3.82 to +3.02 MHz | schematic, core extracted | S | met |
+| q_enh at the best Q code | 27 to 33 | 29.48 | ff_cold, 1.2 V | 29.48 to 29.94 | schematic, core extracted | S | met |
+| q_supply, codes fixed, 1.14 to 1.26 V | +/-5% | -1.38% | ff_cold, 1.14 V | -1.38 to +1.06% | schematic, core extracted | S | met |
+| step_decay, codes fixed | >= 0 dB | 88.2 dB | ss_cold, 1.26 V | 88.2 to 91.5 dB | schematic, core extracted | S | met |
+| f0_supply, codes fixed | +/-8 MHz | -0.11 MHz | ss_cold, 1.14 V | -0.11 to +0.11 MHz | schematic, core extracted | S | met |
+| ripple, 100 MHz on vdd, with mismatch | <= -30 dB | -51.4 dB | ss_hot, sample 6 | -77.3 to -51.4 dB | schematic, core extracted | S | met |
+| gain at f0 | >= 12 dB | 14.21 dB | ss_hot, 1.14 V | 14.21 to 17.62 dB | schematic, core extracted | S | met |
 | noise at f0, input-referred, .noise | <= 4 nV/rtHz | 3.42 nV/rtHz | ss_hot, 1.14 V | 1.96 to 3.42 nV/rtHz | schematic, core extracted | S | met |
-| power, buffer and bias included | <= 10 mW | 5.22 mW | tt | | schematic, core extracted | S | met |
-| model_q, model's Q against the transistors' | +/-10% | -0.09% | ss_hot, 1.2 V | -0.09 to -0.04% | model against schematic, core extracted | S | met |
-| q80 at the best Q = 80 code (stretch) | 68 to 92 | 81.78 | ss_hot, 1.2 V | 78.50 to 81.78 | schematic, core extracted | S | met |
-| iip3, two tones in band (stretch) | >= -20 dBm | -22.39 dBm | tt | | schematic, core extracted | S | missed; model -22.44 dBm at tt (M) |
-| neg_gm: Gm0 a side at f0, 133 uA tail (block row) | 0.93 to 1.07 mS | 0.946 mS | ss_hot | 0.946 to 1.047 mS | extracted layout | B | met |
+| power, buffer and bias included | <= 10 mW | 5.21 mW | tt | | schematic, core extracted | S | met |
+| model_q, the tank relation's Q against the transistors' | +/-10% | +0.17% | ff_cold, 1.2 V | +0.13 to +0.17% | model against schematic, core extracted | S | met |
+| q80 at the best Q = 80 code (stretch) | 68 to 92 | 82.31 | ff_cold, 1.2 V | 78.81 to 82.31 | schematic, core extracted | S | met |
+| iip3, two tones in band (stretch) | >= -20 dBm | -22.50 dBm | tt | | schematic, core extracted | S | missed; the model's admittance grid -22.62 dBm at tt (M) |
+| neg_gm: Gm0 a side at f0, 133 uA tail (block row) | 0.93 to 1.07 mS | 1.057 mS | ff_cold | 0.955 to 1.057 mS | extracted layout | B | met |
 | tail_dac: worst step, 10 mismatch samples (block row) | <= 0.5 LSB | 0.24 LSB | tt, sample 5 | 0.08 to 0.24 LSB | extracted layout | B | met |
-| cap_bank: f0 step at the f0 code (block row) | <= 15 MHz | 12.6 MHz | ss_hot | 10.1 to 12.6 MHz | extracted layout | B | met |
+| cap_bank: f0 step at the f0 code (block row) | <= 15 MHz | 12.5 MHz | ss_hot | 10.3 to 12.5 MHz | extracted layout | B | met |
+| cap_bank: loss a side at the f0 code (block row) | <= 187.3 uS | 176.2 uS | ff_cold | 120.0 to 176.2 uS | extracted layout, rc | B | met |
 
 The block rows are the project's own, with limits from the architecture's budgets; the
 specification sets no limit on a single block. Runs S and B ended SIGNOFF PASS for the filter
@@ -218,12 +222,21 @@ and SIGNOFF PASS for each drawn block, with DRC clean and LVS matched on all thr
 
 ## What is not met
 
-- iip3 (stretch) is missed: -22.39 dBm at tt against -20 dBm, after two recorded attempts
-  (design review record, DR10). The model reads -22.44 dBm there (run M), and IIP3 against
-  tone level is in docs/records/levels.md.
+- iip3 (stretch) is missed: -22.50 dBm at tt against -20 dBm, after two recorded attempts
+  (design review record, DR10). The model's admittance grid reads -22.62 dBm there (run M), and
+  IIP3 against tone level is in docs/records/levels.md.
 - Iref is 15.9% above tt at ff, 85 C with bcs passives, a crossing outside the sign-off corners,
   against the architecture's +/-15% budget. The DAC and gm_in are sized for +/-20%, and every
   row of the ac bench held there; no other bench ran at that crossing.
+- Headroom under the architecture's 50 mV at 1.14 V (docs/records/headroom.md, `make headroom`):
+  at ss_hot gm_in's current sink keeps 21 mV and the bias output that sets vcmi 28 mV; at the
+  crossings gm_in's sink falls to 3 mV (ss, 85 C, bcs passives). Every locked row holds at
+  ss_hot, 1.14 V.
+- The sizing procedure's own check of the bank's loss reads 10.6% of the tank's loss at
+  ff_cold's f0 code and 11.0% at code 31 at tt, against 10% (docs/sizing.md); at the architecture's
+  condition (tt, the Q = 30 codes) it is 6.8%.
+- The start-up tuning loop is not built: the codes must be written by the radio, as Trimming
+  describes.
 
 Not shown by any run:
 

@@ -275,50 +275,52 @@ summed over its extracted fingers (gm_gds_ms beside gm0_ms checks eq. 4). The be
 with `.param vdd` moved (signoff's header sets vdd and vnom as parameters, and every deck takes
 {vdd} and the trim {vnom}), so the locked row at 1.2 V is untouched.
 
-`signoff sim signoff/qbpf.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 2`, 1.2 V, per side:
+The model bench of the clean-clone CI run on the re-sized bank (`signoff run signoff/qbpf.toml`,
+the same deck as `signoff sim signoff/qbpf.toml model`), 1.2 V, per side:
 
 | term | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| codes fc / qc | 14 / 24 | 6 / 8 | 6 / 46 | 24 / 7 |
-| Rpl, Rpc | 671, 3940 ohm | 906, 3913 ohm | 552, 3931 ohm | 898, 3945 ohm |
-| bank, gm_in output, buffer input | 9113, 27026, -36311 ohm | 11045, 40660, -35496 ohm | 10173, 26693, -33411 ohm | 7119, 28804, -38223 ohm |
-| Rp | 536.8 ohm | 691.3 ohm | 460.6 ohm | 659.6 ohm |
+| codes fc / qc | 14 / 23 | 7 / 8 | 6 / 45 | 24 / 7 |
+| Rpl, Rpc | 672, 3934 ohm | 899, 3943 ohm | 553, 3925 ohm | 900, 3938 ohm |
+| bank, gm_in output, buffer input | 9100, 27019, -36255 ohm | 11998, 40733, -35776 ohm | 10279, 26685, -33358 ohm | 7114, 28797, -38156 ohm |
+| Rp | 537.3 ohm | 691.3 ohm | 461.3 ohm | 660.3 ohm |
 | Lp, Cp | 2.508 nH, 76.4 fF | 2.505 nH, 76.4 fF | 2.512 nH, 76.4 fF | 2.505 nH, 76.4 fF |
-| C_PC | 1490.8 fF | 1483.1 fF | 1484.9 fF | 1494.0 fF |
-| C_par (pair, gm_in, buffer, wires, Cp) | 208.8 fF | 206.5 fF | 207.9 fF | 210.1 fF |
-| tail | 138.1 uA | 48.7 uA | 215.2 uA | 62.6 uA |
-| Gm0, and gm - gds (gm, gds) | 1.006, 1.007 (1.095, 0.088) mS | 0.571, 0.572 (0.606, 0.034) mS | 1.305, 1.306 (1.418, 0.113) mS | 0.626, 0.627 (0.676, 0.049) mS |
-| Q0, Gm0 Rp | 13.97, 0.540 | 17.96, 0.395 | 11.96, 0.601 | 17.21, 0.413 |
-| q_model, q_tran, q_err_pct | 30.38, 30.33, +0.15% | 29.66, 29.61, +0.16% | 29.96, 29.93, +0.13% | 29.31, 29.26, +0.17% |
-| q_grid | 30.31 | 29.60 | 29.90 | 29.24 |
-| f0 relation, transistors | 2437.6, 2439.5 MHz | 2446.6, 2448.0 MHz | 2440.6, 2443.0 MHz | 2436.2, 2437.5 MHz |
-| gain relation, transistors | 16.16, 16.16 dB | 15.31, 15.31 dB | 14.55, 14.56 dB | 17.26, 17.26 dB |
-| noise relation, transistors | 2.602, 2.608 nV/rtHz | 2.278, 2.284 nV/rtHz | 3.330, 3.337 nV/rtHz | 1.983, 1.987 nV/rtHz |
+| C_PC | 1484.0 fF | 1492.5 fF | 1478.0 fF | 1486.8 fF |
+| C_par (pair, gm_in, buffer, wires, Cp) | 213.0 fF | 210.7 fF | 212.0 fF | 214.3 fF |
+| tail | 133.1 uA | 48.7 uA | 210.9 uA | 62.6 uA |
+| Gm0, and gm - gds (gm, gds) | 0.992, 0.993 (1.080, 0.087) mS | 0.577, 0.578 (0.612, 0.034) mS | 1.300, 1.301 (1.414, 0.113) mS | 0.632, 0.633 (0.683, 0.050) mS |
+| Q0, Gm0 Rp | 13.98, 0.533 | 18.03, 0.399 | 11.97, 0.600 | 17.21, 0.417 |
+| q_model, q_tran, q_err_pct | 29.92, 29.88, +0.15% | 29.98, 29.94, +0.15% | 29.89, 29.85, +0.13% | 29.53, 29.48, +0.17% |
+| q_grid | 29.86 | 29.92 | 29.82 | 29.47 |
+| f0 relation, transistors | 2439.5, 2441.4 MHz | 2436.8, 2438.2 MHz | 2442.6, 2445.0 MHz | 2438.3, 2439.7 MHz |
+| gain relation, transistors | 16.03, 16.04 dB | 15.37, 15.37 dB | 14.53, 14.55 dB | 17.34, 17.33 dB |
+| noise relation, transistors | 2.599, 2.605 nV/rtHz | 2.278, 2.284 nV/rtHz | 3.327, 3.335 nV/rtHz | 1.983, 1.987 nV/rtHz |
 
 The relation holds model_q at +0.13 to +0.17%, so no term is missing. What it leaves out is the
 tilt of the tank's conductance: the inductor's Rpl grows as f^2, so |Z| peaks above the zero of
-the susceptance. At tt the summed admittances' susceptance crosses zero at 2437.61 MHz, the
-relation's f0 to 0.1 kHz, while |Z| peaks at 2439.44 MHz; the same tilt puts q_model 0.21 to
-0.22% over q_grid at every corner.
+the susceptance. Before the bank's re-size, at tt the summed admittances' susceptance crossed zero at
+2437.61 MHz, the relation's f0 to 0.1 kHz, while |Z| peaked at 2439.44 MHz; the same tilt puts
+q_model 0.20 to 0.22% over q_grid at every corner.
 
 With the codes held, the relation follows the trim's Q over the supply within 0.02 points of a
-percent (tt -1.11% against -1.12% at 1.14 V, +0.81% against +0.82% at 1.26 V; ff_cold -1.32%
-against -1.34%), with q_err_pct +0.12 to +0.19% at both ends. The term that moves Q is Rp: alone,
-the bank's loss moves Q by -0.47 to -0.72% at 1.14 V (its switches' Ron with their gate level) and
-gm_in's output conductance by -0.28 to -0.47%, against -0.11 to +0.44% from Gm0 and under 0.01%
+percent (tt -1.16% against -1.17% at 1.14 V, +0.87% against +0.88% at 1.26 V; ff_cold -1.36%
+against -1.38%), with q_err_pct +0.12 to +0.19% at both ends. The term that moves Q is Rp: alone,
+the bank's loss moves Q by -0.48 to -0.75% at 1.14 V (its switches' Ron with their gate level) and
+gm_in's output conductance by -0.28 to -0.46%, against -0.12 to +0.41% from Gm0 and under 0.01%
 from f0.
 
 **Pair fault under the relation.** With tests/faults/pair_gates_on_drains.patch applied to a
-scratch copy and the core redrawn (`make layout`, then the same command at tt and ss_hot), Gm0
-turns to -3.387 mS at tt (gm 3.187, gds 0.200 mS, so -(gm + gds), the pair a diode load) against
-+1.006 mS, and -2.925 mS at ss_hot against +1.305 mS. The trim runs to qc 127; the relation's Q
-is 4.92 against the transistors' 4.94 at tt and 5.07 against 5.10 at ss_hot, where the unfaulted
-filter reads 30.38 and 29.96. The fault moves the relation's Gm0 and Q as it moves the
-transistors', so q_enh, not model_q, catches it.
+scratch clone and the core redrawn (`make layout`, then the same command at tt and at ss_hot), Gm0
+turns to -3.420 mS at tt (gm 3.217, gds 0.203 mS, so -(gm + gds), the pair a diode load) against
++0.992 mS, and -2.955 mS at ss_hot against +1.300 mS. The trim runs to qc 127; the relation's Q
+is 4.91 against the transistors' 4.93 at tt and 5.06 against 5.08 at ss_hot, where the unfaulted
+filter reads 29.92 and 29.89. The fault moves the relation's Gm0 and Q as it moves the
+transistors', so q_enh, not model_q, catches it (docs/review.md, DR14).
 
 **The sizing's prediction against the transistors.** At its own Q = 30 codes the procedure
-predicts Q 30.2 at ss_hot (qc 40) where the filter reads 26.6 (`make record-procedure_q`, the
-sizing record's section on it). The term that departs is the tail current: the procedure takes
+predicted Q 30.2 at ss_hot (qc 40) where the filter read 26.6, and on the re-sized bank it predicts
+29.8 where the filter reads 27.0, and 30.2 at ff_cold (qc 10) where it reads 33.8
+(`make record-procedure_q`, the sizing record's section on it). The term that departs is the tail current: the procedure takes
 the DAC unit at the nominal reference current, and the bias block's reference current moves with
 the corner. `signoff sim signoff/qbpf.toml bias --corner tt,ss_hot,ss_cold,ff_cold -j 2` reads
 iref_ua 20.31 at tt, 17.85 at ss_hot, 17.40 at ss_cold and 23.31 at ff_cold, and unit_ua 4.91,

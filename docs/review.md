@@ -1,7 +1,8 @@
 # Design review record
 
 The plan was reviewed before design work against the specification, the architecture and the
-locked rows, and again before the core was drawn. Each finding is carried in the design. The
+locked rows, again before the core was drawn, and a third time on the landed design with the
+plan of the start-up tuning loop. Each finding is carried in the design. The
 table names the test or run that shows it fixed, with its figures, or what is still due.
 
 Unless a line says otherwise, a figure here comes from `make signoff` at this record's commit,
@@ -24,6 +25,14 @@ rows "on the schematic", because a part of each bench is schematic.
 | DR10 | no linearity lever reaches -20 dBm alone, and the first breaks the DAC's headroom | serious (stretch row) | the procedure chooses pair and DAC step under the headroom, C_par (through the bank's range), Q-step and current budgets; gm_in cut by hand within gain and noise | docs/sizing.md, Linearity; the iip3 bench at tt; every locked row at every corner | done, row still missed: -22.4 dBm at tt (predicted -24.8 dBm); first recorded attempt, see below |
 | DR11 | circuit fault (1) is no longer caught once the pair is drawn | serious | the patch changes ip/neg_gm.sp and layout/neg_gm.py together, and its build (`make layout`) redraws the pair | [[fault]] pair_gates_on_drains with the core drawn | fixed: q_enh fails at every corner; the model reads Gm0 -3.39 mS and Q 4.94 at tt under it (below) |
 | DR12 | the model as planned cannot make the long records | moderate | the model carries admittances and noise on a frequency grid and the pair's and gm_in's third-order terms from DC sweeps; the pair's between its tail on the DAC and held, weighed by the tail's admittance | the model bench against the iip3 bench at tt; the records | fixed: IIP3 -22.44 dBm from the model at tt against -22.39 dBm from the iip3 bench; the records in docs/records/ |
+| DR13 | the bank's single vias add loss that a capacitance-only extraction cannot see: 439 uS a side at tt's f0 code on rc against 110 uS | serious | via bars on the switch spines, plate tabs over TopVia1 arrays, the switches re-sized by the procedure with the drawn path counted; cap_bank extracts rc with a loss row | cap_bank's loss row on rc (signoff/cap_bank.toml), the Q codes against the DAC's top in docs/sizing.md | fixed: 137.7, 119.4 and 175.5 uS a side at tt, ss_hot and ff_cold against 187.3 uS; the Q = 80 code at ss_hot with Iref 20% low is predicted at 87 of 127; the procedure's own share at ff_cold's f0 code and at code 31 stays over 10% (signoff/pending) |
+| DR14 | the model re-solved the circuit instead of holding the tank relation to the transistors | serious | model_q gates on Q0/(1 - Gm0 Rp) with every term from block simulations at the relation's own f0, printed; the grid's Q printed beside it | model_q at every corner; tests/test_model.py (Gm0 x 1.1 moves q_err by 11.1%, x 2 and x 0.5 leave +/-10%, a swapped sign reads -66.7%) | fixed: q_err +0.13 to +0.17% at the four corners at 1.2 V, +0.12 to +0.19% at 1.14 and 1.26 V (printed); Q0 12.0 to 18.0, Gm0 Rp 0.40 to 0.60, every term printed by the model bench |
+| DR15 | the published trim started at qc 64 and 32, which oscillate at three corners, and said nothing about temperature | serious | qc = 0 is the reset code; fc found there, Q raised from below, an oscillating trial counts as too high; a temperature record gives the re-trim rule; the onset codes tabled | docs/datasheet.md, Trimming; `make record-temperature` (docs/records/temperature.md) | fixed: Q 13.1 to 21.8 at qc 0, onset codes 35 to 99 with the Q = 30 codes 28 to 54 below them; re-trim after 7 C; the wait for a ring to die was not run (AC only) |
+| DR16 | the loop's "nearer code" compared amplitudes across bank codes | serious | the tank's own peak found by the edge balance on a tone offset word | the RTL bench's landed f0, tune_fp | open: the tuning loop is not built (signoff/pending) |
+| DR17 | the Q 80 mode could not land within 15% | serious | tones centred on f_p; cal_gm's unit current scaled by 30/80 | tune_q in the Q 80 mode, the RTL bench in both modes | open: the tuning loop is not built |
+| DR18 | one stored sample cannot weigh both edges | moderate | centring on f_p makes one edge enough | tune_q at every corner | open: the tuning loop is not built |
+| DR19 | the loop's Q budget left out the approximation's last step and the tank's noise | serious | Q_aim half a Q step above the target; the tank's noise in the decision budget; a seeded-noise record | the RTL bench's landed Q, the noise record | open: the tuning loop is not built |
+| DR20 | the loop time left out the synthesizer's settling | moderate | tone_ready into qtune, shared tones, the loop time in retunes plus clocks | the RTL bench's retune and cycle counts | open: the tuning loop is not built |
 
 ## Recorded runs
 
@@ -87,3 +96,33 @@ from 2.0 to 2.9 GHz (docs/notes.md, Model).
 -40 C and ss, 85 C with bcs passives, and ff, -40 C with wcs passives, at 1.14, 1.2 and 1.26 V
 (docs/records/crossings.md). Every row held; Iref reached +15.9% at ff, 85 C, bcs, which stands
 in signoff/pending as a budget.
+
+**Third round, lesser findings.** The tail wire between tail_dac and neg_gm has its load again
+(4 fF) and the tank rail between neg_gm and cap_bank is marked (3 fF a side) in ip/qbpf.sp. The
+headroom of every current source is a record (`make headroom`, docs/records/headroom.md): at
+ss_cold, 1.14 V every source keeps 62 mV or more; at ss_hot, 1.14 V gm_in's sink keeps 21 mV and
+the vcmi PMOS 28 mV, and at the ss_hot crossing with bcs passives the DAC mirror keeps 43 to
+45 mV, all listed in signoff/pending. The step bench's late window read the output's settling,
+not the solver's floor: each window's ring now comes from a fit of the tone with a quadratic
+drift, and ss_hot, 1.14 V reads 89.5 dB where it read 80.2 (docs/notes.md, Benches;
+tests/test_benches.py, test_decay_under_slow_settling). The README and datasheet say that only the
+ac bench and the bias and tail records ran at the crossings, and give Q0 from the model bench.
+
+**DR13, the bank on rc.** Before the via bars the bank's loss row read 439.3, 409.7 and 461.9 uS
+on rc at tt, ss_hot and ff_cold. With the bank itself on rc in a scratch copy of the filter's
+configuration, the re-sized bank trims to qc 24 at tt and 47 at ss_hot, and the Q = 80 code at
+ss_hot is 79, where the review had found 64 and 99 (docs/layout.md, cap_bank). neg_gm on rc
+reads Gm0 0.4% lower, and the DAC's worst step on rc moves by 0.003 LSB or less.
+
+**DR14, the model under fault (1).** With pair_gates_on_drains applied in a scratch clone and the
+core redrawn (`make layout`, then `signoff sim signoff/qbpf.toml model --corner tt` and `--corner
+ss_hot`), the trim runs the Q code to its top and the relation reads the pair as a load:
+
+| corner | codes fc/qc | Gm0 a side | gm - gds printed beside it | relation's Q | transistors' Q | q_err_pct |
+|---|---|---|---|---|---|---|
+| tt, fault | 17/127 | -3.420 mS | 3.013 mS | 4.91 | 4.93 | -0.41% |
+| ss_hot, fault | 9/127 | -2.955 mS | 2.581 mS | 5.06 | 5.08 | -0.51% |
+| tt, no fault | 14/23 | +0.992 mS | 0.993 mS | 29.92 | 29.88 | +0.15% |
+
+The printed gm - gds keeps its sign under the fault, so the check of eq. 4 beside Gm0 shows it;
+q_enh catches the fault, not model_q, since the relation follows the transistors.
