@@ -19,12 +19,12 @@ rows "on the schematic", because a part of each bench is schematic.
 | DR4 | trim keeps an oscillating code of the same abs(Q) | serious | keep codes whose output phase falls through f0 and whose Q rises with the code | tests/test_benches.py: test_ac_trim_keeps_off_the_unstable_branch, test_ac_same_q_either_side_of_x_1 | fixed |
 | DR5 | fault (1) cannot fail model_q | moderate | fault (1) aims at q_enh; the model will read Gm0 from the pair's admittance at f0 | [[fault]] pair_gates_on_drains: Q falls to 4.8 to 5.6 and q_enh fails at every corner | fixed: q_enh fails, and the model's Gm0 turns to a load (DR11's record) |
 | DR6 | noise closes only at tt | serious | noise budgeted at ss_hot with the input network | noise at ss_hot, 1.14 V | fixed: 3.42 nV/rtHz (limit 4) with gm_in cut for linearity (DR10) |
-| DR7 | function's rejection reads intermodulation and compression | serious | one tone a transient, 20 dB below compression; gain_vs_ac_db printed | function bench at every corner | fixed: reject_db 13.54 to 13.84 dB, gain_vs_ac_db within 0.004 dB, each tone started from the checked operating point (docs/notes.md, Benches) |
-| DR8 | gear damps the 2.44 GHz ring | serious | trapezoidal, 4 ps maximum step | tests/test_benches.py: test_step_decays_with_known_q (Q within 2%); the step bench's q_decay against the ac bench's Q | fixed: q_decay 29.18 and 29.57 against the AC Q of 29.26 and 29.61 at ff_cold and ss_cold, 1.2 V (the two corners compared) |
+| DR7 | function's rejection reads intermodulation and compression | serious | one tone a transient, 20 dB below compression; gain_vs_ac_db printed | function bench at every corner | fixed: reject_db 13.59 to 13.73 dB, gain_vs_ac_db within 0.004 dB, each tone started from the checked operating point (docs/notes.md, Benches) |
+| DR8 | gear damps the 2.44 GHz ring | serious | trapezoidal, 4 ps maximum step | tests/test_benches.py: test_step_decays_with_known_q (Q within 2%); the step bench's q_decay against the ac bench's Q | fixed: q_decay 29.43 and 29.91 against the AC Q of 29.48 and 29.94 at ff_cold and ss_cold, 1.2 V (the two corners compared) |
 | DR9 | step_decay reads 0 dB on a limit cycle | serious | small step, late window 40 ns or more after the edge | tests/test_benches.py: test_step_grows_on_unstable_tank (decay_db below -10) | fixed |
 | DR10 | no linearity lever reaches -20 dBm alone, and the first breaks the DAC's headroom | serious (stretch row) | the procedure chooses pair and DAC step under the headroom, C_par (through the bank's range), Q-step and current budgets; gm_in cut by hand within gain and noise | docs/sizing.md, Linearity; the iip3 bench at tt; every locked row at every corner | done, row still missed: -22.4 dBm at tt (predicted -24.8 dBm); first recorded attempt, see below |
 | DR11 | circuit fault (1) is no longer caught once the pair is drawn | serious | the patch changes ip/neg_gm.sp and layout/neg_gm.py together, and its build (`make layout`) redraws the pair | [[fault]] pair_gates_on_drains with the core drawn | fixed: q_enh fails at every corner; the model reads Gm0 -3.39 mS and Q 4.94 at tt under it (below) |
-| DR12 | the model as planned cannot make the long records | moderate | the model carries admittances and noise on a frequency grid and the pair's and gm_in's third-order terms from DC sweeps; the pair's between its tail on the DAC and held, weighed by the tail's admittance | the model bench against the iip3 bench at tt; the records | fixed: IIP3 -22.44 dBm from the model at tt against -22.39 dBm from the iip3 bench; the records in docs/records/ |
+| DR12 | the model as planned cannot make the long records | moderate | the model carries admittances and noise on a frequency grid and the pair's and gm_in's third-order terms from DC sweeps; the pair's between its tail on the DAC and held, weighed by the tail's admittance | the model bench against the iip3 bench at tt; the records | fixed: IIP3 -22.62 dBm from the model's admittance grid at tt against -22.50 dBm from the iip3 bench; the records in docs/records/ |
 | DR13 | the bank's single vias add loss that a capacitance-only extraction cannot see: 439 uS a side at tt's f0 code on rc against 110 uS | serious | via bars on the switch spines, plate tabs over TopVia1 arrays, the switches re-sized by the procedure with the drawn path counted; cap_bank extracts rc with a loss row | cap_bank's loss row on rc (signoff/cap_bank.toml), the Q codes against the DAC's top in docs/sizing.md | fixed: 137.7, 119.4 and 175.5 uS a side at tt, ss_hot and ff_cold against 187.3 uS; the Q = 80 code at ss_hot with Iref 20% low is predicted at 87 of 127; the procedure's own share at ff_cold's f0 code and at code 31 stays over 10% (signoff/pending) |
 | DR14 | the model re-solved the circuit instead of holding the tank relation to the transistors | serious | model_q gates on Q0/(1 - Gm0 Rp) with every term from block simulations at the relation's own f0, printed; the grid's Q printed beside it | model_q at every corner; tests/test_model.py (Gm0 x 1.1 moves q_err by 11.1%, x 2 and x 0.5 leave +/-10%, a swapped sign reads -66.7%) | fixed: q_err +0.13 to +0.17% at the four corners at 1.2 V, +0.12 to +0.19% at 1.14 and 1.26 V (printed); Q0 12.0 to 18.0, Gm0 Rp 0.40 to 0.60, every term printed by the model bench |
 | DR15 | the published trim started at qc 64 and 32, which oscillate at three corners, and said nothing about temperature | serious | qc = 0 is the reset code; fc found there, Q raised from below, an oscillating trial counts as too high; a temperature record gives the re-trim rule; the onset codes tabled | docs/datasheet.md, Trimming; `make record-temperature` (docs/records/temperature.md) | fixed: Q 13.1 to 21.8 at qc 0, onset codes 35 to 99 with the Q = 30 codes 28 to 54 below them; re-trim after 7 C; the wait for a ring to die was not run (AC only) |
@@ -50,10 +50,10 @@ mirror unit's drain over its Vdsat with its tail held at 0.41 V.
 The reference now feeds four 3 um x 3 um diode units (the DAC's unit, see docs/notes.md), whose
 threshold spreads less than the 1 um units' did: the first cut read -16.6% to +16.1%.
 
-**DR3.** The sizing record predicts at tt bank code 14 with f0 at 2.4414 GHz, C_par 428 fF,
-Q0 14.07, and Q 29.8 at Q code 23. The ac bench at tt trims to fc 14 and qc 24 and measures f0
-2439.5 MHz (-2.48 MHz) and Q 30.33: the bench finds code 24 nearer Q = 30 than code 23, where the
-procedure predicted 29.8.
+**DR3.** The sizing record predicts at tt bank code 14 with f0 at 2.4413 GHz, C_par 446 fF,
+Q0 13.88, and Q 30.1 at Q code 24. The ac bench at tt trims to fc 14 and qc 23 and measures f0
+2441.5 MHz (-0.55 MHz) and Q 29.88: the bench finds code 23 nearer Q = 30 than code 24, where the
+procedure predicted 30.1 (the filter reads 30.7 there, docs/sizing.md).
 
 **DR10, linearity.** The first cut read -27.7 dBm at tt. Two scratch runs on the schematic, each
 moving one block, showed that the pair sets IM3 (docs/notes.md, Linearity). The procedure then
@@ -71,7 +71,9 @@ scratch copy of the top level (`signoff sim signoff/qbpf.toml iip3 --corner tt`,
 extracted, the MIM as a schematic device): -22.2 dBm against -22.4 dBm. Not adopted, since
 0.2 dB does not pay for 1300 um2 of MIM; the row stays missed after two recorded attempts.
 
-**DR11, faults with the core drawn.** pair_gates_on_drains (patch of ip/neg_gm.sp and
+**DR11, faults with the core drawn.** The figures of this paragraph and its table are from the
+run that closed DR11, before the bank's re-size and the model on the tank relation; DR14 below
+has the fault under the relation on the present design. pair_gates_on_drains (patch of ip/neg_gm.sp and
 layout/neg_gm.py, build `make layout`): Q 4.8 to 5.6 at the four corners, q_enh fails.
 bias_rppd_to_vdd: Q moves -7.1% to +8.0% over the supply, q_supply fails. In signoff/neg_gm.toml,
 pair_finger_crossed (the drawing alone) fails lvs; the same drawing reads 0.77 to 0.86 mS on the
