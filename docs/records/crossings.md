@@ -26,14 +26,14 @@ Codes are chosen at 1.2 V; the drift columns hold the codes and move the supply.
 
 | crossing | fc, qc | f0 error | Q | Q drift, 1.14 / 1.26 V | f0 drift, 1.14 / 1.26 V | gain, 1.14 V |
 |---|---|---|---|---|---|---|
-| ff_hot_bcs | 23, 37 | +1.49 MHz | 30.04 | -1.01% / +0.65% | -0.08 / +0.10 MHz | 16.11 dB |
-| ss_cold_bcs | 24, 8 | -2.52 MHz | 29.81 | -1.60% / +1.28% | -0.11 / +0.11 MHz | 15.71 dB |
-| ss_hot_bcs | 23, 41 | +3.43 MHz | 30.22 | -1.34% / +0.97% | -0.09 / +0.09 MHz | 14.85 dB |
-| ff_cold_wcs | 6, 8 | +4.73 MHz | 30.14 | -0.82% / +0.62% | -0.10 / +0.11 MHz | 16.47 dB |
+| ff_hot_bcs | 23, 36 | +4.00 MHz | 29.68 | -1.05% / +0.69% | -0.08 / +0.10 MHz | 16.02 dB |
+| ss_cold_bcs | 24, 8 | -0.34 MHz | 30.06 | -1.65% / +1.33% | -0.11 / +0.12 MHz | 15.78 dB |
+| ss_hot_bcs | 24, 42 | -4.54 MHz | 30.09 | -1.35% / +0.97% | -0.09 / +0.09 MHz | 14.79 dB |
+| ff_cold_wcs | 7, 8 | -5.22 MHz | 30.49 | -0.89% / +0.68% | -0.10 / +0.11 MHz | 16.52 dB |
 
-Every row that the ac bench measures holds at every crossing and supply point: f0 within 4.8 MHz
-(limit 15), Q 29.8 to 30.3 (27 to 33), Q drift within 1.6% (5%), f0 drift within 0.11 MHz (8),
-gain at least 14.8 dB (12). The bank keeps at least 6 codes spare at each end here, so the fast passives
+Every row that the ac bench measures holds at every crossing and supply point: f0 within 5.3 MHz
+(limit 15), Q 29.7 to 30.5 (27 to 33), Q drift within 1.7% (5%), f0 drift within 0.12 MHz (8),
+gain at least 14.7 dB (12). The bank keeps at least 7 codes spare at each end here, so the fast passives
 under slow transistors and the reverse stay inside its range.
 
 ## Bias and tail records
@@ -56,7 +56,7 @@ so no crossing became a sign-off corner. Two budgets of the architecture are pas
 crossing:
 
 - Iref is 15.9% high at ff_hot_bcs against the +/-15% budget. The DAC's range and gm_in are
-  sized for Iref within +/-20%, and the filter trims to Q 30.15 there. This stands in
+  sized for Iref within +/-20%, and the filter trims to Q 29.68 there. This stands in
   signoff/pending.
 - At ss_hot_bcs the DAC mirror has 40 mV over its Vdsat when its tail is held at 0.41 V. The
   headroom record (docs/records/headroom.md, `make headroom`) measures it in the trimmed filter
