@@ -517,14 +517,6 @@ def standin_corner(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_trial_is_the_trims_own():
-    trial = (ROOT / "benches" / "records" / "trial.ctl").read_text()
-    body = trial[trial.index("* coarse sweep"):].rstrip("\n")
-    trim = "\n".join(line[4:] if line.startswith("    ") else line
-                     for line in (ROOT / "benches" / "trim.ctl").read_text().split("\n"))
-    assert body in trim
-
-
 def test_temperature_record_of_the_standin(standin_corner):
     text = without_top(temperature.DECK)
     temperatures = temperature.deck_temperatures(text)

@@ -637,7 +637,7 @@ def temperature_record(run, onset_run, docs, plots):
             "At each process the whole filter is trimmed to Q = 30 by the benches' trim (benches/trim.ctl) at "
             "27, -40 and 85 C, and each trim's codes are held while the temperature moves from -40 to 85 C in "
             "5 C steps, with 27 C added (benches/records/temperature.sp). At each hold temperature the record "
-            "reads the held codes as one trial of the trim (benches/records/trial.ctl, the trim's own lines: "
+            "reads the held codes as one trial of the trim (benches/trial.ctl, which the trim itself includes: "
             "f0 at the peak, Q as f0 over the half-power width, and the tank stable where the output's phase "
             "falls through f0) and Iref. At -40, -15, 10, 27, 50 and 85 C it also finds the onset code at the "
             "held bank code: the lowest Q code whose tank oscillates (phase rising through f0), by bisection "

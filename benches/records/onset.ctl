@@ -10,7 +10,7 @@ repeat 8
     let onset_try = floor((onset_lo + onset_hi)/2)
     alter vfcode dc = onset_fc
     alter vqcode dc = onset_try
-    .include trial.ctl
+    .include ../trial.ctl
     if trial_ok and trial_stable
       let onset_lo = onset_try
     else

@@ -40,7 +40,7 @@ foreach target 30 80
   * the reset code at the trim's bank code
   alter vfcode dc = trim_fc
   alter vqcode dc = 0
-  .include trial.ctl
+  .include ../trial.ctl
   echo "reset $target fc $&trim_fc valid $&trial_ok stable $&trial_stable f0 $&trial_f0 q $&trial_q" >> onset_rows.txt
 
   * the onset search, bracketed by the trimmed code, which the trim found stable

@@ -56,7 +56,7 @@ foreach trim_temp 27 -40 85
 
     alter vfcode dc = hold_fc
     alter vqcode dc = hold_qc
-    .include trial.ctl
+    .include ../trial.ctl
     let hold_ok = trial_ok
     let hold_stable = trial_stable
     let hold_f0 = trial_f0

@@ -1,6 +1,5 @@
-* one AC trial at the codes set, as trim.ctl measures and judges it: trial_ok, trial_stable,
-* trial_f0, trial_q (negative where the phase rises through f0) and trial_gain
-* trim.ctl's own trial lines; tests/test_records.py holds the two alike
+* one AC trial of the trim at the codes set: trial_ok, trial_stable, trial_f0, trial_q
+* (negative where the phase rises through f0) and trial_gain
 * the including deck sets the codes and makes trial_ok, trial_stable, trial_f0, trial_q,
 * trial_gain, trial_lo, trial_hi and inside in the const plot, where they outlive destroy all
 

@@ -2,7 +2,7 @@
 
 Written by `benches/records/gather.py` from the runs of `make record-temperature`; do not edit by hand.
 
-At each process the whole filter is trimmed to Q = 30 by the benches' trim (benches/trim.ctl) at 27, -40 and 85 C, and each trim's codes are held while the temperature moves from -40 to 85 C in 5 C steps, with 27 C added (benches/records/temperature.sp). At each hold temperature the record reads the held codes as one trial of the trim (benches/records/trial.ctl, the trim's own lines: f0 at the peak, Q as f0 over the half-power width, and the tank stable where the output's phase falls through f0) and Iref. At -40, -15, 10, 27, 50 and 85 C it also finds the onset code at the held bank code: the lowest Q code whose tank oscillates (phase rising through f0), by bisection between the held code and the ends of the Q code's range in at most 8 trials (benches/records/onset.ctl); a trial without half-power points would count as oscillating. The margin is the onset code less the held code. A row holds where Q is within 27 to 33 on a stable tank.
+At each process the whole filter is trimmed to Q = 30 by the benches' trim (benches/trim.ctl) at 27, -40 and 85 C, and each trim's codes are held while the temperature moves from -40 to 85 C in 5 C steps, with 27 C added (benches/records/temperature.sp). At each hold temperature the record reads the held codes as one trial of the trim (benches/trial.ctl, which the trim itself includes: f0 at the peak, Q as f0 over the half-power width, and the tank stable where the output's phase falls through f0) and Iref. At -40, -15, 10, 27, 50 and 85 C it also finds the onset code at the held bank code: the lowest Q code whose tank oscillates (phase rising through f0), by bisection between the held code and the ends of the Q code's range in at most 8 trials (benches/records/onset.ctl); a trial without half-power points would count as oscillating. The margin is the onset code less the held code. A row holds where Q is within 27 to 33 on a stable tank.
 
 The corners pair process and passives as the sign-off does: tt with typical passives (tt_typ), ss with wcs (ss_wcs), ff with bcs (ff_bcs), at 1.2 V. Their header sets 27 C and the deck moves the temperature itself with `option temp` before each trim and each hold. The record fails unless Iref at option temp 27 C equals Iref at the header's 27 C (within 1e-4) and moves between -40 and 85 C, and unless the held Q at a trim's own temperature equals the trim's. The cross-check below holds the trims that option temp makes at -40, 27 and 85 C to those of the onset run, whose header sets the sign-off corner's temperature; a difference fails the record.
 
