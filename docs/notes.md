@@ -229,6 +229,17 @@ operating point converged on a floating node, and the bench printed a figure. Fi
 fallback is off in that bench and every code's current starts at -1, so any failed point stops
 the printout.
 
+**Extracted filter transients eight times slower than the schematic's.** A 20 ns transient of
+the filter at tt took about 28 s with the core extracted against 4.4 s on the schematic, and the
+DAC's extraction held 415 of the core's devices (131 units as three single-finger devices each,
+and 22 dummies); with the DAC alone on its schematic the same run took 12 s. A redraw with each
+bit's units merged into a few multi-finger pieces about the centre was tried and not kept: Magic
+extracts every finger as its own device, so the count fell only by the dummies, to 407, the run
+still took 28 to 31 s, and the dnl row's worst mismatch sample rose from 0.24 to 0.33 LSB
+(`signoff run signoff/tail_dac.toml`, extracted, 10 samples). Not fixed: the cost follows the
+finger count, which the sizing procedure sets at one finger a unit; fewer, wider fingers need the
+procedure to write them in ip/tail_dac.sp and the drawing to follow each device's own W/ng.
+
 A latch-up worry, once listed as open, did not hold: the kit's rule LU.b (any N+ Activ in
 PWell within 20 um of a pSD tie) does run in the DRC that signoff makes. Each drawn block's
 front-end log reads "Executing rule LU.b", and its report holds the rule's category with no
