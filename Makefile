@@ -22,7 +22,7 @@ RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold
 TEMPERATURE_CORNERS := tt_typ,ss_wcs,ff_bcs
 
 .PHONY: all setup tools tables sizing generate layout test signoff check sim results crossings headroom plots records \
-	record-procedure_q record-temperature clean
+	record-procedure_q record-temperature rtl rtl-bench rtl-synth rtl-tables clean
 
 all: setup tables sizing layout sim results
 
@@ -31,7 +31,7 @@ setup: tools
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 tools:
-	@for t in ngspice $(SIGNOFF) $(PYTHON); do \
+	@for t in ngspice iverilog vvp yosys $(SIGNOFF) $(PYTHON); do \
 	    command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -f $(KIT_INIT) || { echo "missing kit: $(KIT_INIT)"; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "missing KLayout module in $(PYTHON_EXE)"; exit 1; }
@@ -128,6 +128,33 @@ plots: setup layout
 	$(SIGNOFF) sim $(CONFIG) model
 	$(PYTHON) docs/plots/plot_response.py
 	$(PYTHON) docs/plots/plot_layout.py
+
+# the tuning loop's sequencer: its Icarus testbench (every case, then `failures = N`) and a read by
+# yosys in which the clock gate's latch is the only one; rtl fails on any failure, rtl-bench (the
+# sign-off's command bench) only when the testbench does not run to its end
+RTL_BUILD := build/rtl
+RTL_SOURCES := rtl/qtune.sv rtl/tb/qtune_tb.sv rtl/tb/filter_tables.svh
+
+rtl: rtl-synth rtl-bench
+	@grep -q '^failures = 0$$' $(RTL_BUILD)/qtune_tb.log || { echo "rtl: the testbench failed"; exit 1; }
+
+rtl-bench: $(RTL_SOURCES)
+	@mkdir -p $(RTL_BUILD)
+	@iverilog -g2012 -Wall -Wno-timescale -I rtl/tb -o $(RTL_BUILD)/qtune_tb.vvp rtl/qtune.sv rtl/tb/qtune_tb.sv
+	@vvp -n $(RTL_BUILD)/qtune_tb.vvp > $(RTL_BUILD)/qtune_tb.log
+	@cat $(RTL_BUILD)/qtune_tb.log
+	@grep -q '^failures = [0-9]*$$' $(RTL_BUILD)/qtune_tb.log
+
+rtl-synth: rtl/qtune.sv
+	@mkdir -p $(RTL_BUILD)
+	@yosys -q -l $(RTL_BUILD)/yosys.log -p "read_slang rtl/qtune.sv; synth -top qtune; \
+	    select -assert-count 1 t:\$$_DLATCH*; select -assert-count 0 t:\$$_SR* t:\$$_DLATCHSR*" > /dev/null \
+	    || { echo "rtl-synth: yosys failed, or a latch other than the clock gate's"; exit 1; }
+	@echo "latches = 1"
+
+# the behavioural filter's tables from the codes record's per-code CSV (make record-codes writes it)
+rtl-tables:
+	$(PYTHON) rtl/tb/filter_tables.py
 
 check: setup sizing test signoff
 	@echo "== open items (signoff/pending)"

@@ -101,9 +101,9 @@ Two commands do all set-up on a fresh machine with the tools below:
 and finds the onset codes (about 14 minutes on 2 cores); `make record-procedure_q` runs the
 filter at the sizing procedure's own codes, which the sizing record reads (after a change that
 moves those codes, run it and then `make generate`); `make plots` draws the datasheet's response
-and layout plots; `signoff sim signoff/qbpf.toml BENCH --corner tt` runs one bench while designing.
+and layout plots; `make rtl` reads the tuning loop's sequencer into yosys and runs its Icarus testbench (`make rtl-tables` remakes the testbench's filter tables from the codes record); `signoff sim signoff/qbpf.toml BENCH --corner tt` runs one bench while designing.
 
-Tools needed: ngspice (45), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in
+Tools needed: ngspice (45), Icarus Verilog (13) and yosys with read_slang for the sequencer, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in
 `requirements.txt` (gdstk among them), KLayout's Python module in `PYTHON_EXE` (default
 `/opt/eda/bin/python3`), which makes the kit's PCells, and `signoff`, the sign-off command,
 which runs the kit's KLayout DRC, Magic and Netgen for LVS and extraction, and ngspice. Only a
@@ -120,6 +120,7 @@ stands in `signoff/pending` with its reason.
 | `sizing/` | the gm/ID table deck and the sizing procedure (`size_qbpf.py`: the paper's steps in `procedure.py`, the tables in `tables.py`, the netlists and report in `writers.py`), which writes `neg_gm`, `tail_dac` and `cap_bank` |
 | `layout/` | the drawing of the core: `draw_core.py`, one file a block, the kit's layers and PCells in `kit.py` |
 | `benches/` | ngspice decks, one for each figure source, the trim, the block benches of the drawn blocks, four records that hold no row (`bias` over corners, `tail` current over the supply, `gm_in` at f0, `headroom` of every current source), the model bench (`model.py` with its block decks in `blocks/`) and the long records (`records/`) |
+| `rtl/` | the start-up tuning loop's sequencer (`qtune.sv`) and its testbench (`tb/`: `qtune_tb.sv`, the filter tables `filter_tables.svh` and their generator `filter_tables.py`) |
 | `signoff/` | the sign-off configurations (the filter and the three drawn blocks), the locked limits and the open items |
 | `tests/` | tests of the tank relations, the sizing script, the measurements, the model and the records, the drawing kit's least-area pass; the planted faults |
 | `docs/` | the datasheet, the sizing record, the drawn core (`layout.md`), the design review record, design notes, `records/` (the crossings, headroom, codes, levels, noise, Q = 80, temperature and onset records, and the procedure's Q at its own codes) and `plots/` with the scripts that draw the response and layouts |

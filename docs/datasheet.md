@@ -176,6 +176,120 @@ cooling: Q 33.53 at 15 C). Linear in Q between the hold temperatures, the least 
 leaves 27 to 33 is 9.2 C (ff trimmed at 27 C, heating). A re-trim follows the procedure above from the reset code,
 since a code held from a warmer trim may oscillate.
 
+## Start-up tuning loop: sequencer
+
+qtune (rtl/qtune.sv, synthesisable SystemVerilog, one clock of 40 MHz) trims the filter at
+start-up with the calibration transconductor, the amplitude detector and the comparator on the
+tank (cal_gm, det and cmp, built separately and not yet in qbpf). It drives the codes, asks the
+radio's synthesizer for a calibration tone, and decides each step from one comparator bit, so
+that two detector readings are only ever compared at one bank code and at equal amplitude.
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | 40 MHz; gated inside after done or err |
+| rst_n | in | asynchronous reset, low: fc 16, qc 0, e 0, everything off |
+| start | in | a rising edge starts a trim; ignored while one runs |
+| mode | in | 0 for Q 30, 1 for Q 80; sampled at start (also drives qbpf's mode pin) |
+| tone_ready | in | the synthesizer has settled on the requested tone |
+| cmp | in | the comparator's decision |
+| fc[4:0], qc[6:0] | out | the codes |
+| cal_c, cal_e | out | the 12 centre units and the 5 edge units of cal_gm |
+| det_en | out | det and cmp on |
+| smp, lat | out | the comparator's sample (stored as smp falls) and strobe (rising lat) |
+| tone[1:0] | out | the tone asked of the synthesizer: 0 none, 1 centre, 2 low edge, 3 high edge |
+| offset[5:0] | out | offset word e, two's complement, 0.5 MHz a step (-16 to +15.5 MHz) |
+| done, err | out | done rises at the end; err rises with it when no balance was found, with the reset codes |
+
+### Sequence
+
+A decision is two measurements. The first setting is applied, qtune waits for tone_ready and
+then a settling count (6 clocks in the Q 30 mode, 8 in the Q 80 mode) with smp high, and smp
+falls. One clock later the second setting is applied, and after tone_ready and the count lat
+rises; cmp is read two clocks later. When the synthesizer already sits at the second setting's
+tone, the order swaps and qtune reads cmp inverted, so that consecutive decisions share a tone.
+A measurement with the units off needs no tone, so the synthesizer retunes during it.
+
+1. Check: six decisions of the tank without tone against the centre at 12 units, in both
+   orders, so that a missing tone or a comparator stuck at either level raises err.
+2. Bank: successive approximation on fc from 16 at qc 0, each trial comparing the low edge
+   with the high edge at 17 units (the high edge larger while f0 lies above f_t). It leaves the
+   code c just above f_t and c + 1 below it.
+3. Peak: at c and at c + 1, successive approximation on e with the same balance finds the
+   tank's own peak f_p, between f_t + e and f_t + e + 0.5 MHz. The code whose f_p is nearer f_t
+   is kept; a search that runs out of the offset word's range loses to the other code.
+4. Q: successive approximation on qc from 64, the tones centred on f_p. Each trial first
+   compares the tank at the trial code without tone (smp) with the centre at the reset code qc 0
+   (lat): a tank that oscillates reads its limit cycle, larger than that, and the bit clears.
+   The reference is taken at qc 0 because a limit cycle reads the same with or without the tone,
+   so a reference at the trial code itself could not tell. Otherwise the centre at 12 units
+   (smp) is compared with the high edge at 17 units (lat); a larger edge means Q below Q_aim and
+   the bit stays.
+5. The peak again at the final qc (the pair's capacitance moves f0 by a few MHz between qc 0 and
+   the Q = 30 code). If f_p lies more than half a bank step (5.75 MHz) from f_t, the neighbouring
+   code is searched too and the nearer kept. Then Q's last two bits again; when they end at the
+   edge of their block of four codes, qtune follows the balance code by code past it (at most 4
+   codes), since the upper bits were decided with the tones off the moved peak.
+6. Done: the codes hold; tone, cal_c, cal_e, det_en, smp and lat go low and the clock stops.
+
+err rises with done, and the codes return to reset, when a check fails, tone_ready does not rise
+within 1024 clocks (25.6 us), the bank search ends at code 31, both peak searches (or the peak
+search at the final code) leave the offset word's range, or the Q search ends at qc 0.
+
+### What it needs of the synthesizer
+
+| item | requirement |
+|---|---|
+| tones | f_t + e, f_t + e - D, f_t + e + D, with f_t = 2.442 GHz and e in 0.5 MHz steps over -16 to +15.5 MHz |
+| D | f_t / (2 Q_aim): 40.03 MHz in the Q 30 mode (Q_aim 30.50), 14.76 MHz in the Q 80 mode (Q_aim 82.75) |
+| tone_ready | low within 2 clocks of a new tone or offset word, high once the tone is within D/100 |
+| retune time | assumed 5 us; qtune waits on tone_ready, not on a count |
+| no tone (tone = 0) | calp high and caln low |
+
+Q_aim is the target plus half the mean Q step next to it over the four corners of the codes
+record, so that the approximation, which ends on the code just below the balance, lands on
+either side of the target (rtl/tb/filter_tables.py computes it from docs/records/codes_tables.csv;
+the Q 30 figure is 30.50 where the architecture estimated about 30.75).
+
+### Loop time
+
+The trim takes 59 to 80 retunes and 884 to 1299 clocks of measurement (22 to 32 us) in the RTL
+testbench below. With a 5 us retune that is about 0.3 to 0.4 ms. The retunes are about 6 for the check and the bank,
+2 per trial of each peak search (12 a code) and 2 per Q trial; ss_hot, whose peak moves past half
+a bank step between qc 0 and its Q = 30 code, adds a neighbour's search (12 more).
+
+### RTL testbench
+
+rtl/tb/qtune_tb.sv (Icarus, `make rtl`) runs qtune against a behavioural filter whose f0 and Q at
+every (fc, qc) come from the codes record at tt, ss_cold, ss_hot and ff_cold (the bank sweep at
+the Q = 30 code and the Q sweep at its bank code, composed by the tank relation in
+rtl/tb/filter_tables.py; the composed onset codes equal the onset codes above). The tank's
+envelope follows the tone's current times |Z(f)| of the second-order tank with its own time
+constant, and past the onset grows to a 0.3 V limit cycle. det averages over 25 ns; the tank's
+noise (150 uV rms at Q 30, both quadratures, band-limited by the tank), det noise, the
+comparator's kT/C noise and a residual offset are drawn from fixed seeds, so that 3 sigma of a
+decision equals the detector change for 1% of Q at the edge. The synthesizer slews with a 60 ns
+time constant and raises tone_ready 100 ns after it is within D/100 (the retune scaled down about
+12 times); every smp and lat with the units on is checked to fall on a settled tone.
+
+Run: `signoff sim signoff/qbpf.toml qtune` (command bench `make -s rtl-bench`, logic against the
+behavioural filter from the codes record, which ran on the extracted core). failures = 0.
+
+| corner | Q 30 mode: fc / qc | Q | f0 error (MHz) | Q 80 mode: fc / qc | Q | f0 error (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 14 / 23 | 29.86 | -0.64 | 14 / 47 | 78.63 | -2.58 |
+| ss_cold | 7 / 8 | 29.92 | -3.90 | 7 / 29 | 81.34 | -5.87 |
+| ss_hot | 6 / 46 | 30.45 | +2.87 | 6 / 77 | 78.55 | +0.82 |
+| ff_cold | 24 / 7 | 29.47 | -2.44 | 24 / 24 | 82.14 | -4.37 |
+
+The other cases pass: the reset test (no unknown output during or after reset), rst_n pulsed
+mid-run and a clean run after it, start while busy, err with no tone, with no tone_ready and with
+cmp stuck at 0 and at 1 (the codes at reset each time), a clean run after err, and no gated clock
+edge or output change in 200 clocks after done. Over 20 further seed sets (`+seed=1` to `+seed=20`)
+every case passed; the landed Q code moved by one code at tt and ff_cold in the Q 30 mode (24 and
+8, Q 30.72 and 30.83) and between 75 and 78 at ss_hot in the Q 80 mode (Q 71.6 to 82.5). A
+majority of 3 decisions on Q's last two bits (`+define+VOTES=3`, 10 seed sets) gave the same
+spread for 12 more retunes, so qtune decides each bit once.
+
 ## Results
 
 The runs behind the figures:

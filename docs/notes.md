@@ -362,3 +362,36 @@ Earlier failures of the model:
 - Failure: once the pair deck ran two AC analyses before its .noise, `setplot noise1` named no
   plot, since ngspice numbers plots across analyses. Fix: each deck takes the plot before the
   integrated noise (`setplot previous`).
+
+## Start-up tuning loop: sequencer (rtl/qtune.sv)
+
+- Failure: the first oscillation check compared the tank without tone at the trial code with the
+  centre at the same code. In the testbench a trial past the onset reached its 0.3 V limit cycle
+  with or without the tone, the two readings were equal and the comparator's noise decided, so
+  Q codes up to 112 were kept at tt. Fix: the centre at lat is taken at the reset code qc 0,
+  which is stable at every corner; a limit cycle reads far above it, a stable tank far below.
+- Failure: after the first Q trial the sequencer stayed in its Q-decision step, so each later
+  oscillation check was read as a Q decision and the search kept every bit (qc 31 at tt). Fix:
+  every trial enters the oscillation step explicitly (task q_trial).
+- Failure: smp fell on the same clock edge as the units and tone switched to the second setting,
+  so the stored reading raced the tank's change. Fix: one clock of hold (E_HOLD) between smp
+  falling and the second setting.
+- Failure: the Q 80 mode landed at Q 62.5 at tt (qc 43 for 47). The upper Q bits are decided with
+  the tones centred on the peak found at qc 0, and the pair's capacitance moves the peak by about
+  3 MHz up to the Q = 80 code; at D = 14.8 MHz that biases each decision towards clearing, and the
+  last two bits alone cannot leave their block of four codes. Fix: after the last two bits, when
+  they end at the block's edge, the sequencer follows the balance code by code (at most 4).
+- Failure: with one seed set the Q 80 mode at ss_hot raised err. At qc 0 (Q 13) the edges at
+  +/-14.8 MHz and the Q 80 unit current (8.6 mV on the tank) leave a detector difference of about
+  90 uV between the bank's edges, within the decision noise, so the bank search kept a code
+  below f_t and the other code's peak search ran out of the offset word's range. Fix: a peak
+  search that leaves the offset word's range loses to the other code instead of raising err;
+  the peak search at the final Q code, where the balance is sharp, then moves to the neighbour.
+  Over 20 seed sets every case passes.
+- Failure (testbench): the synthesizer model waited 1 ns inside an `always @(tone or offset)`
+  block and missed the offset word changing in the same time step as the tone, so it settled on
+  the wrong frequency and the monitor flagged measurements on a moving tone. Fix: the
+  synthesizer's goal is evaluated in the 1 ns analog loop.
+- Failure (testbench): Icarus 13's `$isunknown` on a concatenation returned 1 for known outputs
+  inside a function after a mid-run reset. Fix: the unknown test is a reduction XOR compared with
+  1'bx (`^outputs === 1'bx`).

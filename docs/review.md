@@ -28,11 +28,11 @@ rows "on the schematic", because a part of each bench is schematic.
 | DR13 | the bank's single vias add loss that a capacitance-only extraction cannot see: 439 uS a side at tt's f0 code on rc against 110 uS | serious | via bars on the switch spines, plate tabs over TopVia1 arrays, the switches re-sized by the procedure with the drawn path counted; cap_bank extracts rc with a loss row | cap_bank's loss row on rc (signoff/cap_bank.toml), the Q codes against the DAC's top in docs/sizing.md | fixed: 137.7, 119.4 and 175.5 uS a side at tt, ss_hot and ff_cold against 187.3 uS; the Q = 80 code at ss_hot with Iref 20% low is predicted at 87 of 127; the procedure's own share at ff_cold's f0 code and at code 31 stays over 10% (signoff/pending) |
 | DR14 | the model re-solved the circuit instead of holding the tank relation to the transistors | serious | model_q gates on Q0/(1 - Gm0 Rp) with every term from block simulations at the relation's own f0, printed; the grid's Q printed beside it | model_q at every corner; tests/test_model.py (Gm0 x 1.1 moves q_err by 11.1%, x 2 and x 0.5 leave +/-10%, a swapped sign reads -66.7%) | fixed: q_err +0.13 to +0.17% at the four corners at 1.2 V, +0.12 to +0.19% at 1.14 and 1.26 V (printed); Q0 12.0 to 18.0, Gm0 Rp 0.40 to 0.60, every term printed by the model bench |
 | DR15 | the published trim started at qc 64 and 32, which oscillate at three corners, and said nothing about temperature | serious | qc = 0 is the reset code; fc found there, Q raised from below, an oscillating trial counts as too high; a temperature record gives the re-trim rule; the onset codes tabled | docs/datasheet.md, Trimming; `make record-temperature` (docs/records/temperature.md) | fixed: Q 13.1 to 21.8 at qc 0, onset codes 35 to 99 with the Q = 30 codes 28 to 54 below them; re-trim after 7 C; the wait for a ring to die was not run (AC only) |
-| DR16 | the loop's "nearer code" compared amplitudes across bank codes | serious | the tank's own peak found by the edge balance on a tone offset word | the RTL bench's landed f0, tune_fp | open: the tuning loop is not built (signoff/pending) |
-| DR17 | the Q 80 mode could not land within 15% | serious | tones centred on f_p; cal_gm's unit current scaled by 30/80 | tune_q in the Q 80 mode, the RTL bench in both modes | open: the tuning loop is not built |
-| DR18 | one stored sample cannot weigh both edges | moderate | centring on f_p makes one edge enough | tune_q at every corner | open: the tuning loop is not built |
-| DR19 | the loop's Q budget left out the approximation's last step and the tank's noise | serious | Q_aim half a Q step above the target; the tank's noise in the decision budget; a seeded-noise record | the RTL bench's landed Q, the noise record | open: the tuning loop is not built |
-| DR20 | the loop time left out the synthesizer's settling | moderate | tone_ready into qtune, shared tones, the loop time in retunes plus clocks | the RTL bench's retune and cycle counts | open: the tuning loop is not built |
+| DR16 | the loop's "nearer code" compared amplitudes across bank codes | serious | the tank's own peak found by the edge balance on a tone offset word | the RTL bench's landed f0, tune_fp | in part: the RTL bench (signoff sim signoff/qbpf.toml qtune, logic against the codes record) lands f0 within 5.9 MHz at every corner in both modes with the nearer peak kept; tune_fp not built (signoff/pending) |
+| DR17 | the Q 80 mode could not land within 15% | serious | tones centred on f_p; cal_gm's unit current scaled by 30/80 | tune_q in the Q 80 mode, the RTL bench in both modes | in part: the RTL bench lands Q 78.5 to 82.1 in the Q 80 mode at every corner; tune_q not built |
+| DR18 | one stored sample cannot weigh both edges | moderate | centring on f_p makes one edge enough | tune_q at every corner | open: tune_q not built; the RTL bench decides Q on the high edge alone |
+| DR19 | the loop's Q budget left out the approximation's last step and the tank's noise | serious | Q_aim half a Q step above the target; the tank's noise in the decision budget; a seeded-noise record | the RTL bench's landed Q, the noise record | in part: the RTL bench lands Q 29.47 to 30.45 (Q_aim 30.50) with the decision noise at the budget, and within the windows over 20 seed sets; the noise record not built |
+| DR20 | the loop time left out the synthesizer's settling | moderate | tone_ready into qtune, shared tones, the loop time in retunes plus clocks | the RTL bench's retune and cycle counts | in part: the RTL bench counts 59 to 80 retunes and 884 to 1299 clocks of measurement, over the 60 and 400 budgeted (signoff/pending, budget_loop_time) |
 
 ## Recorded runs
 

@@ -6,7 +6,7 @@ At each corner the filter is trimmed to Q = 30 (the model bench's filter block).
 
 Command: `signoff sim docs/records/records.toml codes --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/records/codes`. docs/records/records.toml includes signoff/qbpf.toml, so the corners, cells and extraction are the sign-off's, at 1.2 V. Model: each block alone (benches/blocks/), summed by model/qbpf.py; transistors: the whole filter. The netlist: extracted layout (capacitance only) of cap_bank, neg_gm, tail_dac; schematic of gm_in, buffer, bias, with the top level's marked wire loads.
 
-Minutes a corner, as the record timed itself: tt 2.0, ss_cold 2.1, ss_hot 1.9, ff_cold 2.3.
+Minutes a corner, as the record timed itself: tt 4.1, ss_cold 4.0, ss_hot 4.3, ff_cold 4.8.
 
 ![f0 against the bank code, the Q code trimmed, at each corner](../plots/f0_code.png)
 
