@@ -62,6 +62,7 @@ start-up tuning loop not yet built.
 | model_q (tank relation against transistors, 1.2 V) | +/-10% | +0.17% | ff_cold | +0.13 to +0.17% | met |
 | q80 (stretch) | 68 to 92 | 82.3 | ff_cold | 78.8 to 82.3 | met |
 | iip3 (stretch) | >= -20 dBm | -22.5 dBm | tt | | missed |
+| qtune_bench (the sequencer's Icarus testbench, failed cases; project's own row) | 0 | 0 | no corner (logic against the codes record's filter) | | met |
 
 The drawn blocks, each from its own kind-analog configuration at tt, ss_hot and ff_cold, on
 its extracted layout (cap_bank's on the rc extraction, since its loss row needs the resistance

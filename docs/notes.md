@@ -406,3 +406,34 @@ Earlier failures of the model:
 - Failure (testbench): Icarus 13's `$isunknown` on a concatenation returned 1 for known outputs
   inside a function after a mid-run reset. Fix: the unknown test is a reduction XOR compared with
   1'bx (`^outputs === 1'bx`).
+
+## Start-up tuning loop blocks (first cut, not yet on the tank)
+
+ip/cal_gm.sp, ip/det.sp and ip/cmp.sp are first cuts. They were simulated with their pins wired
+through qbpf and the fixture on a side copy (scratch decks at tt, schematic, not in the
+repository); no configuration reads them yet, so no figure in this repository comes from them.
+What those runs found:
+
+**cal_gm's reference sank into a sinking diode.** The first local reference took eight nb mirror
+cells straight into the NMOS unit diode, so ng sat at 0 V. Fix: the reference cells feed a 1:1
+PMOS mirror, which sources into the unit diode.
+
+**Units starved of headroom.** At W/L = 0.25 and 1 uA the unit mirrors sat near weak inversion,
+and the cascodes on ncas left them 0.35 V. Fix: units at 1.5 um x 24 um in strong inversion,
+without cascodes, on the steering pair's common source.
+
+**ng kicked by the edge units.** With a series switch at each mirror's drain, an off unit's drain
+fell to vss, and turning the five edge units on returned their channel charge into ng: the 17/12
+ratio read +4 to +9%. Fix: each unit's current is steered onto the pair's common source or into
+vdd, so every mirror conducts while the block is on; the units then agreed within 0.3%.
+
+**The tone's feedthrough adds a fixed current.** Through the steering switches' gate overlap the
+tone put about 3 uA of fundamental into the tank against the centre's 7 uA (ratio -3.2%).
+Half-width switches and crossed dummies cut it to about 1.1 uA (ratio -0.6% against the 0.5%
+budget). Not fixed (signoff/pending).
+
+**The blocks on the tank doubled the filter benches' time.** With the three blocks in qbpf (off),
+the ac bench at tt took 187 s of CPU against 81 s without them: more transistors and more gmin
+stepping at each trial's operating point. The sign-off already takes 30 minutes, so the blocks
+stay off the tank until their off state converges directly (or the benches hold it by an
+initial condition) and the time is back within the aim.
