@@ -31,9 +31,11 @@ too long for CI. The datasheet for integrators is [docs/datasheet.md](docs/datas
 
 ## Results
 
-Every figure below is from one `make check` run on a clean clone of commit a360736, as CI runs
-it (`signoff run` on each configuration in `signoff/`; 30 min 30 s); the commits after
-it change documents only. The filter's rows
+Every figure below is from one `make check` run on a clean clone of commit 650aedd, as CI runs
+it (`signoff run` on each configuration in `signoff/`; 40 min 25 s, with other simulations
+sharing the machine; 30 min 30 s for a360736 alone, with the same figures); the commit after it
+changes documents and pending rows and adds the loop blocks' first netlists, which no
+configuration reads yet. The filter's rows
 come from signoff/qbpf.toml: the whole filter in ngspice with neg_gm, tail_dac and cap_bank as
 their extraction (capacitance only) and bias, gm_in and buffer as schematics with estimated wire
 loads; signoff prints such rows "on the schematic", since part of each bench is schematic.
