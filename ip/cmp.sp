@@ -31,26 +31,29 @@ xel en nb vss vss sg13_lv_nmos w=0.15u l=20u ng=1
 xe1p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xe1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* preamplifier supply, off with en
-xhp va enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* preamplifier supplies, off with en, one a stage: with one shared supply the later stages'
+* current, which falls as they saturate, moved stage 1's trip point by far more than the signal
+xhp1 va1 enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xhp2 va2 enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xhp3 va3 enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * stage 1: 1 pF from det (kT/C 64 uV); L = 0.5 um for a gain near 20 at about 15 uA
 xc1 det a1 cap_cmim w=25.8u l=25.8u
-xi1p o1 a1 va vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xi1p o1 a1 va1 vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xi1n o1 a1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xz1n a1 smp o1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xz1p a1 smpb o1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * stage 2: 200 fF, ten times its input capacitance
 xc2 o1 a2 cap_cmim w=11.5u l=11.5u
-xi2p o2 a2 va vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xi2p o2 a2 va2 vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xi2n o2 a2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xz2n a2 smp2 o2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xz2p a2 smp2b o2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * stage 3
 xc3 o2 a3 cap_cmim w=11.5u l=11.5u
-xi3p o3 a3 va vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xi3p o3 a3 va3 vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xi3n o3 a3 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xz3n a3 smp3 o3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xz3p a3 smp3b o3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -59,7 +62,9 @@ xz3p a3 smp3b o3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xo3off o3 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xo2off o2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xo1off o1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xvaoff va enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xva1off va1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xva2off va2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xva3off va3 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xa1off a1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xa2off a2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xa3off a3 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -4,15 +4,15 @@
 
 * rectifier: the pair on tp and tn and the reference on vdd (the tank's DC level) share one
 * tail, so the pair's rectified current comes out of the reference; 6 um a side at 25 uA sits
-* in moderate inversion, where the rectified current per unit of noise is largest, and keeps
-* the pair's gates near 7 fF a side while on
+* in moderate inversion, where the rectified current per unit of noise is largest, with a
+* small gate on the tank
 xm1 vdd tp s vss sg13_lv_nmos w=6u l=0.13u ng=3
 xm2 vdd tn s vss sg13_lv_nmos w=6u l=0.13u ng=3
 * twice the pair's width at its current: equal gm, so half the rectified current reaches det
 xm3 det vdd s vss sg13_lv_nmos w=12u l=0.13u ng=6
 
-* load and averaging: 5 kOhm drops 0.25 V at 50 uA; with 5 pF here and the comparator's 1 pF
-* while it samples, 25 to 30 ns
+* load and averaging: 5 kOhm drops 0.22 V at 44 uA; with 5 pF here about 24 ns, and about
+* 29 ns while the comparator's 1 pF samples
 xrl vdd det vss rppd w=1u l=19u b=0
 xcl det vdd cap_cmim w=57.7u l=57.7u
 

@@ -437,3 +437,11 @@ the ac bench at tt took 187 s of CPU against 81 s without them: more transistors
 stepping at each trial's operating point. The sign-off already takes 30 minutes, so the blocks
 stay off the tank until their off state converges directly (or the benches hold it by an
 initial condition) and the time is back within the aim.
+
+**The Q decision cannot resolve 1% of Q.** In the same side runs (tt, no mismatch) the tank
+swung about 16 mV at the centre at Q 30, held under a quarter of the Q 80 codes' 83 mV
+compression amplitude. At that level det works in its square-law range: 1% of Q at the edge
+moves det by 3.6 uV, against det's own 82 uV rms (.noise), the comparator's kT/C of about 64 uV
+and its 123 uV residual offset. A majority of 3 or 5 decisions cannot close a factor of about 40.
+Not fixed: det needs gain before the rectifier, or the comparison must be made at a larger
+amplitude (signoff/pending, loop_decision_noise).
