@@ -33,8 +33,8 @@ too long for CI. The datasheet for integrators is [docs/datasheet.md](docs/datas
 
 Every figure below is from one `make check` run on a clean clone of commit 650aedd, as CI runs
 it (`signoff run` on each configuration in `signoff/`; 40 min 25 s, with other simulations
-sharing the machine; 30 min 30 s for a360736 alone, with the same figures); the commit after it
-changes documents and pending rows and adds the loop blocks' first netlists, which no
+sharing the machine; 30 min 30 s for a360736 alone, with the same figures); the commits after it
+change documents and pending rows and add the loop blocks' first netlists, which no
 configuration reads yet. The filter's rows
 come from signoff/qbpf.toml: the whole filter in ngspice with neg_gm, tail_dac and cap_bank as
 their extraction (capacitance only) and bias, gm_in and buffer as schematics with estimated wire
