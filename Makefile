@@ -132,7 +132,8 @@ plots: setup layout
 # the tuning loop's sequencer: its Icarus testbench (every case, then `failures = N`) and a read by
 # yosys in which the clock gate's latch is the only one; rtl fails on any failure, rtl-bench (the
 # sign-off's command bench) only when the testbench does not run to its end
-RTL_BUILD := build/rtl
+# a sign-off command bench runs once a corner, side by side, each in its own $SIGNOFF_DIR
+RTL_BUILD := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/rtl,build/rtl)
 RTL_SOURCES := rtl/qtune.sv rtl/tb/qtune_tb.sv rtl/tb/filter_tables.svh
 
 rtl: rtl-synth rtl-bench
