@@ -80,11 +80,11 @@ crossings.
 Both codes are chosen at the nominal supply of 1.2 V, at the temperature of use. The IP has no
 detector and no tuning loop, so the radio that integrates it must measure f0 and Q of its
 response and write the codes. On silicon that measurement needs a stable tank: a tank that
-oscillates shows no small-signal phase or bandwidth to read, and its ring spoils the next
-measurement until it has died away. The Q codes from the onset code (table below) up read an
-unstable tank in the codes record, and the top code does so at every corner, so the Q code has
-no safe top end. The search therefore starts from the reset code and approaches the target Q
-from below.
+oscillates shows no small-signal phase or bandwidth to read, and its limit cycle spoils the
+next measurement until the tail's bias has recovered (step 3). The Q codes from the onset code
+(table below) up read an unstable tank in the codes record, and the top code does so at every
+corner, so the Q code has no safe top end. The search therefore starts from the reset code and
+approaches the target Q from below.
 
 1. Reset. qc = 0 is the reset code, where only the pair's fixed 20 uA base tail runs. It reads Q
    13.13 to 21.80 at the four corners (run O), far below every onset code.
@@ -94,11 +94,11 @@ from below.
 3. qc from below. qc is found the same way over its 7 bits, each trial adding one bit to the
    codes kept so far. A bit is kept while the tank is stable and Q is below 30 (80 for the Q = 80
    setting). A trial whose tank oscillates, or whose Q cannot be measured, counts as too high.
-   After such a trial the code returns to the kept one, and the next measurement waits until
-   the ring has died. At the kept code the ring decays by a factor e every Q/(pi f0) or
-   faster: 3.9 ns at Q = 30, so 100 dB takes about 45 ns, and 120 ns at Q = 80 (from the tank
-   relation, not a run). The final code is whichever of the last kept code and the next one up
-   lies nearer to the target, the latter only if its tank is stable.
+   After such a trial the code returns to the kept one, and the next measurement must wait for
+   the tail's bias to recover from the limit cycle, which takes far longer than the ring: a
+   measurement 45 ns after the return reads Q several percent low. qtune waits 16 clocks
+   (400 ns). The final code is whichever of the last kept code and the next one up lies nearer
+   to the target, the latter only if its tank is stable.
 4. fc again at that qc. The pair's capacitance grows with its tail current, so f0 at the Q = 30
    code lies 1.2 to 4.9 MHz below f0 at the reset code on the same bank code (run O).
 5. Steps 2 to 4 once more, with qc held at the code found in step 3 instead of the reset code.
@@ -188,7 +188,7 @@ that two detector readings are only ever compared at one bank code and at equal 
 |---|---|---|
 | clk | in | 40 MHz; gated inside after done or err |
 | rst_n | in | asynchronous reset, low: fc 16, qc 0, e 0, everything off |
-| start | in | a rising edge starts a trim; ignored while one runs |
+| start | in | a rising edge, or start high when rst_n is released, starts a trim; ignored while one runs |
 | mode | in | 0 for Q 30, 1 for Q 80; sampled at start (also drives qbpf's mode pin) |
 | tone_ready | in | the synthesizer has settled on the requested tone |
 | cmp | in | the comparator's decision |
@@ -354,8 +354,9 @@ and SIGNOFF PASS for each drawn block, with DRC clean and LVS matched on all thr
 
 Not shown by any run:
 
-- The ring after an oscillating trial and the wait for it (see Trimming). The procedure from
-  the reset code ran in AC only (run O), and the benches trim with benches/trim.ctl.
+- The wait after an oscillating trial: a wait of 45 ns fails (Q reads low); a wait that is
+  enough is not shown by any run (see Trimming). The procedure from the reset code ran in AC
+  only (run O), and the benches trim with benches/trim.ctl.
 - Codes held across temperature at the crossings' pairs of process and passives, and between
   the hold temperatures of run T (5 C apart, with 27 C added).
 - gm_in, buffer and bias as layout, and the inductor as a drawn device. Their wire loads are
