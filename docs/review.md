@@ -27,7 +27,7 @@ rows "on the schematic", because a part of each bench is schematic.
 | DR12 | the model as planned cannot make the long records | moderate | the model carries admittances and noise on a frequency grid and the pair's and gm_in's third-order terms from DC sweeps; the pair's between its tail on the DAC and held, weighed by the tail's admittance | the model bench against the iip3 bench at tt; the records | fixed: IIP3 -22.62 dBm from the model's admittance grid at tt against -22.50 dBm from the iip3 bench; the records in docs/records/ |
 | DR13 | the bank's single vias add loss that a capacitance-only extraction cannot see: 439 uS a side at tt's f0 code on rc against 110 uS | serious | via bars on the switch spines, plate tabs over TopVia1 arrays, the switches re-sized by the procedure with the drawn path counted; cap_bank extracts rc with a loss row | cap_bank's loss row on rc (signoff/cap_bank.toml), the Q codes against the DAC's top in docs/sizing.md | fixed: 137.7, 119.4 and 175.5 uS a side at tt, ss_hot and ff_cold against 187.3 uS; the Q = 80 code at ss_hot with Iref 20% low is predicted at 87 of 127; the procedure's own share at ff_cold's f0 code and at code 31 stays over 10% (signoff/pending) |
 | DR14 | the model re-solved the circuit instead of holding the tank relation to the transistors | serious | model_q gates on Q0/(1 - Gm0 Rp) with every term from block simulations at the relation's own f0, printed; the grid's Q printed beside it | model_q at every corner; tests/test_model.py (Gm0 x 1.1 moves q_err by 11.1%, x 2 and x 0.5 leave +/-10%, a swapped sign reads -66.7%) | fixed: q_err +0.13 to +0.17% at the four corners at 1.2 V, +0.12 to +0.19% at 1.14 and 1.26 V (printed); Q0 12.0 to 18.0, Gm0 Rp 0.40 to 0.60, every term printed by the model bench |
-| DR15 | the published trim started at qc 64 and 32, which oscillate at three corners, and said nothing about temperature | serious | qc = 0 is the reset code; fc found there, Q raised from below, an oscillating trial counts as too high; a temperature record gives the re-trim rule; the onset codes tabled | docs/datasheet.md, Trimming; `make record-temperature` (docs/records/temperature.md) | fixed: Q 13.1 to 21.8 at qc 0, onset codes 35 to 99 with the Q = 30 codes 28 to 54 below them; re-trim after 7 C; a wait of 45 ns after an oscillating trial fails (the tail's bias recovers far slower than the ring), and a wait that is enough is not shown by a run |
+| DR15 | the published trim started at qc 64 and 32, which oscillate at three corners, and said nothing about temperature | serious | qc = 0 is the reset code; fc found there, Q raised from below, an oscillating trial counts as too high; a temperature record gives the re-trim rule; the onset codes tabled | docs/datasheet.md, Trimming; `make record-temperature` (docs/records/temperature.md) | fixed: Q 13.1 to 21.8 at qc 0, onset codes 35 to 99 with the Q = 30 codes 28 to 54 below them; re-trim after 7 C; the wait after an oscillating trial is not shown by a run (datasheet, Trimming) |
 | DR16 | the loop's "nearer code" compared amplitudes across bank codes | serious | the tank's own peak found by the edge balance on a tone offset word | the RTL bench's landed f0, tune_fp | in part: the RTL bench (signoff sim signoff/qbpf.toml qtune, logic against the codes record) lands f0 within 5.9 MHz at every corner in both modes with the nearer peak kept; tune_fp not built (signoff/pending) |
 | DR17 | the Q 80 mode could not land within 15% | serious | tones centred on f_p; cal_gm's unit current scaled by 30/80 | tune_q in the Q 80 mode, the RTL bench in both modes | in part: the RTL bench lands Q 78.5 to 82.1 in the Q 80 mode at every corner; tune_q not built |
 | DR18 | one stored sample cannot weigh both edges | moderate | centring on f_p makes one edge enough | tune_q at every corner | open: tune_q not built; the RTL bench decides Q on the high edge alone |
